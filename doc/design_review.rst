@@ -1,0 +1,86 @@
+Design review
+=============
+
+The release 1 plan was reviewed before design work by reviewers who had only the statement of work, the plan, the specification table and the sign-off documentation. Each finding below was worked as a concrete failing case, and the plan was changed before design began. No limit was changed. A second review read the plan and the specification without simulating, and its cases are S1 to S5.
+
+The last column names the test or run that covers a finding, or the later step of release 1 that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The calibration bench did not fit the CI time. One 500 us cycle of an unextracted channel took 20 to 34 s on one core at a 5 ns tran step, and 18 calibration runs came to 90 to 130 min.
+     - high
+     - Long benches use a tran step of 100 ns or more, each compared once with a ten times smaller step. The controller clock is digital only, no vectors are saved and extraction is capacitance only. The seconds per PWM period of the extracted channel are measured before the calibration bench is written.
+     - efficiency bench prints seconds_per_period, see doc/channel.md; step comparison in doc/channel.md; calibration timing with the stimulator (step 4)
+   * - R2
+     - The offset budget took one device's mismatch as the pair's. With the first sizes 3 sigma came to 6.6 to 8.7 mV, over 10 mV for about 15% of 40-sample seeds.
+     - high
+     - Input pair of 400 um2 per side in common centroid, mirror load of 100 um2, a preamplifier gain of 10 or more ahead of the latch. The 3 sigma budget is 3.4 mV.
+     - offset row (comparator, step 3)
+   * - R3
+     - A bare StrongARM kicked the released E0 by about 100 mV and moved the trip point by +14 to +16 mV at loads 1 and 2, so the loop could miss row vrest with a comparator that met row offset.
+     - high
+     - A preamplifier ahead of the latch, and an offset bench that drives the inputs through the electrode networks, so kickback is part of the offset row. V_rest is read 100 ns before the strobe.
+     - offset and vrest rows (steps 3 and 4)
+   * - R4
+     - Dead times pull an electrode below VSS. At phase-2 edges E1 reached -0.5 to -0.66 V, with milliamperes through the drain junction for the dead time.
+     - medium
+     - Every bridge switch sits in a double ring (own-type tap ring, opposite-type collector ring at its rail). Logic and level shifters are 20 um or more from the switches. The dead time is kept at 5 to 15 ns at load 3.
+     - sustim_leg layout; guard-ring rule script and dead-time bench (step 2)
+   * - R5
+     - With VDDH up and VDDL absent, a cross-coupled level shifter sat at 1.1 to 1.4 V on its weak node and the inverter reading it drew 20 to 75 uA.
+     - medium
+     - A VDDL-presence detector holds every shifter in its off state until VDDL is valid, at 100 nA or less. Two binding rows (powerup_charge, powerup_supply) were added.
+     - powerup bench (step 2)
+   * - R6
+     - One cut per mA in the bridge straps was 3.4 times over the kit's rating at load 3.
+     - medium
+     - via_stack, strap and the finger contacts of switch_array size their cuts at 0.2 mA or less.
+     - tcltest cases counting the cuts of a 6 mA and a 15 mA stack
+   * - R7
+     - A 4:1 input pair moved the trip point beyond a search range sized for 10 mV, which voids the run instead of failing the row.
+     - low
+     - The offset search covers plus and minus 1 V in 12 steps, and a search that ends at a limit prints that limit.
+     - the mismatch fault and the +300 mV stand-in (step 3)
+   * - R8
+     - The 48 um low-side NMOS leaks 0.65 nA/um at 125 C and 5.5 V, so the leakage stretch row (10 nA) misses at ff_hot.
+     - low
+     - None. It is a stretch row, measured, printed and listed as unmet.
+     - leakage bench (step 2)
+   * - R9
+     - At load 3 the two switches in series (82 to 112 Ohm) are as large as Rs, so E0 reaches 3.8 V and the efficiency is near 48%.
+     - low
+     - Stated in the datasheet. Switches programmable in M are a later release.
+     - long-form efficiency at load 3 (step 5)
+   * - S1
+     - The row vrest names no duty, and the step per PWM pulse grows with the duty. At duty 0.4 and 5.5 V one pulse moves Vcdl by about 110 mV, so a loop that dithers by one pulse cannot hold 75 mV, and a bench run only at duty 0.2 would not show it.
+     - high
+     - Not built yet. The calibration step must give phase 2 its own duty, held at 0.2, and run the calibration bench at the highest duty as well.
+     - listed in signoff/pending (review:vrest_high_duty)
+   * - S2
+     - The locked corners move VDDH and VDDL together, so a cross-coupled shifter is never run at 5.5 V with 1.62 V, where its PMOS loads are strongest against its weakest inputs.
+     - medium
+     - The leg's shifters are sized at ss, -40 C, 5.5 V and 1.62 V, and a row of our own holds the switching bench there at every corner.
+     - switching bench row at 5.5 V and 1.62 V; sf crossing outside CI, see doc/channel.md
+   * - S3
+     - The comparator's own level shifters for enable and strobe are not held by the VDDL-presence detector, so with VDDL absent they can draw tens of microamperes and enable the preamplifier.
+     - medium
+     - Not built yet. The detector's output must also hold the comparator's shifters, and the powerup bench must run on sustim_stimulator as well.
+     - listed in signoff/pending (review:comparator_powerup)
+   * - S4
+     - The bridge straps were sized for the average current at duty 0.2 (6 mA at load 3). At duty 0.8 and 5.5 V the shared VDDH strap carries about 15 mA averaged over a 400 us cycle, so 30 cuts would each carry 0.5 mA.
+     - medium
+     - The bridge straps and vias are sized for 15 mA, at 0.2 mA per cut and our own rule of 1 mA per um of metal width.
+     - tcltest case with a 15 mA via stack; sustim_leg layout
+   * - S5
+     - The short calibration bench judged cycles 8 to 10 while the locked row vrest covers cycles 8 to 12.
+     - medium
+     - Not built yet. The calibration bench must run 12 cycles and take the largest abs(V_rest) over cycles 8 to 12.
+     - listed in signoff/pending (review:vrest_cycles)

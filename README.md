@@ -1,0 +1,39 @@
+# sustim
+
+sustim is an integrated, transistor-only, voltage-mode PWM neural stimulator on the SKY130 5 V devices, and the Magic Tcl library of parameterised layout primitives that it is drawn with. The stimulator follows the H-bridge of "A transistor-only power-efficient high-frequency voltage-mode stimulator for a multichannel system" (van Dongen and Serdijn, Section II). Every electrode has two switches to a shared 5 V supply, a PMOS to VDDH and an NMOS to VSS, and the stimulation intensity is set by the PWM duty cycle, so the average electrode voltage is duty x VDDH.
+
+A channel drives two electrodes (E0 and E1) across the tissue. In the first phase E0 is switched between VDDH and VSS at 200 kHz while E1 is held at VSS, and in the second phase the roles swap. The controller counts the PWM periods of the second phase and moves that count after each cycle from the sign of the residual electrode voltage, so no charge is left in the double layer.
+
+## Blocks
+
+| cell | contents | state |
+|---|---|---|
+| sustim_leg | one electrode: decode at VDDL, two 1.8-to-5 V level shifters, interlock, tapered drivers and the two switches | laid out |
+| sustim_channel | two legs sharing VDDH, VDDL and VSS, electrodes E0 and E1 | laid out |
+| sustim_comparator | residual-voltage comparator | not built yet |
+| sustim_stimulator | channel, comparator and controller | not built yet |
+
+The open items are listed in signoff/pending.
+
+## Library
+
+lib/sustim is loaded in Magic with `package require sustim`. It draws 5 V (and 1.8 V) MOS switch arrays with a multiplier M, high-voltage guard rings, via stacks and straps sized for a current. It uses Magic's own sky130A layers and none of the kit's device generators or cells.
+
+## Set-up and test
+
+The project needs the sky130A PDK under PDK_ROOT, Magic, netgen, ngspice, KLayout and `signoff`, the project's sign-off tool. Two commands do the rest on a fresh machine:
+
+    make          # every layout, netlist and model, from source
+    make test     # our own tests, then signoff run signoff/sustim.toml
+
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make characterise` runs the long forms of the benches.
+
+| path | contents |
+|---|---|
+| lib/sustim/ | the Magic Tcl library |
+| layout/ | one Magic Tcl script per cell |
+| cells/ | hand-written SPICE schematics |
+| benches/ | ngspice decks in their short form, and benches/long/ |
+| signoff/ | sustim.toml, the copied limits file, pending |
+| tests/ | our own tests, tests/cases/ (our inputs), tests/fixtures/ (inputs from elsewhere) |
+| doc/ | design notes and the design review table |
