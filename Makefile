@@ -12,9 +12,11 @@ layouts: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl $(LIBRARY)
 	@mkdir -p build/gds build/mag build/layout
+	rm -f $@
 	cd build/mag && $(MAGIC) ../../layout/$*.tcl </dev/null >../layout/$*.log 2>&1 || { tail -n 30 ../layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -n 30 build/layout/$*.log; exit 1; }
 
+build/gds/sustim_leg.gds: cells/sustim_leg.spice
 build/gds/sustim_channel.gds: build/gds/sustim_leg.gds
 
 # TESTS

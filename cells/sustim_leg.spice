@@ -1,0 +1,64 @@
+.subckt sustim_leg EN POL E VDDH VDDL VSS
+
+* DECODE
+XMPOLBN POLB POL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 m=1
+XMPOLBP POLB POL VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=1
+
+XMHSBN1 HSB EN HSBSTACK VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
+XMHSBN2 HSBSTACK POL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
+XMHSBP1 HSB EN VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=1
+XMHSBP2 HSB POL VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=1
+XMHSN HS HSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
+XMHSP HS HSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=4 m=1
+
+XMLSBN1 LSB EN LSBSTACK VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
+XMLSBN2 LSBSTACK POLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
+XMLSBP1 LSB EN VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=1
+XMLSBP2 LSB POLB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=1
+XMLSN LS LSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
+XMLSP LS LSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=4 m=1
+
+* LEVEL SHIFTERS
+XMHSHIFTN1 HS5B HS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMHSHIFTN2 HS5 HSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMHSHIFTP1 HS5B HS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
+XMHSHIFTP2 HS5 HS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
+
+XMLSHIFTN1 LS5B LS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMLSHIFTN2 LS5 LSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMLSHIFTP1 LS5B LS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
+XMLSHIFTP2 LS5 LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
+
+* INTERLOCK
+* The long weak devices charging the wide gate inputs on GNLOW and GPHIGHB set the dead time.
+XMGNLOWN GNLOW GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMGNLOWP GNLOW GN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 m=1
+XMGPHIGHP GPHIGHB GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=3
+XMGPHIGHN GPHIGHB GP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 m=1
+
+XMGPNANDN1 GPNAND HS5 GPSTACK VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 m=1
+XMGPNANDN2 GPSTACK GNLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2.5 m=1
+XMGPNANDP1 GPNAND HS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 m=1
+XMGPNANDP2 GPNAND GNLOW VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.5 m=1
+
+XMGNNORP1 GNSTACK LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 m=1
+XMGNNORP2 GNNOR GPHIGHB GNSTACK VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 m=1
+XMGNNORN1 GNNOR LS5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 m=1
+XMGNNORN2 GNNOR GPHIGHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 m=1
+
+* GATE DRIVERS
+XMGPDRIVEN GPDRIVE GPNAND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 m=1
+XMGPDRIVEP GPDRIVE GPNAND VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 m=1
+XMGPN GP GPDRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=1
+XMGPP GP GPDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=3
+
+XMGNDRIVEN GNDRIVE GNNOR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 m=1
+XMGNDRIVEP GNDRIVE GNNOR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 m=1
+XMGNN GN GNDRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=1
+XMGNP GN GNDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=2
+
+* SWITCHES
+XMPSW E GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 m=12
+XMNSW E GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 m=6
+
+.ends sustim_leg

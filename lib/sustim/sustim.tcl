@@ -1,0 +1,212 @@
+namespace eval sustim {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+
+    # RULES IN NANOMETRES
+    variable rules [dict create \
+        li_width 170 m1_width 140 m2_width 140 m3_width 300 \
+        li_area 56100 m1_area 83000 m2_area 67600 m3_area 240000 \
+        nwell_width 840 \
+    ]
+
+    variable cut_current 200000       ;# nA per cut, after design review R6
+
+    # DEVICES
+    variable devices {
+        nfet_g5v0d10v5 {model sky130_fd_pr__nfet_g5v0d10v5 diff mvndiff
+            contact mvndiffc well 0 lmin 500 wmin 420}
+        pfet_g5v0d10v5 {model sky130_fd_pr__pfet_g5v0d10v5 diff mvpdiff
+            contact mvpdiffc well 330 lmin 500 wmin 420}
+        nfet_01v8 {model sky130_fd_pr__nfet_01v8 diff ndiff
+            contact ndiffc well 0 lmin 150 wmin 420}
+        pfet_01v8 {model sky130_fd_pr__pfet_01v8 diff pdiff
+            contact pdiffc well 180 lmin 150 wmin 420}
+    }
+
+    # TAPS
+    variable taps {
+        p,hv {tap mvpsubdiff contact mvpsubdiffcont well 0}
+        n,hv {tap mvnsubdiff contact mvnsubdiffcont well 330}
+        p,lv {tap psubdiff contact psubdiffcont well 0}
+        n,lv {tap nsubdiff contact nsubdiffcont well 180}
+    }
+}
+
+# UNITS
+proc sustim::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc sustim::nm {value} {
+    return [expr {5 * round($value * 200.0)}]
+}
+
+proc sustim::um {value} {
+    return [expr {$value / 1000.0}]
+}
+
+proc sustim::milliamps {current} {
+    return [format %g [expr {$current / 1e6}]]
+}
+
+proc sustim::box_um {rectangle} {
+    return [lmap value $rectangle {um $value}]
+}
+
+# ARGUMENTS
+proc sustim::fail {command name message} {
+    return -code error -errorcode [list SUSTIM $name] "$command: $name $message"
+}
+
+proc sustim::options {command defaults arguments} {
+    set parameters $defaults
+    set known [lmap key [dict keys $defaults] {string cat - $key}]
+    if {[llength $arguments] % 2 && [lindex $arguments end] in $known} {
+        fail $command [lindex $arguments end] "needs a value"
+    }
+    foreach {option value} $arguments {
+        if {$option ni $known} {
+            fail $command $option "is not an option (expected one of [join $known {, }])"
+        }
+        dict set parameters [string range $option 1 end] $value
+    }
+    return $parameters
+}
+
+proc sustim::required {command parameters keys} {
+    foreach key $keys {
+        if {[dict get $parameters $key] eq ""} {
+            fail $command -$key "is required"
+        }
+    }
+}
+
+proc sustim::number {command name value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+            || abs($value) > 1e6} {
+        fail $command $name "must be a number, got \"$value\""
+    }
+    return $value
+}
+
+proc sustim::size {command name value {minimum 5} {what ""}} {
+    number $command $name $value
+    if {$value <= 0} {
+        fail $command $name "must be positive, got $value"
+    }
+    set result [nm $value]
+    if {$result < $minimum} {
+        set message "[um $result] um is below the minimum of [um $minimum] um"
+        if {$what ne ""} {
+            append message " for $what"
+        }
+        fail $command $name $message
+    }
+    return $result
+}
+
+proc sustim::whole {command name value} {
+    if {![string is integer -strict $value] || $value < 1 || $value > 10000} {
+        fail $command $name "must be a whole number from 1 up, got \"$value\""
+    }
+    return [expr {int($value)}]
+}
+
+proc sustim::choice {command name value choices} {
+    if {$value ni $choices} {
+        fail $command $name "must be one of [join $choices {, }], got \"$value\""
+    }
+    return $value
+}
+
+proc sustim::current {command name value} {
+    number $command $name $value
+    if {$value < 0} {
+        fail $command $name "must not be negative, got $value"
+    }
+    return [expr {round($value * 1e6)}]
+}
+
+proc sustim::point {command name value} {
+    if {[catch {llength $value} count] || $count != 2} {
+        fail $command $name "must be a list {x y}, got \"$value\""
+    }
+    return [lmap coordinate $value {nm [number $command $name $coordinate]}]
+}
+
+proc sustim::rectangle {command name value} {
+    if {[catch {llength $value} count] || $count != 4} {
+        fail $command $name "must be a list {x1 y1 x2 y2}, got \"$value\""
+    }
+    lassign [lmap coordinate $value {nm [number $command $name $coordinate]}] x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        fail $command $name "must have x2 > x1 and y2 > y1, got \"$value\""
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# CUT CAPACITY
+proc sustim::cuts_needed {current} {
+    variable cut_current
+    return [expr {($current + $cut_current - 1) / $cut_current}]
+}
+
+# GEOMETRY
+proc sustim::grow {rectangle distance} {
+    lassign $rectangle x1 y1 x2 y2
+    return [list [- $x1 $distance] [- $y1 $distance] [+ $x2 $distance] [+ $y2 $distance]]
+}
+
+proc sustim::extent {shapes} {
+    lassign [lrange [lindex $shapes 0] end-3 end] x1 y1 x2 y2
+    foreach shape $shapes {
+        lassign [lrange $shape end-3 end] left bottom right top
+        set x1 [min $x1 $left]
+        set y1 [min $y1 $bottom]
+        set x2 [max $x2 $right]
+        set y2 [max $y2 $top]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Lower edges of the cuts that fill a length from its start at the
+# smallest legal pitch, with the slack split evenly at both ends.
+proc sustim::cut_row {start length size space} {
+    if {$length < $size} {
+        return {}
+    }
+    set pitch [+ $size $space]
+    set count [expr {($length - $size) / $pitch + 1}]
+    set span [expr {($count - 1) * $pitch + $size}]
+    set offset [expr {$start + 5 * (($length - $span) / 10)}]
+    set row {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend row [expr {$offset + $index * $pitch}]
+    }
+    return $row
+}
+
+# PAINTING
+# The caller's box is kept by hand, since pushbox needs a window.
+proc sustim::save_box {} {
+    if {[box exists]} {
+        return [box values]
+    }
+    return {}
+}
+
+proc sustim::restore_box {saved} {
+    if {$saved ne ""} {
+        box values {*}$saved
+    }
+}
+
+proc sustim::paint_shapes {shapes} {
+    set saved [save_box]
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+        paint $layer
+    }
+    restore_box $saved
+}
