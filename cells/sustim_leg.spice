@@ -1,4 +1,5 @@
 .subckt sustim_leg EN POL E VDDH VDDL VSS
+* The layout places the devices of each voltage in the order listed here.
 
 * DECODE
 XMPOLBN POLB POL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 m=1
@@ -31,20 +32,20 @@ XMLSHIFTP2 LS5 LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
 
 * INTERLOCK
 * The long weak devices charging the wide gate inputs on GNLOW and GPHIGHB set the dead time.
-XMGNLOWN GNLOW GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
-XMGNLOWP GNLOW GN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 m=1
-XMGPHIGHP GPHIGHB GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=3
-XMGPHIGHN GPHIGHB GP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 m=1
 
 XMGPNANDN1 GPNAND HS5 GPSTACK VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 m=1
 XMGPNANDN2 GPSTACK GNLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2.5 m=1
 XMGPNANDP1 GPNAND HS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 m=1
 XMGPNANDP2 GPNAND GNLOW VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.5 m=1
+XMGNLOWP GNLOW GN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=12 W=0.42 m=1
+XMGNLOWN GNLOW GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
 
 XMGNNORP1 GNSTACK LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 m=1
 XMGNNORP2 GNNOR GPHIGHB GNSTACK VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 m=1
 XMGNNORN1 GNNOR LS5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 m=1
 XMGNNORN2 GNNOR GPHIGHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 m=1
+XMGPHIGHN GPHIGHB GP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=0.42 m=1
+XMGPHIGHP GPHIGHB GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=3
 
 * GATE DRIVERS
 XMGPDRIVEN GPDRIVE GPNAND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 m=1

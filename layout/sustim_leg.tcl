@@ -243,7 +243,7 @@ proc leg::assign_tracks {spans} {
 proc leg::switch_stack {device x y gatepin} {
     set shape [array $device $x $y $gatepin]
     lassign [dict get $shape gate] gx1 gy1 gx2 gy2
-    set extension [list [expr {$gx1 - 1.8}] $gy1 $gx1 $gy2]
+    set extension [list [expr {$gx1 - 2.6}] $gy1 $gx1 $gy2]
     paint_box metal1 $extension
     set inside [union [list [dict get $shape bbox] $extension]]
     if {[dict get $device polarity] eq "p"} {
@@ -335,7 +335,7 @@ proc leg::draw {} {
             if {[dict get $exits $net] eq "left"} {
                 set left -2.0
             } else {
-                set right [expr {$switch_x + 1.0}]
+                set right [expr {$switch_x + 1.6}]
             }
         } elseif {[llength $columns] < 2} {
             error "sustim_leg: net $net reaches the channel at one pin only"
@@ -455,7 +455,8 @@ proc leg::draw {} {
         # gate column
         set net [dict get $devices $name gate]
         lassign [dict get $stack extension] ex1 ey1 ex2 ey2
-        set column [expr {$ex1 + 0.3}]
+        # the two gate columns must not share an x, whatever the track order
+        set column [expr {$ex1 + ($polarity eq "p" ? 0.3 : 1.2)}]
         via metal1 metal2 $column [expr {($ey1 + $ey2) / 2}] 0.32 [expr {$ey2 - $ey1}]
         set ty [dict get $track_y $net]
         vertical metal2 $column [expr {($ey1 + $ey2) / 2}] [expr {$ty + ($ty > $ey1 ? 0.2 : -0.2)}]
