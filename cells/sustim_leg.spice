@@ -44,7 +44,7 @@ XMGNNORP1 GNSTACK LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 m=1
 XMGNNORP2 GNNOR GPHIGHB GNSTACK VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 m=1
 XMGNNORN1 GNNOR LS5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 m=1
 XMGNNORN2 GNNOR GPHIGHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 m=1
-XMGPHIGHN GPHIGHB GP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=12 W=0.42 m=1
+XMGPHIGHN GPHIGHB GP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=14 W=0.42 m=1
 XMGPHIGHP GPHIGHB GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=3
 
 * GATE DRIVERS
