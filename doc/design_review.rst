@@ -18,7 +18,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The calibration bench did not fit the CI time. One 500 us cycle of an unextracted channel took 20 to 34 s on one core at a 5 ns tran step, and 18 calibration runs came to 90 to 130 min.
      - high
      - Long benches use a tran step of 100 ns or more, each compared once with a ten times smaller step. The controller clock is digital only, no vectors are saved and extraction is capacitance only. The seconds per PWM period of the extracted channel are measured before the calibration bench is written.
-     - efficiency bench prints seconds_per_period, see doc/channel.md; step comparison in doc/channel.md; calibration timing with the stimulator (step 4)
+     - efficiency bench prints seconds_per_period (0.34 s alone on one core, over the 0.25 s assumed, see doc/channel.md); step comparison in tests/test_efficiency.sh --step; calibration timing with the stimulator (step 4)
    * - R2
      - The offset budget took one device's mismatch as the pair's. With the first sizes 3 sigma came to 6.6 to 8.7 mV, over 10 mV for about 15% of 40-sample seeds.
      - high
@@ -33,7 +33,7 @@ The last column names the test or run that covers a finding, or the later step o
      - Dead times pull an electrode below VSS. At phase-2 edges E1 reached -0.5 to -0.66 V, with milliamperes through the drain junction for the dead time.
      - medium
      - Every bridge switch sits in a double ring (own-type tap ring, opposite-type collector ring at its rail). Logic and level shifters are 20 um or more from the switches. The dead time is kept at 5 to 15 ns at load 3.
-     - sustim_leg layout; guard-ring rule script and dead-time bench (step 2)
+     - sustim_leg layout (double rings, 20 um spacing); own dead-time rows at both temperature extremes, 5.7 to 17.1 ns, so above 15 ns at ss, 125 C; guard-ring rule script and dead-time bench at load 3 (step 2)
    * - R5
      - With VDDH up and VDDL absent, a cross-coupled level shifter sat at 1.1 to 1.4 V on its weak node and the inverter reading it drew 20 to 75 uA.
      - medium
@@ -68,7 +68,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The locked corners move VDDH and VDDL together, so a cross-coupled shifter is never run at 5.5 V with 1.62 V, where its PMOS loads are strongest against its weakest inputs.
      - medium
      - The leg's shifters are sized at ss, -40 C, 5.5 V and 1.62 V, and a row of our own holds the switching bench there at every corner.
-     - switching bench row at 5.5 V and 1.62 V; sf crossing outside CI, see doc/channel.md
+     - own rows shifter_high_vddh_low_vddl_rise and _fall (switching bench, -40 C, 5.5 V, 1.62 V, every corner's process); sf at the same point on the schematic, see doc/channel.md
    * - S3
      - The comparator's own level shifters for enable and strobe are not held by the VDDL-presence detector, so with VDDL absent they can draw tens of microamperes and enable the preamplifier.
      - medium
@@ -78,7 +78,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The bridge straps were sized for the average current at duty 0.2 (6 mA at load 3). At duty 0.8 and 5.5 V the shared VDDH strap carries about 15 mA averaged over a 400 us cycle, so 30 cuts would each carry 0.5 mA.
      - medium
      - The bridge straps and vias are sized for 15 mA, at 0.2 mA per cut and our own rule of 1 mA per um of metal width.
-     - tcltest case with a 15 mA via stack; sustim_leg layout
+     - doc/calc/strap_current.py (14.8 mA at 45 Ohm switches); tcltest case with a 15 mA via stack; sustim_leg and sustim_channel layouts
    * - S5
      - The short calibration bench judged cycles 8 to 10 while the locked row vrest covers cycles 8 to 12.
      - medium

@@ -8,7 +8,7 @@ A channel drives two electrodes (E0 and E1) across the tissue. In the first phas
 
 | cell | contents | state |
 |---|---|---|
-| sustim_leg | one electrode: decode at VDDL, two 1.8-to-5 V level shifters, interlock, tapered drivers and the two switches | laid out |
+| sustim_leg | one electrode: decode at VDDL, two 1.8-to-5 V level shifters, interlock, tapered drivers and the two switches | laid out, see doc/channel.md |
 | sustim_channel | two legs sharing VDDH, VDDL and VSS, electrodes E0 and E1 | laid out |
 | sustim_comparator | residual-voltage comparator | not built yet |
 | sustim_stimulator | channel, comparator and controller | not built yet |
