@@ -4,14 +4,11 @@ package require sustim
 namespace eval leg {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable schematic [file join $root cells sustim_leg.spice]
-    if {[info exists ::env(SUSTIM_LEG_SCHEMATIC)]} {
-        set schematic $::env(SUSTIM_LEG_SCHEMATIC)
-    }
 
     variable rails {VDDH VDDL VSS}
     variable slot 0.7            ;# pitch of vertical metal2 wires
     variable track 0.7           ;# pitch of metal3 tracks in the channel
-    variable gap 0.9             ;# diffusion to diffusion in a row
+    variable gap 0.9             ;# between neighbours in a row
     variable separation 20.0     ;# logic to bridge switches (design review R4)
     variable switch_current 8.0  ;# average per switch, mA
     variable rail_current 15.0   ;# VDDH, VSS and E at duty 0.8 (review case S4)
@@ -177,12 +174,11 @@ proc leg::place_block {devices shapes names cursor} {
         set shape [dict get $shapes $name]
         set row [dict get $device polarity]
         lassign [dict get $shape bbox] bx1 by1 bx2 by2
-        lassign [dict get $shape diff] dx1
         lassign [dict get $shape gate] gx1 - gx2
         lassign [dict get $shape drain] rx1 - rx2
 
         # leftmost origin that clears the row and the last column
-        set x [expr {[dict get $ends $row] - ($dx1 - 0)}]
+        set x [expr {[dict get $ends $row] - $bx1}]
         set gate_low [expr {$gx1 + 0.17}]
         set drain_low [expr {$rx1 + 0.17}]
         set need [expr {$cursor - min($gate_low, $drain_low)}]

@@ -32,6 +32,7 @@ run_suite() {
 
 run_suite library magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" tests/lib/run.tcl
 run_suite efficiency bash tests/test_efficiency.sh
+run_suite switching bash tests/test_switching.sh
 
 # SUMMARY
 for line in "${broken[@]}"; do

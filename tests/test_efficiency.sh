@@ -112,6 +112,11 @@ expect_pass ideal "$deck" "$standin" 50
 # The stand-in's switches are 100 Ohm here, so the 50 Ohm calculation must miss.
 expect_fail wrong_ron "$deck" "$standin" 50 ".param ideal_ron=100"
 
+# Just inside and just past the 1% tolerance: 58 Ohm switches move the figure
+# by about 0.6% from the 50 Ohm calculation, 64 Ohm by about 1.2%.
+expect_pass near_ron "$deck" "$standin" 50 ".param ideal_ron=58"
+expect_fail past_ron "$deck" "$standin" 50 ".param ideal_ron=64"
+
 # The run stops before Vcdl is below 1 mV.
 expect_fail unsettled "$deck" "$standin" 50 ".param tstop=300u"
 

@@ -1,0 +1,86 @@
+#!/bin/bash
+set -u
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+deck=$root/benches/switching.sp
+standin=$root/tests/cases/channel_delays.spice
+work=$root/build/tests/switching
+passed=0
+failed=0
+
+# RUNNING
+# simulate CASE DECK CHANNEL [LINE ...] prints the four figures, or fails
+simulate() {
+    local folder=$work/$1 source=$2 channel=$3 name
+    shift 3
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    printf 'set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n' > "$folder/.spiceinit"
+    {
+        echo "* switching test $(basename "$folder")"
+        echo ".include $channel"
+        tail -n +2 "$source" | grep -iv '^\.end *$'
+        printf '%s\n' "$@"
+        echo ".end"
+    } > "$folder/run.sp"
+    (cd "$folder" && ngspice -b run.sp > run.log 2>&1) || return 1
+    grep -qiE '^ *(error|fatal)|failed!' "$folder/run.log" && return 1
+    for name in deadtime_rise_ns deadtime_fall_ns delay_rise_ns delay_fall_ns; do
+        sed -n "s/^$name = *\([-+.0-9eE]*\).*/\1/p" "$folder/run.log" | grep . || return 1
+    done
+}
+
+# HAND VALUES
+# Dead times are the line delays apart, and each delay is one line delay.
+# The stand-in switches at half of VDDL, where the bench times POL0, and its
+# 10 Ohm with 10 pF adds 0.07 ns to each delay.
+# check CASE CHANNEL RISE FALL [LINE ...] passes when all four lie within 0.3 ns
+check() {
+    local name=$1 channel=$2 rise=$3 fall=$4 figures
+    shift 4
+    figures=$(simulate "$name" "$deck" "$channel" "$@") || return 1
+    echo "  $name:" $figures
+    python3 - "$rise" "$fall" $figures <<'PY'
+import sys
+rise, fall, *got = map(float, sys.argv[1:])
+want = [rise, fall, 13.07, 4.07]
+sys.exit(any(abs(g - w) > 0.3 for g, w in zip(got, want)) or len(got) != 4)
+PY
+}
+
+report() {
+    if [ "$1" = pass ]; then
+        passed=$((passed + 1))
+        echo "PASS $2"
+    else
+        failed=$((failed + 1))
+        echo "FAIL $2"
+    fi
+}
+
+expect_pass() {
+    if check "$@"; then report pass "$1"; else report fail "$1"; fi
+}
+
+expect_fail() {
+    if check "$@"; then report fail "$1"; else report pass "$1"; fi
+}
+
+mkdir -p "$work"
+
+# STAND-IN CASES
+expect_pass known "$standin" 10 8
+
+# The two dead times differ, so swapped edges must miss.
+expect_fail swapped "$standin" 8 10
+
+# A low-side hold of 12.5 ns moves the fall dead time by 0.5 ns, just past the tolerance.
+expect_fail moved "$standin" 10 8 ".param low_side_hold=12.5n"
+
+expect_fail missing_standin "$work/absent/channel_delays.spice" 10 8
+
+head -c "$(($(wc -c < "$deck") / 2))" "$deck" > "$work/garbled.sp"
+deck=$work/garbled.sp expect_fail garbled_deck "$standin" 10 8
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
