@@ -18,7 +18,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The calibration bench did not fit the CI time. One 500 us cycle of an unextracted channel took 20 to 34 s on one core at a 5 ns tran step, and 18 calibration runs came to 90 to 130 min.
      - high
      - Long benches use a tran step of 100 ns or more, each compared once with a ten times smaller step. The controller clock is digital only, no vectors are saved and extraction is capacitance only. The seconds per PWM period of the extracted channel are measured before the calibration bench is written.
-     - efficiency bench prints seconds_per_period (0.34 s alone on one core, over the 0.25 s assumed, see doc/channel.md); step comparison in tests/test_efficiency.sh --step; calibration timing with the stimulator (step 4)
+     - efficiency bench prints seconds_per_period (0.28 s alone on one core, over the 0.25 s assumed, see doc/channel.md); step comparison in tests/test_efficiency.sh --step; calibration timing with the stimulator (step 4)
    * - R2
      - The offset budget took one device's mismatch as the pair's. With the first sizes 3 sigma came to 6.6 to 8.7 mV, over 10 mV for about 15% of 40-sample seeds.
      - high
@@ -33,7 +33,7 @@ The last column names the test or run that covers a finding, or the later step o
      - Dead times pull an electrode below VSS. At phase-2 edges E1 reached -0.5 to -0.66 V, with milliamperes through the drain junction for the dead time.
      - medium
      - Every bridge switch sits in a double ring (own-type tap ring, opposite-type collector ring at its rail). Logic and level shifters are 20 um or more from the switches. The dead time is kept at 5 to 15 ns at load 3.
-     - sustim_leg layout (double rings, 20 um spacing); own dead-time rows at both temperature extremes, 5.7 to 17.1 ns, so above 15 ns at ss, 125 C; guard-ring rule script and dead-time bench at load 3 (step 2)
+     - sustim_leg layout (double rings, 20 um spacing); own dead-time rows at both temperature extremes, 5.6 to 17.1 ns, so above 15 ns at ss, 125 C; guard-ring rule script and dead-time bench at load 3 (step 2)
    * - R5
      - With VDDH up and VDDL absent, a cross-coupled level shifter sat at 1.1 to 1.4 V on its weak node and the inverter reading it drew 20 to 75 uA.
      - medium

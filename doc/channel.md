@@ -35,24 +35,24 @@ Unless noted, every figure is from `signoff run signoff/sustim.toml` on the extr
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| efficiency, load 1, duty 0.2 | 94.01% | 95.23% | 93.69% | at least 80% |
-| dead time, NMOS off to PMOS on | 10.0 ns | 9.5 ns | 9.8 ns | 5 to 30 ns (own row) |
+| efficiency, load 1, duty 0.2 | 94.02% | 95.27% | 93.60% | at least 80% |
+| dead time, NMOS off to PMOS on | 10.2 ns | 9.2 ns | 9.8 ns | 5 to 30 ns (own row) |
 | dead time, PMOS off to NMOS on | 9.8 ns | 8.8 ns | 10.9 ns | 5 to 30 ns (own row) |
-| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.5 ns | 12.1 ns | 10.6 ns | at most 50 ns (own row) |
-| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 10.0 ns | 11.3 ns | 9.1 ns | at most 50 ns (own row) |
+| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.3 ns | 12.0 ns | 10.6 ns | at most 50 ns (own row) |
+| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 10.1 ns | 11.3 ns | 9.1 ns | at most 50 ns (own row) |
 
 The dead time is measured between the gate drive of one switch falling below 0.6 V and that of the other rising above it. 0.6 V is below the threshold of either switch at every corner, so the figure is the interval in which neither switch can conduct.
 
 | figure | value | run |
 |---|---|---|
-| area of sustim_leg | 7663 um2 | signoff run (lvs) |
-| area of sustim_channel | 24215 um2, against the stretch row's 5000 um2 | signoff run (lvs) |
-| efficiency at ss, 125 C, 4.5 V | 92.91% | `signoff sim signoff/sustim.toml efficiency --corner ss_cold --at temp=125` |
-| shortest dead time | 5.7 ns at ff, -40 C | own row deadtime_fall_temperature in signoff run |
+| area of sustim_leg | 7896 um2 | signoff run (lvs) |
+| area of sustim_channel | 24946 um2, against the stretch row's 5000 um2 | signoff run (lvs) |
+| efficiency at ss, 125 C, 4.5 V | 92.76% | `signoff sim signoff/sustim.toml efficiency --corner ss_cold --at temp=125` |
+| shortest dead time | 5.6 ns at ff, -40 C | own row deadtime_fall_temperature in signoff run |
 | longest dead time | 17.1 ns at ss, 125 C | the same row |
-| simulation time per PWM period, extracted channel | 0.34 s | the efficiency bench at tt run alone with `ngspice -b` on one core, 17.5 s of transient analysis for 52 PWM periods and the rest |
+| simulation time per PWM period, extracted channel | 0.28 s | the deck that `signoff sim signoff/sustim.toml efficiency --corner tt` wrote, run alone with `ngspice -b` pinned to one core: 14.4 s of transient analysis for 52 PWM periods and the rest |
 
-The time per PWM period is above the 0.25 s that the calibration bench's CI budget assumed (architecture, Time budget). Inside signoff run, with the three corners and the other benches sharing the cores, the bench printed 0.42 to 0.45 s. The transient takes about 250 accepted points for each PWM period with 152 devices in the extracted channel. ngspice's gear integration, a looser trtol and tighter abstol did not shorten it by more than 7%.
+The time per PWM period is above the 0.25 s that the calibration bench's CI budget assumed (architecture, Time budget). Inside signoff run, with the three corners and the other benches sharing the cores, the bench printed 0.29 to 0.36 s (wall clock, models loaded). The transient takes about 250 accepted points for each PWM period with 152 devices in the extracted channel. On an earlier layout of the same circuit, ngspice's gear integration, a looser trtol and a tighter abstol did not shorten the run by more than 7%.
 
 The longest dead time, 17.1 ns at ss, 125 C and 4.5 V, is above the 15 ns that the plan aims for at load 3 (design review R4), although inside the 5 to 30 ns of the own rows. Shortening it further would take the fast cold corner below 5 ns.
 
@@ -65,7 +65,7 @@ The longest dead time, 17.1 ns at ss, 125 C and 4.5 V, is above the 15 ns that t
 
 N2 = 12 leaves +13 to +23 mV in Cdl after phase 2 at the three corners, against -29 mV for 13. The energy integral runs until Vcdl has settled in the rest, so the remainder is dissipated in Rs and counted.
 
-The efficiency measure was compared with a hand calculation on a stand-in channel of 50 Ohm ideal switches (tests/test_efficiency.sh): 93.28% against 93.14%. The hand calculation steps the Rs + 2 Ron and Cdl loop with exact exponentials and charges one Cel to VDDH at each pulse. The tran step of 100 ns was compared once with 10 ns on the schematic at tt: 94.110% against 94.197%, a difference of 0.09 points against a tenth of the margin, 1.4 points (`bash tests/test_efficiency.sh --step`, run outside CI).
+The efficiency measure was compared with a hand calculation on a stand-in channel of 50 Ohm ideal switches (tests/test_efficiency.sh): 93.28% against 93.14%. The hand calculation steps the Rs + 2 Ron and Cdl loop with exact exponentials and charges one Cel to VDDH at each pulse. The tran step of 100 ns was compared once with 10 ns on the schematic at tt: 94.112% against 94.125%, a difference of 0.013 points against a tenth of the margin, 1.4 points (`bash tests/test_efficiency.sh --step`, run outside CI).
 
 ## Level shifters
 
