@@ -27,16 +27,6 @@ proc channel::leg_ports {path} {
     return $ports
 }
 
-proc channel::snap {value} {
-    return [expr {0.005 * round($value / 0.005)}]
-}
-
-proc channel::paint_box {layer box} {
-    lassign [lmap value $box {snap $value}] x1 y1 x2 y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 # Leg 1 is the mirror image of leg 0 about x = mirror.
 proc channel::mirror_box {box mirror} {
     lassign $box x1 y1 x2 y2
@@ -57,7 +47,7 @@ proc channel::draw {} {
     box values 0um 0um 0um 0um
     getcell sustim_leg child 0 0 parent 0 0
     identify X0
-    set origin [snap [expr {2 * $mirror}]]
+    set origin [sustim::snap [expr {2 * $mirror}]]
     getcell sustim_leg h child 0 0 parent ${origin}um 0um
     identify X1
 
@@ -75,7 +65,7 @@ proc channel::draw {} {
         } else {
             set bar [list $x1 [expr {$y1 + 1.2 - $height}] $ox2 [expr {$y1 + 1.2}]]
         }
-        paint_box metal3 $bar
+        sustim::paint_box metal3 $bar
         dict set bars $name $bar
     }
 
@@ -87,11 +77,11 @@ proc channel::draw {} {
     foreach end [list $box $other] {
         lassign $end x1 y1 x2 y2
         set middle [expr {($x1 + $x2) / 2}]
-        sustim::via_stack -from metal2 -to metal3 -box [lmap value $end {snap $value}]
-        paint_box metal3 [list [expr {$middle - 1.0}] $y1 [expr {$middle + 1.0}] [expr {$level + 1.2}]]
+        sustim::via_stack -from metal2 -to metal3 -box [lmap value $end {sustim::snap $value}]
+        sustim::paint_box metal3 [list [expr {$middle - 1.0}] $y1 [expr {$middle + 1.0}] [expr {$level + 1.2}]]
     }
     set strap [list [lindex $box 0] $level [lindex $other 2] [expr {$level + 1.2}]]
-    paint_box metal3 $strap
+    sustim::paint_box metal3 $strap
     dict set bars VDDL $strap
 
     # PORTS
@@ -101,15 +91,15 @@ proc channel::draw {} {
         if {$leg} {
             set box [mirror_box $box $mirror]
         }
-        paint_box $layer $box
-        sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {snap $value}]
+        sustim::paint_box $layer $box
+        sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
     }
     foreach name {VDDH VDDL VSS} {
         set bar [dict get $bars $name]
         lassign $bar x1 y1 x2 y2
         set middle [expr {($x1 + $x2) / 2}]
         set box [list [expr {$middle - 1.0}] $y1 [expr {$middle + 1.0}] $y2]
-        sustim::label -layer metal3 -name $name -port [incr index] -box [lmap value $box {snap $value}]
+        sustim::label -layer metal3 -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
     }
 }
 

@@ -99,16 +99,6 @@ proc leg::union {boxes} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-proc leg::snap {value} {
-    return [expr {0.005 * round($value / 0.005)}]
-}
-
-proc leg::paint_box {layer box} {
-    lassign [lmap value $box {snap $value}] x1 y1 x2 y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 proc leg::array {device x y gatepin} {
     set fingers 1
     dict with device {}
@@ -138,22 +128,22 @@ proc leg::fresh {name} {
 proc leg::via {from to x y {width 0.32} {height 0.32}} {
     set box [list [expr {$x - $width / 2}] [expr {$y - $height / 2}] \
         [expr {$x + $width / 2}] [expr {$y + $height / 2}]]
-    sustim::via_stack -from $from -to $to -box [lmap value $box {snap $value}]
+    sustim::via_stack -from $from -to $to -box [lmap value $box {sustim::snap $value}]
 }
 
 # A bare via2 on the crossing of a column and a track, which give its
 # metal2 and metal3 enclosures.
 proc leg::via2_at {x y} {
-    paint_box via2 [list [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
+    sustim::paint_box via2 [list [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
 }
 
 proc leg::vertical {layer x y1 y2 {width 0.3}} {
-    paint_box $layer [list [expr {$x - $width / 2}] [expr {min($y1, $y2)}] \
+    sustim::paint_box $layer [list [expr {$x - $width / 2}] [expr {min($y1, $y2)}] \
         [expr {$x + $width / 2}] [expr {max($y1, $y2)}]]
 }
 
 proc leg::horizontal {layer y x1 x2 {width 0.34}} {
-    paint_box $layer [list [expr {min($x1, $x2)}] [expr {$y - $width / 2}] \
+    sustim::paint_box $layer [list [expr {min($x1, $x2)}] [expr {$y - $width / 2}] \
         [expr {max($x1, $x2)}] [expr {$y + $width / 2}]]
 }
 
@@ -240,7 +230,7 @@ proc leg::switch_stack {device x y gatepin} {
     set shape [array $device $x $y $gatepin]
     lassign [dict get $shape gate] gx1 gy1 gx2 gy2
     set extension [list [expr {$gx1 - 2.6}] $gy1 $gx1 $gy2]
-    paint_box metal1 $extension
+    sustim::paint_box metal1 $extension
     set inside [union [list [dict get $shape bbox] $extension]]
     if {[dict get $device polarity] eq "p"} {
         set inner [sustim::guard_ring -type n -voltage hv -well fill -box $inside]
@@ -391,9 +381,9 @@ proc leg::draw {} {
         lassign [dict get $placed $name source] sx1 sy1 sx2 sy2
         lassign [dict get $ring inner] ix1 iy1 ix2 iy2
         if {[dict get $device polarity] eq "p"} {
-            paint_box metal1 [list $sx1 $sy1 $sx2 [expr {$iy2 + 0.2}]]
+            sustim::paint_box metal1 [list $sx1 $sy1 $sx2 [expr {$iy2 + 0.2}]]
         } else {
-            paint_box metal1 [list $sx1 [expr {$iy1 - 0.2}] $sx2 $sy2]
+            sustim::paint_box metal1 [list $sx1 [expr {$iy1 - 0.2}] $sx2 $sy2]
         }
     }
 
@@ -418,7 +408,7 @@ proc leg::draw {} {
             }
             source {
                 lassign [dict get $shape source] sx1 sy1 sx2 sy2
-                paint_box metal1 [list $sx2 $sy1 [expr {$x + 0.16}] $sy2]
+                sustim::paint_box metal1 [list $sx2 $sy1 [expr {$x + 0.16}] $sy2]
                 set start [expr {($sy1 + $sy2) / 2}]
                 via metal1 metal2 $x $start 0.32 [expr {min(0.5, $sy2 - $sy1)}]
             }
@@ -467,8 +457,8 @@ proc leg::draw {} {
     if {($ex2 - $ex1) * 2 < $rail_current} {
         error "sustim_leg: the electrode strap is [expr {$ex2 - $ex1}] um wide on metal2 and metal3, too narrow for $rail_current mA"
     }
-    paint_box metal2 [list $ex1 $ny1 $ex2 $py2]
-    paint_box metal3 [list $ex1 $ny1 $ex2 $py2]
+    sustim::paint_box metal2 [list $ex1 $ny1 $ex2 $py2]
+    sustim::paint_box metal3 [list $ex1 $ny1 $ex2 $py2]
     sustim::via_stack -from metal2 -to metal3 -box [list $ex1 $py1 $ex2 $py2]
     sustim::via_stack -from metal2 -to metal3 -box [list $ex1 $ny1 $ex2 $ny2]
     set electrode [list $ex1 [expr {$ny2 + 0.5}] $ex2 [expr {$py1 - 0.5}]]
@@ -486,7 +476,7 @@ proc leg::draw {} {
         } else {
             set sy2 [expr {min($sy2, $dy1 - 0.4)}]
         }
-        set pad [lmap value [list $sx1 $sy1 $sx2 $sy2] {snap $value}]
+        set pad [lmap value [list $sx1 $sy1 $sx2 $sy2] {sustim::snap $value}]
         sustim::via_stack -from metal1 -to metal2 -box $pad -current $rail_current
         dict set pads $polarity $pad
     }
@@ -501,7 +491,7 @@ proc leg::draw {} {
     set vddl [list [lindex $lvp 0] $top [lindex $lvp 2] [expr {$top + 1.2}]]
     set vss [list [lindex [dict get $rings lvn bbox] 0] [expr {$bottom - 1.2}] $right $bottom]
     foreach box [list $vddh $vddl $vss] {
-        paint_box metal2 $box
+        sustim::paint_box metal2 $box
     }
 
     # ring taps to rails
@@ -521,8 +511,8 @@ proc leg::draw {} {
         if {([lindex $strip 2] - [lindex $strip 0]) * 2 < $rail_current} {
             error "sustim_leg: the supply strip is too narrow for $rail_current mA"
         }
-        set strip [lmap value $strip {snap $value}]
-        paint_box metal2 $strip
+        set strip [lmap value $strip {sustim::snap $value}]
+        sustim::paint_box metal2 $strip
         sustim::via_stack -from metal2 -to metal3 -box $strip -current $rail_current
     }
 
@@ -541,12 +531,12 @@ proc leg::draw {} {
     foreach net {EN POL} {
         set y [dict get $track_y $net]
         sustim::label -layer metal3 -name $net -port [expr {[lsearch $ports $net] + 1}] \
-            -box [lmap value [list -2.17 [expr {$y - 0.17}] -1.5 [expr {$y + 0.17}]] {snap $value}]
+            -box [lmap value [list -2.17 [expr {$y - 0.17}] -1.5 [expr {$y + 0.17}]] {sustim::snap $value}]
     }
-    sustim::label -layer metal3 -name E -port 3 -box [lmap value $electrode {snap $value}]
-    sustim::label -layer metal3 -name VDDH -port 4 -box [lmap value $high {snap $value}]
-    sustim::label -layer metal2 -name VDDL -port 5 -box [lmap value $vddl {snap $value}]
-    sustim::label -layer metal3 -name VSS -port 6 -box [lmap value $low {snap $value}]
+    sustim::label -layer metal3 -name E -port 3 -box [lmap value $electrode {sustim::snap $value}]
+    sustim::label -layer metal3 -name VDDH -port 4 -box [lmap value $high {sustim::snap $value}]
+    sustim::label -layer metal2 -name VDDL -port 5 -box [lmap value $vddl {sustim::snap $value}]
+    sustim::label -layer metal3 -name VSS -port 6 -box [lmap value $low {sustim::snap $value}]
 }
 
 # A ring side reaches a rail on a metal2 strap over its whole length.
@@ -556,8 +546,8 @@ proc leg::drop {side rail} {
     set width [expr {min($x2 - $x1, 4.0)}]
     set middle [expr {($x1 + $x2) / 2}]
     set box [list [expr {$middle - $width / 2}] $y1 [expr {$middle + $width / 2}] $y2]
-    sustim::via_stack -from metal1 -to metal2 -box [lmap value $box {snap $value}]
-    paint_box metal2 [list [lindex $box 0] [expr {min($y1, $ry1)}] [lindex $box 2] [expr {max($y2, $ry2)}]]
+    sustim::via_stack -from metal1 -to metal2 -box [lmap value $box {sustim::snap $value}]
+    sustim::paint_box metal2 [list [lindex $box 0] [expr {min($y1, $ry1)}] [lindex $box 2] [expr {max($y2, $ry2)}]]
 }
 
 # BUILD

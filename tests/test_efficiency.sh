@@ -5,27 +5,14 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$root/benches/efficiency.sp
 standin=$root/tests/cases/channel_ideal.spice
 work=$root/build/tests/efficiency
-passed=0
-failed=0
+source "$root/tests/bench_common.sh"
 
 # RUNNING
 # simulate CASE DECK CHANNEL [LINE ...] prints efficiency_pct, or fails
 simulate() {
-    local folder=$work/$1 source=$2 channel=$3
-    shift 3
-    rm -rf "$folder"
-    mkdir -p "$folder"
-    printf 'set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n' > "$folder/.spiceinit"
-    {
-        echo "* efficiency test $(basename "$folder")"
-        echo ".include $channel"
-        tail -n +2 "$source" | grep -iv '^\.end *$'
-        printf '%s\n' "$@"
-        echo ".end"
-    } > "$folder/run.sp"
-    (cd "$folder" && ngspice -b run.sp > run.log 2>&1) || return 1
-    grep -qiE '^ *(error|fatal)|^ *\.?meas.* failed' "$folder/run.log" && return 1
-    sed -n 's/^efficiency_pct = *\([-+.0-9eE]*\).*/\1/p' "$folder/run.log" | grep . || return 1
+    local folder=$work/$1
+    shift
+    run_deck "$folder" "$@" && figure "$folder" efficiency_pct
 }
 
 # HAND CALCULATION
@@ -84,24 +71,6 @@ check() {
     expected=$(hand "$deck" "$ron") || return 1
     echo "  $name: efficiency_pct $figure, hand $expected"
     python3 -c 'import sys; figure, expected = map(float, sys.argv[1:]); sys.exit(abs(figure - expected) > 0.01 * expected)' "$figure" "$expected"
-}
-
-report() {
-    if [ "$1" = pass ]; then
-        passed=$((passed + 1))
-        echo "PASS $2"
-    else
-        failed=$((failed + 1))
-        echo "FAIL $2"
-    fi
-}
-
-expect_pass() {
-    if check "$@"; then report pass "$1"; else report fail "$1"; fi
-}
-
-expect_fail() {
-    if check "$@"; then report fail "$1"; else report pass "$1"; fi
 }
 
 mkdir -p "$work"

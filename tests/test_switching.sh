@@ -5,28 +5,16 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$root/benches/switching.sp
 standin=$root/tests/cases/channel_delays.spice
 work=$root/build/tests/switching
-passed=0
-failed=0
+source "$root/tests/bench_common.sh"
 
 # RUNNING
 # simulate CASE DECK CHANNEL [LINE ...] prints the four figures, or fails
 simulate() {
-    local folder=$work/$1 source=$2 channel=$3 name
-    shift 3
-    rm -rf "$folder"
-    mkdir -p "$folder"
-    printf 'set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n' > "$folder/.spiceinit"
-    {
-        echo "* switching test $(basename "$folder")"
-        echo ".include $channel"
-        tail -n +2 "$source" | grep -iv '^\.end *$'
-        printf '%s\n' "$@"
-        echo ".end"
-    } > "$folder/run.sp"
-    (cd "$folder" && ngspice -b run.sp > run.log 2>&1) || return 1
-    grep -qiE '^ *(error|fatal)|failed!' "$folder/run.log" && return 1
+    local folder=$work/$1 name
+    shift
+    run_deck "$folder" "$@" || return 1
     for name in deadtime_rise_ns deadtime_fall_ns delay_rise_ns delay_fall_ns; do
-        sed -n "s/^$name = *\([-+.0-9eE]*\).*/\1/p" "$folder/run.log" | grep . || return 1
+        figure "$folder" $name || return 1
     done
 }
 
@@ -46,24 +34,6 @@ rise, fall, *got = map(float, sys.argv[1:])
 want = [rise, fall, 13.07, 4.07]
 sys.exit(any(abs(g - w) > 0.3 for g, w in zip(got, want)) or len(got) != 4)
 PY
-}
-
-report() {
-    if [ "$1" = pass ]; then
-        passed=$((passed + 1))
-        echo "PASS $2"
-    else
-        failed=$((failed + 1))
-        echo "FAIL $2"
-    fi
-}
-
-expect_pass() {
-    if check "$@"; then report pass "$1"; else report fail "$1"; fi
-}
-
-expect_fail() {
-    if check "$@"; then report fail "$1"; else report pass "$1"; fi
 }
 
 mkdir -p "$work"

@@ -210,3 +210,14 @@ proc sustim::paint_shapes {shapes} {
     }
     restore_box $saved
 }
+
+# BOXES FOR LAYOUT SCRIPTS
+proc sustim::snap {value} {
+    return [um [nm [number snap value $value]]]
+}
+
+proc sustim::paint_box {layer box} {
+    set area [rectangle paint_box -box $box]
+    paint_shapes [list [list $layer {*}$area]]
+    return [box_um $area]
+}

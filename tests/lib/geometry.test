@@ -173,3 +173,21 @@ test label-plain "a plain label makes no port" -body {
 } -result {}
 
 cleanupTests
+
+# BOXES FOR LAYOUT SCRIPTS
+test snap-grid "snap rounds to the 5 nm grid" -body {
+    list [sustim::snap 0.1234] [sustim::snap -0.0026] [sustim::snap 2]
+} -result {0.125 -0.005 2.0}
+
+test snap-garbled "snap refuses a value that is not a number" -body {
+    sustim::snap 1u
+} -returnCodes error -match glob -result "snap: value must be a number*"
+
+fresh_cell geometry_paint
+test paint-box "paint_box paints the snapped box and returns it" -body {
+    sustim::paint_box metal2 {0.0012 0 1.2 0.5031}
+} -result {0.0 0.0 1.2 0.505}
+
+test paint-box-empty "paint_box refuses a box with no area" -body {
+    sustim::paint_box metal2 {1 0 1 2}
+} -returnCodes error -match glob -result "paint_box: -box must have x2 > x1*"

@@ -1,0 +1,46 @@
+# Shared by the bench tests, which source it after setting work.
+passed=0
+failed=0
+
+# run_deck FOLDER DECK CHANNEL [LINE ...] runs DECK on the stand-in CHANNEL
+# with extra lines before .end, and fails on any ngspice error or failed measure
+run_deck() {
+    local folder=$1 source=$2 channel=$3
+    shift 3
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    printf 'set num_threads=1\nset numdgt=10\nset ngbehavior=hsa\n' > "$folder/.spiceinit"
+    {
+        echo "* $(basename "$(dirname "$folder")") test $(basename "$folder")"
+        echo ".include $channel"
+        tail -n +2 "$source" | grep -iv '^\.end *$'
+        printf '%s\n' "$@"
+        echo ".end"
+    } > "$folder/run.sp"
+    (cd "$folder" && ngspice -b run.sp > run.log 2>&1) || return 1
+    ! grep -qiE '^ *(error|fatal)|failed!' "$folder/run.log"
+}
+
+# figure FOLDER NAME prints the value printed as NAME = value, or fails
+figure() {
+    sed -n "s/^$2 = *\([-+.0-9eE]*\).*/\1/p" "$1/run.log" | grep .
+}
+
+report() {
+    if [ "$1" = pass ]; then
+        passed=$((passed + 1))
+        echo "PASS $2"
+    else
+        failed=$((failed + 1))
+        echo "FAIL $2"
+    fi
+}
+
+# expect_pass and expect_fail call the test's own check with their arguments.
+expect_pass() {
+    if check "$@"; then report pass "$1"; else report fail "$1"; fi
+}
+
+expect_fail() {
+    if check "$@"; then report fail "$1"; else report pass "$1"; fi
+}
