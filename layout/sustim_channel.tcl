@@ -38,8 +38,7 @@ proc channel::draw {} {
     variable bar_current
 
     set ports [leg_ports sustim_leg.mag]
-    file delete -force sustim_channel.mag
-    load sustim_channel
+    sustim::new_cell sustim_channel
 
     # LEGS
     set right [dict get $ports right]
@@ -104,11 +103,4 @@ proc channel::draw {} {
 }
 
 # BUILD
-drc off
-if {[catch {channel::draw} message]} {
-    puts stderr $message
-    exit 1
-}
-save sustim_channel
-gds write ../gds/sustim_channel.gds
-quit -noprompt
+sustim::write_cell sustim_channel channel::draw ../gds/sustim_channel.gds

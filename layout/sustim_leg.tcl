@@ -108,20 +108,13 @@ proc leg::array {device x y gatepin} {
 
 # Devices are drawn once at the origin in a scratch cell to learn their shapes.
 proc leg::measure {devices} {
-    fresh sustim_scratch
+    sustim::new_cell sustim_scratch
     set shapes [dict create]
     dict for {name device} $devices {
         set gatepin [expr {[dict get $device polarity] eq "p" ? "bottom" : "top"}]
         dict set shapes $name [array $device 0 0 $gatepin]
     }
     return $shapes
-}
-
-# Magic reads a cell of the same name from the working folder, so a
-# rebuild must not start from the last run's geometry.
-proc leg::fresh {name} {
-    file delete -force $name.mag
-    load $name
 }
 
 # WIRES
@@ -277,7 +270,7 @@ proc leg::draw {} {
         set gatepin [expr {$polarity eq "p" ? "bottom" : "top"}]
         dict set shapes $name [switch_stack [dict get $devices $name] 0 0 $gatepin]
     }
-    fresh sustim_leg
+    sustim::new_cell sustim_leg
     cellname delete sustim_scratch
 
     # BLOCKS
@@ -551,11 +544,4 @@ proc leg::drop {side rail} {
 }
 
 # BUILD
-drc off
-if {[catch {leg::draw} message]} {
-    puts stderr $message
-    exit 1
-}
-save sustim_leg
-gds write ../gds/sustim_leg.gds
-quit -noprompt
+sustim::write_cell sustim_leg leg::draw ../gds/sustim_leg.gds

@@ -221,3 +221,32 @@ proc sustim::paint_box {layer box} {
     paint_shapes [list [list $layer {*}$area]]
     return [box_um $area]
 }
+
+# CELLS
+# Magic reads a cell of the same name from the working folder, or keeps
+# it from earlier in the session, so a rebuild must drop both to avoid
+# starting from the last run's geometry.
+proc sustim::new_cell {name} {
+    if {$name in [cellname list allcells]} {
+        load sustim_new_cell_placeholder
+        cellname delete $name
+    }
+    file delete -force $name.mag
+    load $name
+    if {"sustim_new_cell_placeholder" in [cellname list allcells]} {
+        cellname delete sustim_new_cell_placeholder
+    }
+}
+
+# Runs a layout script's drawing command, then saves the cell and writes
+# its GDS; any error ends Magic with exit status 1 so make stops.
+proc sustim::write_cell {name command gds} {
+    drc off
+    if {[catch {uplevel #0 $command} message]} {
+        puts stderr $message
+        exit 1
+    }
+    save $name
+    gds write $gds
+    quit -noprompt
+}

@@ -191,3 +191,14 @@ test paint-box "paint_box paints the snapped box and returns it" -body {
 test paint-box-empty "paint_box refuses a box with no area" -body {
     sustim::paint_box metal2 {1 0 1 2}
 } -returnCodes error -match glob -result "paint_box: -box must have x2 > x1*"
+
+# CELLS
+test new-cell-empty "new_cell brings back no shapes, from disk or from memory" -body {
+    sustim::new_cell geometry_rebuild
+    sustim::paint_box metal1 {0 0 1 1}
+    save geometry_rebuild
+    sustim::new_cell geometry_rebuild
+    box values -10um -10um 10um 10um
+    select area
+    lindex [what -list] 0
+} -result {}
