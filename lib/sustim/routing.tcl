@@ -7,15 +7,17 @@ namespace eval sustim {
     # ways of meeting the one-direction enclosures of the layer and of li.
     variable bottoms {
         poly {polycont {{80 50} {50 80}}}
-        ndiff {ndiffc {{80 40} {40 80}}}
-        pdiff {pdiffc {{80 40} {40 80}}}
-        mvndiff {mvndiffc {{80 40} {40 80}}}
-        mvpdiff {mvpdiffc {{80 40} {40 80}}}
         psubdiff {psubdiffcont {{120 0} {0 120}}}
         nsubdiff {nsubdiffcont {{120 0} {0 120}}}
         mvpsubdiff {mvpsubdiffcont {{120 0} {0 120}}}
         mvnsubdiff {mvnsubdiffcont {{120 0} {0 120}}}
     }
+
+    # N taps get an n-well, with the enclosure of their entry in taps.
+    variable tap_wells {nsubdiff n,lv mvnsubdiff n,hv}
+
+    # Source and drain diffusion is contacted by switch_array, with its gates.
+    variable device_diffusions {ndiff pdiff mvndiff mvpdiff}
 
     # Cut between each metal and the one above, with its drawn size,
     # space and margins.
@@ -33,10 +35,15 @@ proc sustim::via_stack_defaults {} {
 proc sustim::via_stack_check {parameters} {
     variable metals
     variable bottoms
+    variable device_diffusions
     set command via_stack
     required $command $parameters {from to box}
     dict with parameters {}
 
+    if {$from in $device_diffusions} {
+        fail $command -from "$from is source or drain diffusion, which must come with its\
+            gates and a tap within 15 um (LU.2, LU.3); draw it with switch_array"
+    }
     set layers [concat [dict keys $bottoms] $metals]
     choice $command -from $from $layers
     choice $command -to $to $metals
@@ -49,6 +56,9 @@ proc sustim::via_stack_check {parameters} {
     set current [current $command -current $current]
 
     lassign $area x1 y1 x2 y2
+    if {[string match *subdiff $from] && ($x2 - $x1) * ($y2 - $y1) < [rule tap_area]} {
+        fail $command -box "is below the minimum area of a tap, 0.07011 um2 (nsd.10b, psd.10b)"
+    }
     foreach layer [lrange $metals [max $bottom 0] $top] {
         set name [dict get {locali li metal1 m1 metal2 m2 metal3 m3} $layer]
         if {min($x2 - $x1, $y2 - $y1) < [rule ${name}_width]
@@ -84,6 +94,8 @@ proc sustim::via_stack_draw {parameters} {
     variable metals
     variable bottoms
     variable levels
+    variable taps
+    variable tap_wells
     dict with parameters {}
 
     # LEVELS
@@ -120,6 +132,12 @@ proc sustim::via_stack_draw {parameters} {
         }
         lappend shapes {*}$array
         dict set counts $name [llength $array]
+    }
+
+    # N-WELL
+    if {[dict exists $tap_wells $from]} {
+        set enclosure [dict get $taps [dict get $tap_wells $from] well]
+        lappend shapes [list nwell {*}[nwell_around $area $enclosure]]
     }
     paint_shapes $shapes
     return $counts

@@ -5,10 +5,11 @@ namespace eval sustim {
     variable rules [dict create \
         li_width 170 m1_width 140 m2_width 140 m3_width 300 \
         li_area 56100 m1_area 83000 m2_area 67600 m3_area 240000 \
-        nwell_width 840 \
+        nwell_width 840 tap_area 70110 \
     ]
 
     variable cut_current 200000       ;# nA per cut, after design review R6
+    variable grid_tolerance 0.001     ;# nm, for floating-point sums of grid values
 
     # DEVICES
     variable devices {
@@ -74,9 +75,18 @@ proc sustim::options {command defaults arguments} {
 }
 
 proc sustim::required {command parameters keys} {
+    set missing {}
     foreach key $keys {
         if {[dict get $parameters $key] eq ""} {
-            fail $command -$key "is required"
+            lappend missing -$key
+        }
+    }
+    switch [llength $missing] {
+        0 {}
+        1 {fail $command [lindex $missing 0] "is required"}
+        default {
+            set names "[join [lrange $missing 0 end-1] {, }] and [lindex $missing end]"
+            return -code error -errorcode [list SUSTIM {*}$missing] "$command: $names are required"
         }
     }
 }
@@ -89,18 +99,31 @@ proc sustim::number {command name value} {
     return $value
 }
 
+# The minimum is checked on the value as given, before it meets the grid,
+# so a size just under a rule is never rounded up onto it.
 proc sustim::size {command name value {minimum 5} {what ""}} {
+    variable grid_tolerance
     number $command $name $value
     if {$value <= 0} {
         fail $command $name "must be positive, got $value"
     }
-    set result [nm $value]
-    if {$result < $minimum} {
-        set message "[um $result] um is below the minimum of [um $minimum] um"
+    if {$value * 1000.0 < $minimum - $grid_tolerance} {
+        set message "of $value um is below the minimum of [um $minimum] um"
         if {$what ne ""} {
             append message " for $what"
         }
         fail $command $name $message
+    }
+    return [on_grid $command $name $value]
+}
+
+# A length or coordinate off the 5 nm grid is refused rather than moved,
+# since a silent change of a device size would show up only in LVS.
+proc sustim::on_grid {command name value} {
+    variable grid_tolerance
+    set result [nm $value]
+    if {abs($value * 1000.0 - $result) > $grid_tolerance} {
+        fail $command $name "of $value um is off the 5 nm grid (the nearest point is [um $result] um)"
     }
     return $result
 }
@@ -119,26 +142,28 @@ proc sustim::choice {command name value choices} {
     return $value
 }
 
+# Cuts and buses are sized from the current, so a zero current is refused
+# like a zero width. The value is kept to the nearest nA.
 proc sustim::current {command name value} {
     number $command $name $value
-    if {$value < 0} {
-        fail $command $name "must not be negative, got $value"
+    if {$value <= 0} {
+        fail $command $name "must be positive, got $value"
     }
-    return [expr {round($value * 1e6)}]
+    return [expr {max(1, round($value * 1e6))}]
 }
 
 proc sustim::point {command name value} {
     if {[catch {llength $value} count] || $count != 2} {
         fail $command $name "must be a list {x y}, got \"$value\""
     }
-    return [lmap coordinate $value {nm [number $command $name $coordinate]}]
+    return [lmap coordinate $value {on_grid $command $name [number $command $name $coordinate]}]
 }
 
 proc sustim::rectangle {command name value} {
     if {[catch {llength $value} count] || $count != 4} {
         fail $command $name "must be a list {x1 y1 x2 y2}, got \"$value\""
     }
-    lassign [lmap coordinate $value {nm [number $command $name $coordinate]}] x1 y1 x2 y2
+    lassign [lmap coordinate $value {on_grid $command $name [number $command $name $coordinate]}] x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
         fail $command $name "must have x2 > x1 and y2 > y1, got \"$value\""
     }
@@ -167,6 +192,15 @@ proc sustim::extent {shapes} {
         set y2 [max $y2 $top]
     }
     return [list $x1 $y1 $x2 $y2]
+}
+
+# An n-well grown around a box by an enclosure, and out to the minimum
+# well width where the box is small.
+proc sustim::nwell_around {rectangle enclosure} {
+    lassign [grow $rectangle $enclosure] x1 y1 x2 y2
+    set wide [expr {max(0, ([rule nwell_width] - ($x2 - $x1) + 9) / 10 * 5)}]
+    set tall [expr {max(0, ([rule nwell_width] - ($y2 - $y1) + 9) / 10 * 5)}]
+    return [list [- $x1 $wide] [- $y1 $tall] [+ $x2 $wide] [+ $y2 $tall]]
 }
 
 # Lower edges of the cuts that fill a length from its start at the
@@ -217,7 +251,10 @@ proc sustim::snap {value} {
 }
 
 proc sustim::paint_box {layer box} {
-    set area [rectangle paint_box -box $box]
+    if {[catch {llength $box} count] || $count != 4} {
+        fail paint_box -box "must be a list {x1 y1 x2 y2}, got \"$box\""
+    }
+    set area [rectangle paint_box -box [lmap value $box {um [nm [number paint_box -box $value]]}]]
     paint_shapes [list [list $layer {*}$area]]
     return [box_um $area]
 }

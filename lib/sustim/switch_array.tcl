@@ -19,8 +19,8 @@ proc sustim::switch_array_check {parameters} {
     if {$fingers * $units > 10000} {
         fail $command -m "gives [expr {$fingers * $units}] gates in one row, more than 10000"
     }
-    set x [nm [number $command -x $x]]
-    set y [nm [number $command -y $y]]
+    set x [on_grid $command -x [number $command -x $x]]
+    set y [on_grid $command -y [number $command -y $y]]
     set current [current $command -current $current]
     choice $command -gatepin $gatepin {top bottom}
 
@@ -70,8 +70,15 @@ proc sustim::switch_array_draw {parameters} {
     set right_edge [expr {$gates * $pitch + $strip / 2 + $strap / 2}]
 
     # BUS HEIGHTS
-    # Buses follow our own strap rule of 1 mA per um (see strap).
+    # Buses follow our own strap rule of 1 mA per um (see strap). Up to
+    # 0.5 mA the source bus is metal1 below the diffusion. Above that it is
+    # a metal2 bus, fed through via1 from a metal1 collector under the
+    # source strips, and the drain bus grows from the diffusion towards the
+    # gate. Neither metal2 bus then widens the core that a tap ring must
+    # enclose, so the ring stays within the kit's 15 um tap reach (LU.2,
+    # LU.3) at any current, and may run under the buses.
     set bus [expr {max(500, 10 * (($current / 1000 + 9) / 10))}]
+    set heavy [expr {$bus > 500}]
     set fit [expr {($bus - 320) / 360 + 1}]
     set vias [expr {min([llength $rows], max($needed, $fit, 1))}]
     set start [expr {([llength $rows] - $vias) / 2}]
@@ -80,7 +87,38 @@ proc sustim::switch_array_draw {parameters} {
     set drain_low [expr {min([lindex $via_rows 0] - 75, $middle - $bus / 2)}]
     set drain_high [expr {max([lindex $via_rows end] + 245, $middle + $bus / 2)}]
     set source_top -340
+    set collector 500
+    set collector_cuts {}
+    if {$heavy} {
+        set drain_low [expr {max($drain_low, $first - 75)}]
+        set drain_high [expr {max($drain_high, $drain_low + $bus)}]
+        set columns [llength [cut_row [+ $left_edge 30] [expr {$right_edge - $left_edge - 60}] 260 60]]
+        set total [cuts_needed $current]
+        set layers [expr {($total + $columns - 1) / $columns}]
+        set collector [expr {max(500, 260 + ($layers - 1) * 320)}]
+        set collector_box [list $left_edge [- $source_top $collector] $right_edge $source_top]
+        set collector_cuts [cut_array $collector_box via1 260 60 {{30 0}}]
+        if {[llength $collector_cuts] < $total} {
+            fail switch_array -current "of [milliamps $current] mA needs $total via1 cuts\
+                under the source strips, but the collector holds [llength $collector_cuts]"
+        }
+    }
     set gate_low [expr {$width + 240}]
+
+    # TAP REACH
+    # Every point of the diffusion must lie within reach of the top or the
+    # bottom side of a ring drawn around the core.
+    set core_low [expr {min(-130, $source_top - $collector)}]
+    set core_high [expr {$width + 550}]
+    set reach 13500
+    if {$core_high - $core_low > 2 * $reach} {
+        set message "makes the core [um [- $core_high $core_low]] um tall, but a tap ring\
+            reaches only [um $reach] um in from each side (LU.2, LU.3)"
+        if {$width + 1390 > 2 * $reach} {
+            fail switch_array -w "of [um $width] um $message; use more fingers"
+        }
+        fail switch_array -current "of [milliamps $current] mA $message"
+    }
 
     # DIFFUSION AND GATES
     set shapes [list [list [dict get $device diff] 0 0 $right $width]]
@@ -104,7 +142,7 @@ proc sustim::switch_array_draw {parameters} {
         if {$index % 2} {
             set bottom [- $first 75]
         } else {
-            set bottom [- $source_top $bus]
+            set bottom [- $source_top $collector]
         }
         lappend shapes [list metal1 [- $centre [/ $strap 2]] $bottom \
             [+ $centre [/ $strap 2]] [+ $last 75]]
@@ -124,19 +162,22 @@ proc sustim::switch_array_draw {parameters} {
     }
 
     # BUSES
-    set source [list $left_edge [- $source_top $bus] $right_edge $source_top]
+    set source [list $left_edge [- $source_top $collector] $right_edge $source_top]
     set gate [list $left_edge $gate_low $right_edge [+ $gate_low 290]]
     set drain [list $left_edge $drain_low $right_edge $drain_high]
     lappend shapes [list metal1 {*}$source] [list metal1 {*}$gate] [list metal2 {*}$drain]
+    set source_layer metal1
+    if {$heavy} {
+        set source [list $left_edge [- $source_top [max $bus $collector]] $right_edge $source_top]
+        set source_layer metal2
+        lappend shapes [list metal2 {*}$source]
+        lappend cuts {*}$collector_cuts
+    }
 
     # N-WELL
     set nwell {}
     if {[dict get $device well]} {
-        set nwell [grow [list 0 0 $right $width] [dict get $device well]]
-        lassign $nwell x1 y1 x2 y2
-        set wide [expr {max(0, ([rule nwell_width] - ($x2 - $x1) + 9) / 10 * 5)}]
-        set tall [expr {max(0, ([rule nwell_width] - ($y2 - $y1) + 9) / 10 * 5)}]
-        set nwell [list [- $x1 $wide] [- $y1 $tall] [+ $x2 $wide] [+ $y2 $tall]]
+        set nwell [nwell_around [list 0 0 $right $width] [dict get $device well]]
         lappend shapes [list nwell {*}$nwell]
     }
 
@@ -152,18 +193,24 @@ proc sustim::switch_array_draw {parameters} {
     set strips [expr {$gates + 1}]
     set drains [expr {$strips / 2}]
     set rowcount [llength $rows]
+    set inner [lmap shape $placed {
+        if {[lindex $shape 0] eq "metal2"} continue
+        set shape
+    }]
     set result [dict create \
         bbox [box_um [extent $placed]] \
+        core [box_um [extent $inner]] \
         diff [box_um [{*}$place [list 0 0 $right $width]]] \
         gate [box_um [{*}$place $gate]] \
         source [box_um [{*}$place $source]] \
+        source_layer $source_layer \
         drain [box_um [{*}$place $drain]] \
         nwell {} \
         pitch [um $pitch] \
         cuts [dict create \
             licon [expr {$strips * $rowcount}] \
             mcon [expr {$strips * $rowcount}] \
-            via1 [expr {$drains * $vias}] \
+            via1 [expr {$drains * $vias + [llength $collector_cuts]}] \
             polycont $gates \
             strip [dict create licon $rowcount mcon $rowcount via1 $vias]]]
     if {$nwell ne ""} {

@@ -9,26 +9,26 @@ namespace eval example {
 # BRIDGE SWITCHES
 proc example::nmos_switch {} {
     set device [sustim::switch_array -type nfet_g5v0d10v5 -w 8 -l 0.5 -fingers 1 -m 6 -x 0 -y 0]
-    sustim::guard_ring -type p -voltage hv -box [dict get $device bbox]
+    sustim::guard_ring -type p -voltage hv -box [dict get $device core]
     return $device
 }
 
 proc example::nmos_switch_double {} {
     set device [sustim::switch_array -type nfet_g5v0d10v5 -w 8 -l 0.5 -fingers 1 -m 6 -x 0 -y 0]
-    set ring [sustim::guard_ring -type p -voltage hv -box [dict get $device bbox]]
+    set ring [sustim::guard_ring -type p -voltage hv -box [dict get $device core]]
     sustim::guard_ring -type n -voltage hv -box [dict get $ring bbox] -well ring
     return $device
 }
 
 proc example::pmos_switch {} {
     set device [sustim::switch_array -type pfet_g5v0d10v5 -w 10 -l 0.5 -fingers 1 -m 12 -x 0 -y 0]
-    sustim::guard_ring -type n -voltage hv -box [dict get $device bbox]
+    sustim::guard_ring -type n -voltage hv -box [dict get $device core]
     return $device
 }
 
 proc example::pmos_switch_double {} {
     set device [sustim::switch_array -type pfet_g5v0d10v5 -w 10 -l 0.5 -fingers 1 -m 12 -x 0 -y 0]
-    set ring [sustim::guard_ring -type n -voltage hv -box [dict get $device bbox] -well fill]
+    set ring [sustim::guard_ring -type n -voltage hv -box [dict get $device core] -well fill]
     sustim::guard_ring -type p -voltage hv -box [dict get $ring bbox]
     return $device
 }
@@ -36,47 +36,47 @@ proc example::pmos_switch_double {} {
 # SMALL DEVICES
 proc example::nmos_small {} {
     set device [sustim::switch_array -type nfet_g5v0d10v5 -w 1 -l 0.5 -fingers 2 -m 1 -x 3 -y -2]
-    sustim::guard_ring -type p -voltage hv -box [dict get $device bbox]
+    sustim::guard_ring -type p -voltage hv -box [dict get $device core]
     return $device
 }
 
 proc example::nmos_odd {} {
     set device [sustim::switch_array -type nfet_g5v0d10v5 -w 2 -l 0.6 -fingers 3 -m 1 -x 0 -y 0]
-    sustim::guard_ring -type p -voltage hv -box [dict get $device bbox]
+    sustim::guard_ring -type p -voltage hv -box [dict get $device core]
     return $device
 }
 
 proc example::pmos_lv {} {
     set device [sustim::switch_array -type pfet_01v8 -w 1 -l 0.5 -fingers 1 -m 1 -x 0 -y 0]
-    sustim::guard_ring -type n -voltage lv -box [dict get $device bbox]
+    sustim::guard_ring -type n -voltage lv -box [dict get $device core]
     return $device
 }
 
 # MINIMUM SIZES
 proc example::nmos_hv_minimum {} {
     set device [sustim::switch_array -type nfet_g5v0d10v5 -w 0.42 -l 0.5 -fingers 2 -m 1 -x 0 -y 0 -gatepin bottom]
-    set ring [sustim::guard_ring -type p -voltage hv -box [dict get $device bbox] -width 0.29]
+    set ring [sustim::guard_ring -type p -voltage hv -box [dict get $device core] -width 0.29]
     sustim::guard_ring -type n -voltage hv -box [dict get $ring bbox] -well ring -width 0.29
     return $device
 }
 
 proc example::pmos_hv_minimum {} {
     set device [sustim::switch_array -type pfet_g5v0d10v5 -w 0.42 -l 0.5 -fingers 1 -m 1 -x 0 -y 0]
-    set ring [sustim::guard_ring -type n -voltage hv -box [dict get $device bbox] -width 0.29]
+    set ring [sustim::guard_ring -type n -voltage hv -box [dict get $device core] -width 0.29]
     sustim::guard_ring -type p -voltage hv -box [dict get $ring bbox] -width 0.29
     return $device
 }
 
 proc example::nmos_lv_minimum {} {
     set device [sustim::switch_array -type nfet_01v8 -w 0.42 -l 0.15 -fingers 3 -m 1 -x 0 -y 0]
-    set ring [sustim::guard_ring -type p -voltage lv -box [dict get $device bbox] -width 0.29]
+    set ring [sustim::guard_ring -type p -voltage lv -box [dict get $device core] -width 0.29]
     sustim::guard_ring -type n -voltage lv -box [dict get $ring bbox] -well ring -width 0.29
     return $device
 }
 
 proc example::pmos_lv_minimum {} {
     set device [sustim::switch_array -type pfet_01v8 -w 0.42 -l 0.15 -fingers 2 -m 2 -x 0 -y 0 -gatepin bottom]
-    set ring [sustim::guard_ring -type n -voltage lv -box [dict get $device bbox] -width 0.29]
+    set ring [sustim::guard_ring -type n -voltage lv -box [dict get $device core] -width 0.29]
     sustim::guard_ring -type p -voltage lv -box [dict get $ring bbox] -width 0.29
     return $device
 }
@@ -84,7 +84,7 @@ proc example::pmos_lv_minimum {} {
 # HEAVY CURRENT
 proc example::nmos_heavy {} {
     set device [sustim::switch_array -type nfet_g5v0d10v5 -w 8 -l 0.5 -fingers 1 -m 6 -x 0 -y 0 -current 6]
-    set ring [sustim::guard_ring -type p -voltage hv -box [dict get $device bbox]]
+    set ring [sustim::guard_ring -type p -voltage hv -box [dict get $device core]]
     sustim::guard_ring -type n -voltage hv -box [dict get $ring bbox] -well ring
     return $device
 }

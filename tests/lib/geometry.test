@@ -13,7 +13,7 @@ lassign [dict get $device diff] left bottom right top
 
 test switch-keys "switch_array returns its boxes and cuts" -body {
     lsort [dict keys $device]
-} -result {bbox cuts diff drain gate nwell pitch source}
+} -result {bbox core cuts diff drain gate nwell pitch source source_layer}
 
 test switch-origin "the origin is the lower-left corner of the diffusion" -body {
     list $left $bottom $top
@@ -156,8 +156,8 @@ test strap-box "a strap runs half its width past both ends" -body {
     sustim::strap -layer metal1 -from {8 1} -to {2 1} -width 1
 } -result {1.5 0.5 8.5 1.5}
 
-test strap-snap "strap edges land on the 5 nm grid" -body {
-    sustim::strap -layer metal2 -from {0 3} -to {0 9} -width 0.333
+test strap-odd-width "a strap of an odd width keeps its edges on the 5 nm grid" -body {
+    sustim::strap -layer metal2 -from {0 3} -to {0 9} -width 0.335
 } -result {-0.165 2.835 0.17 9.17}
 
 fresh_cell geometry_label

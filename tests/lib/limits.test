@@ -26,10 +26,10 @@ foreach {type width length} {
     } -returnCodes error -match glob -result "switch_array: -l *below the minimum*"
 }
 
-test limits-snap-below "a width that snaps to the rule is accepted" -body {
+test limits-snap-below "a width that would snap up to the rule is refused" -body {
     fresh_cell limit_snap
-    dict get [sustim::switch_array -type nfet_01v8 -w 0.4176 -l 0.15 -x 0 -y 0] diff
-} -result {0.0 0.0 0.73 0.42}
+    sustim::switch_array -type nfet_01v8 -w 0.4176 -l 0.15 -x 0 -y 0
+} -returnCodes error -result "switch_array: -w of 0.4176 um is below the minimum of 0.42 um for nfet_01v8"
 
 # SWITCH CURRENT
 # w=1 holds three cuts per strip, and with two fingers the middle drain
