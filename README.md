@@ -17,7 +17,7 @@ The open items are listed in signoff/pending.
 
 ## Library
 
-lib/sustim is loaded in Magic with `package require sustim`. It draws 5 V (and 1.8 V) MOS switch arrays with a multiplier M, high-voltage guard rings, via stacks and straps sized for a current. It uses Magic's own sky130A layers and none of the kit's device generators or cells.
+lib/sustim is loaded in Magic with `package require sustim`. It draws 5 V (and 1.8 V) MOS switch arrays with a multiplier M, high-voltage guard rings, via stacks and straps sized for a current. It uses Magic's own sky130A layers and none of the kit's device generators or cells. doc/library.md is its reference, with every option, what each procedure returns and an example of each, which the library's tests run.
 
 ## Set-up and test
 

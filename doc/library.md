@@ -1,0 +1,158 @@
+# Layout library reference
+
+lib/sustim is a Tcl package for Magic. It paints with Magic's own sky130A layers and calls none of the kit's device generators. Load it with the folder on auto_path:
+
+    lappend auto_path /path/to/sustim/lib
+    package require sustim
+
+Every procedure takes options as `-name value` pairs, checks all of them before it paints anything, and paints relative to the origin of the edit cell. Lengths are in um and currents in mA.
+
+## Rules for values
+
+- Every length and coordinate must lie on the 5 nm grid. A value off the grid is refused, and the message gives the nearest grid point. A difference of up to 0.001 nm counts as floating-point noise and is accepted, so sums of grid values pass.
+- A size below its rule (a gate width, a length, a ring or strap width) is refused before it meets the grid. A value such as 0.4176 um is never rounded up onto a 0.42 um minimum.
+- A current must be positive. Cuts and buses are sized from it, so a zero current is refused like a zero width. A current is kept to the nearest nA.
+- A call with several required options missing names all of them in one message.
+- Every message begins with the procedure's name and the option (for example `switch_array: -w of 0.4176 um is below the minimum of 0.42 um for nfet_01v8`), and the error code is `SUSTIM` followed by the options named.
+
+Cuts are sized at 0.2 mA each or less (licon, mcon, via1 and via2), and wide metal at our own rule of 1 mA per um of width (design review R6 and S4).
+
+Magic extracts no 5 V devices from a cell that `drc(full)` has already checked in the same session. A test that extracts and checks DRC must therefore extract first, or extract in another cell.
+
+## switch_array
+
+Draws a row of MOS gates with shared source and drain diffusion. Strips of diffusion alternate source and drain from the left, each with its own column of contacts and a metal1 strap. The gates are joined by a poly bar and a metal1 gate strap above the diffusion (or below it with `-gatepin bottom`).
+
+| option | unit | default | meaning |
+|---|---|---|---|
+| -type | | required | nfet_g5v0d10v5, pfet_g5v0d10v5, nfet_01v8 or pfet_01v8 |
+| -w | um | required | width of one gate, at least 0.42 |
+| -l | um | required | gate length, at least 0.5 for the 5 V devices and 0.15 for the 1.8 V devices |
+| -fingers | | 1 | gates per unit |
+| -m | | 1 | units, placed in the same row, so the row has fingers x m gates (10000 at most) |
+| -x, -y | um | required | lower left corner of the diffusion |
+| -current | mA | 0.2 | the largest average current through the array, which sizes its cuts and buses |
+| -gatepin | | top | top or bottom, the side of the gate strap |
+
+Each inner strip serves two gates, so the worst strip carries two gates' share of the current. A current that needs more contact rows per strip than the width holds is refused on -current.
+
+Up to 0.5 mA the source bus is metal1 below the diffusion and the drain bus is metal2 across its middle. Above 0.5 mA the source bus is metal2, fed through via1 from a metal1 collector under the source strips, and the drain bus grows from the diffusion towards the gate. Both buses are then sized at 1 mA per um and may reach past the core. Because they are on metal2, a tap ring drawn around the core runs under them, and the ring stays within the kit's latch-up reach of every diffusion (LU.2 and LU.3, 15 um from a tap contact) at any current that the cut rule allows.
+
+The core is refused on -w (or on -current, where the collector makes it tall) when it would be taller than 27 um, because the middle of the diffusion would then be more than 13.5 um from both the top and the bottom side of a ring. A ring of -width up to 2 um around the core reaches every diffusion within that distance. An array that is too wide for this takes more fingers of a smaller -w.
+
+| key | contents |
+|---|---|
+| bbox | box of every shape, buses included |
+| core | box of every shape below metal2, which is what a tap ring's -box must enclose |
+| diff | the diffusion |
+| gate | the metal1 gate strap |
+| source | the source bus, on source_layer |
+| source_layer | metal1 up to 0.5 mA, metal2 above |
+| drain | the metal2 drain bus |
+| nwell | the n-well of a PMOS, empty for an NMOS |
+| pitch | gate pitch, um |
+| cuts | counts of licon, mcon, via1 (drain strips and collector) and polycont, and under strip the licon, mcon and via1 of one drain strip |
+
+Boxes are lists {x1 y1 x2 y2} in um. A 5 V NMOS switch in its own tap ring:
+
+```tcl
+set switch [sustim::switch_array -type nfet_g5v0d10v5 -w 8 -l 0.5 -m 12 -x 0 -y 0 -current 8]
+sustim::guard_ring -type p -voltage hv -box [dict get $switch core]
+```
+
+## guard_ring
+
+Draws a closed tap ring around a box: p+ tap for NMOS, or n+ tap in n-well for PMOS. Every side has tap, li and metal1 over its whole length, with licon and mcon at most 0.5 um apart.
+
+| option | unit | default | meaning |
+|---|---|---|---|
+| -type | | required | p (p+ tap, at VSS) or n (n+ tap in n-well) |
+| -voltage | | required | hv for 5 V devices (mvpsubdiff, mvnsubdiff), lv for 1.8 V devices |
+| -box | um | required | the box that the ring encloses |
+| -width | um | 0.5 | width of the tap, at least 0.29 |
+| -well | | fill | -type n only. fill puts n-well under the whole inside, for PMOS. ring puts n-well under the ring only, for a collector ring around an NMOS ring |
+
+The inner edge of the tap keeps a clearance from -box, so that a device or an inner ring can touch -box.
+
+| ring | clearance, um |
+|---|---|
+| p, hv | 0.43 |
+| p, lv | 0.28 |
+| n, -well fill | 0.28 |
+| n, hv, -well ring | 0.76 |
+| n, lv, -well ring | 0.52 |
+
+| key | contents |
+|---|---|
+| bbox | box of every shape, n-well included |
+| inner | inner edge of the tap |
+| metal | outer edge of the tap and its metal |
+| sides | left, right, bottom and top, the box of each side |
+| nwell | the n-well of an n ring, empty for a p ring |
+| cuts | counts of licon and mcon |
+
+A bridge switch has a double ring, its own-type tap ring inside and an opposite-type collector ring outside (design review R4). The outer ring takes the inner ring's bbox:
+
+```tcl
+set switch [sustim::switch_array -type nfet_g5v0d10v5 -w 8 -l 0.5 -m 12 -x 0 -y 0 -current 8]
+set ring [sustim::guard_ring -type p -voltage hv -box [dict get $switch core]]
+sustim::guard_ring -type n -voltage hv -well ring -box [dict get $ring bbox]
+```
+
+## via_stack
+
+Fills a box with the largest arrays of cuts from one layer up to another, and paints every layer between.
+
+| option | unit | default | meaning |
+|---|---|---|---|
+| -from | | required | poly, psubdiff, nsubdiff, mvpsubdiff, mvnsubdiff, locali, metal1 or metal2 |
+| -to | | required | locali, metal1, metal2 or metal3, above -from |
+| -box | um | required | the box, at least the minimum width and area of every metal in the stack |
+| -current | mA | 0.2 | sizes every level at 0.2 mA a cut; a box that holds too few is refused |
+
+It returns a dictionary of cut counts by level (licon, mcon, via1, via2). A stack from an n tap (nsubdiff or mvnsubdiff) also paints its n-well, 0.18 um (1.8 V) or 0.33 um (5 V) past the box and at least 0.84 um wide. A tap box must have at least 0.07011 um2 (nsd.10b, psd.10b). A stack from source or drain diffusion (ndiff, pdiff, mvndiff or mvpdiff) is refused, because that diffusion needs its gates and a tap within 15 um. switch_array draws those contacts.
+
+```tcl
+sustim::via_stack -from metal1 -to metal3 -box {0 0 4 4} -current 15
+```
+
+## strap
+
+Paints a straight wire between two points, extended by half its width past each end.
+
+| option | unit | default | meaning |
+|---|---|---|---|
+| -layer | | required | metal1, metal2 or metal3 |
+| -from, -to | um | required | end points {x y}, sharing x or y |
+| -width | um | required | at least the layer's minimum width (0.14, 0.14, 0.3) |
+| -current | mA | none | where given, the width must carry it at 1 mA per um |
+
+It returns the box painted. A 15 mA supply strap:
+
+```tcl
+sustim::strap -layer metal2 -from {0 0} -to {40 0} -width 15 -current 15
+```
+
+## label
+
+Puts a label on metal, and makes it a port where -port is given.
+
+| option | unit | default | meaning |
+|---|---|---|---|
+| -layer | | required | locali or metal1 to metal5 |
+| -box | um | required | the label's box, over that layer |
+| -name | | required | one word |
+| -port | | none | port index from 1 |
+
+It returns nothing, and fails if the port was not made (another label under -box).
+
+## Layout script helpers
+
+| procedure | does |
+|---|---|
+| sustim::snap VALUE | returns VALUE in um on the 5 nm grid |
+| sustim::paint_box LAYER BOX | snaps BOX to the grid, paints it and returns it |
+| sustim::new_cell NAME | opens an empty cell NAME, dropping any copy on disk or in memory |
+| sustim::write_cell NAME COMMAND GDS | runs COMMAND, saves NAME and writes GDS, and ends Magic with exit status 1 on any error |
+
+paint_box snaps on purpose, for boxes that a layout script computes. The drawing procedures above never snap.
