@@ -53,13 +53,13 @@ XMGPDRIVEP GPDRIVE GPNAND VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 m=1
 XMGPN GP GPDRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=1
 XMGPP GP GPDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=3
 
-XMGNDRIVEN GNDRIVE GNNOR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 m=1
-XMGNDRIVEP GNDRIVE GNNOR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 m=1
-XMGNN GN GNDRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=1
-XMGNP GN GNDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=2
+XMGNDRIVEN GNDRIVE GNNOR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 m=1
+XMGNDRIVEP GNDRIVE GNNOR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 m=2
+XMGNN GN GNDRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4.5 m=2
+XMGNP GN GNDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=4
 
 * SWITCHES
 XMPSW E GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 m=12
-XMNSW E GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 m=6
+XMNSW E GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 m=12
 
 .ends sustim_leg

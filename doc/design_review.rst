@@ -1,7 +1,7 @@
 Design review
 =============
 
-The release 1 plan was reviewed before design work by reviewers who had only the statement of work, the plan, the specification table and the sign-off documentation. Each finding below was worked as a concrete failing case, and the plan was changed before design began. No limit was changed. A second review read the plan and the specification without simulating, and its cases are S1 to S5.
+The release 1 plan was reviewed before design work by reviewers who had only the statement of work, the plan, the specification table and the sign-off documentation. Each finding below was worked as a concrete failing case, and the plan was changed before design began. No limit was changed. A second review read the plan and the specification without simulating, and its cases are S1 to S5. A third review of the changed plan found T1 to T3.
 
 The last column names the test or run that covers a finding, or the later step of release 1 that will.
 
@@ -33,7 +33,7 @@ The last column names the test or run that covers a finding, or the later step o
      - Dead times pull an electrode below VSS. At phase-2 edges E1 reached -0.5 to -0.66 V, with milliamperes through the drain junction for the dead time.
      - medium
      - Every bridge switch sits in a double ring (own-type tap ring, opposite-type collector ring at its rail). Logic and level shifters are 20 um or more from the switches. The dead time is kept at 5 to 15 ns at load 3.
-     - sustim_leg layout (double rings, 20 um spacing); own dead-time rows at both temperature extremes, 5.6 to 17.1 ns, so above 15 ns at ss, 125 C; guard-ring rule script and dead-time bench at load 3 (step 2)
+     - sustim_leg layout (double rings, 20 um spacing); own dead-time rows at both temperature extremes, 5.3 to 17.2 ns since the 96 um NMOS (doc/channel.md), so above 15 ns at ss, 125 C; guard-ring rule script and dead-time bench at load 3 (step 2)
    * - R5
      - With VDDH up and VDDL absent, a cross-coupled level shifter sat at 1.1 to 1.4 V on its weak node and the inverter reading it drew 20 to 75 uA.
      - medium
@@ -52,7 +52,7 @@ The last column names the test or run that covers a finding, or the later step o
    * - R8
      - The 48 um low-side NMOS leaks 0.65 nA/um at 125 C and 5.5 V, so the leakage stretch row (10 nA) misses at ff_hot.
      - low
-     - None. It is a stretch row, measured, printed and listed as unmet.
+     - None. It is a stretch row, measured, printed and listed as unmet. The 96 um NMOS of T2 roughly doubles the NMOS part of that leakage.
      - leakage bench (step 2)
    * - R9
      - At load 3 the two switches in series (82 to 112 Ohm) are as large as Rs, so E0 reaches 3.8 V and the efficiency is near 48%.
@@ -63,7 +63,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The row vrest names no duty, and the step per PWM pulse grows with the duty. At duty 0.4 and 5.5 V one pulse moves Vcdl by about 110 mV, so a loop that dithers by one pulse cannot hold 75 mV, and a bench run only at duty 0.2 would not show it.
      - high
      - Not built yet. The calibration step must give phase 2 its own duty, held at 0.2, and run the calibration bench at the highest duty as well.
-     - listed in signoff/pending (review:vrest_high_duty)
+     - the reason of the pending row sustim:spec:vrest; the own row vrest_duty_high (duty 0.8 on load 3) is added with the calibration bench (step 4)
    * - S2
      - The locked corners move VDDH and VDDL together, so a cross-coupled shifter is never run at 5.5 V with 1.62 V, where its PMOS loads are strongest against its weakest inputs.
      - medium
@@ -73,7 +73,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The comparator's own level shifters for enable and strobe are not held by the VDDL-presence detector, so with VDDL absent they can draw tens of microamperes and enable the preamplifier.
      - medium
      - Not built yet. The detector's output must also hold the comparator's shifters, and the powerup bench must run on sustim_stimulator as well.
-     - listed in signoff/pending (review:comparator_powerup)
+     - the reasons of the pending rows unbuilt:cell:sustim_comparator and unbuilt:cell:sustim_stimulator
    * - S4
      - The bridge straps were sized for the average current at duty 0.2 (6 mA at load 3). At duty 0.8 and 5.5 V the shared VDDH strap carries about 15 mA averaged over a 400 us cycle, so 30 cuts would each carry 0.5 mA.
      - medium
@@ -83,4 +83,19 @@ The last column names the test or run that covers a finding, or the later step o
      - The short calibration bench judged cycles 8 to 10 while the locked row vrest covers cycles 8 to 12.
      - medium
      - Not built yet. The calibration bench must run 12 cycles and take the largest abs(V_rest) over cycles 8 to 12.
-     - listed in signoff/pending (review:vrest_cycles)
+     - the reason of the pending row sustim:spec:vrest
+   * - T1
+     - The time budget left out the flipped-sign fault. Under that fault N2 runs to 63 within five cycles, so each fault run is about 6 minutes, and the fault runs all nine items of the calibration row. The budget came to 126 to 150 minutes on one core, over 60 minutes on two cores.
+     - high
+     - The budget was recomputed (151 minutes on one core, about 30 on this 8-core machine, about 80 on two cores as an open risk). Simulator settings that move the figures are not used. Fewer extracted devices and slower input edges are the levers. One calibration run at N2 = 63 and one CI run held to two cores are timed before the calibration bench is frozen.
+     - .ci/run prints the wall time of signoff run; the timed runs are written into the reason of the pending row sustim:spec:vrest (step 4)
+   * - T2
+     - At load 3 and phase-1 duty 0.6 to 0.8, Cdl discharges through both low-side switches in every off-time, so E1 sits below VSS for whole off-times. With the 48 um NMOS a bare bridge at ff, 125 C put E1 at -0.55 V, with 1.2 mA through the drain junction and 31 nC per cycle.
+     - medium
+     - The low-side NMOS is doubled to 96 um, which gave -0.41 V, 53 uA and 4.7 nC per cycle in the review's same run. Its driver is scaled with it. The collector rings and their straps are 2 um wide, for 2 mA at our rule of 1 mA per um. A dead-time bench runs a whole cycle at duty 0.8 and load 3, at ff_hot and at ss, 125 C.
+     - cells/sustim_leg.spice (XMNSW, 12 units of 8 um) and the leg layout, matched by lvs in signoff run; dead-time rows and efficiency before and after in doc/channel.md; the dead-time bench (pending row unbuilt:bench:deadtime, step 2)
+   * - T3
+     - The offset row ran at tt only, while every row binds at tt and two extreme corners, and the loop's margin is thinnest at ff_hot.
+     - medium
+     - The locked row offset now runs 40 samples at each of tt, ss_cold and ff_hot, and the budget counts them.
+     - the row offset of the copied limits file (corners tt, ss_cold, ff_hot); pending row sustim:spec:offset until the comparator is built (step 3)

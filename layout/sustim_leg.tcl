@@ -12,6 +12,7 @@ namespace eval leg {
     variable separation 20.0     ;# logic to bridge switches (design review R4)
     variable switch_current 8.0  ;# average per switch, mA
     variable rail_current 15.0   ;# VDDH, VSS and E at duty 0.8 (review case S4)
+    variable collector 2.0       ;# mA injected, and um of collector ring and strap (review T2)
     variable models {
         sky130_fd_pr__pfet_01v8 {pfet_01v8 lv p}
         sky130_fd_pr__nfet_01v8 {nfet_01v8 lv n}
@@ -220,17 +221,18 @@ proc leg::assign_tracks {spans} {
 # drain bus. Two rings follow: own-type tap ring, then the opposite-type
 # collector ring at the other rail (design review R4).
 proc leg::switch_stack {device x y gatepin} {
+    variable collector
     set shape [array $device $x $y $gatepin]
     lassign [dict get $shape gate] gx1 gy1 gx2 gy2
     set extension [list [expr {$gx1 - 2.6}] $gy1 $gx1 $gy2]
     sustim::paint_box metal1 $extension
-    set inside [union [list [dict get $shape bbox] $extension]]
+    set inside [union [list [dict get $shape core] $extension]]
     if {[dict get $device polarity] eq "p"} {
         set inner [sustim::guard_ring -type n -voltage hv -well fill -box $inside]
-        set outer [sustim::guard_ring -type p -voltage hv -box [dict get $inner bbox]]
+        set outer [sustim::guard_ring -type p -voltage hv -width $collector -box [dict get $inner bbox]]
     } else {
         set inner [sustim::guard_ring -type p -voltage hv -box $inside]
-        set outer [sustim::guard_ring -type n -voltage hv -well ring -box [dict get $inner bbox]]
+        set outer [sustim::guard_ring -type n -voltage hv -well ring -width $collector -box [dict get $inner bbox]]
     }
     dict set shape extension $extension
     dict set shape inner $inner
@@ -246,6 +248,7 @@ proc leg::draw {} {
     variable separation
     variable switch_current
     variable rail_current
+    variable collector
 
     set devices [orient [read_devices $schematic]]
     set switches [dict create]
@@ -253,12 +256,6 @@ proc leg::draw {} {
         set device [dict get $devices $name]
         if {[dict get $device drain] eq "E"} {
             dict set devices $name current $switch_current
-
-            # Each 8 um NMOS unit is drawn as two 4 um fingers, so that
-            # both switches are as wide as the electrode strap needs.
-            if {[dict get $device polarity] eq "n"} {
-                dict set devices $name fingers 2
-            }
             dict set switches [dict get $device polarity] $name
         }
     }
@@ -456,27 +453,18 @@ proc leg::draw {} {
     sustim::via_stack -from metal2 -to metal3 -box [list $ex1 $ny1 $ex2 $ny2]
     set electrode [list $ex1 [expr {$ny2 + 0.5}] $ex2 [expr {$py1 - 0.5}]]
 
-    # SUPPLY PADS
-    # Each switch source bus gets a metal2 pad over it for its rail's
-    # current. A drain bus sized for a large current can be taller than the
-    # diffusion, so the pad stops short of it.
-    set pads [dict create]
-    foreach polarity {p n} {
-        lassign [dict get $stacks $polarity source] sx1 sy1 sx2 sy2
-        lassign [dict get $stacks $polarity drain] - dy1 - dy2
-        if {$polarity eq "p"} {
-            set sy1 [expr {max($sy1, $dy2 + 0.4)}]
-        } else {
-            set sy2 [expr {min($sy2, $dy1 - 0.4)}]
-        }
-        set pad [lmap value [list $sx1 $sy1 $sx2 $sy2] {sustim::snap $value}]
-        sustim::via_stack -from metal1 -to metal2 -box $pad -current $rail_current
-        dict set pads $polarity $pad
-    }
-
     # RAILS
-    set top [expr {max([lindex [dict get $stacks p outer bbox] 3], [lindex [dict get $rings hvp bbox] 3], [lindex [dict get $rings lvp bbox] 3]) + 1.0}]
-    set bottom [expr {min([lindex [dict get $stacks n outer bbox] 1], [lindex [dict get $rings hvn bbox] 1], [lindex [dict get $rings lvn bbox] 1]) - 1.0}]
+    # A switch's metal2 source bus runs out over its rings, so the rails
+    # clear the whole stack.
+    foreach polarity {p n} {
+        if {[dict get $stacks $polarity source_layer] ne "metal2"} {
+            error "sustim_leg: the $polarity switch source bus is not on metal2"
+        }
+        set stack [dict get $stacks $polarity]
+        dict set stacks $polarity extent [union [list [dict get $stack bbox] [dict get $stack outer bbox]]]
+    }
+    set top [expr {max([lindex [dict get $stacks p extent] 3], [lindex [dict get $rings hvp bbox] 3], [lindex [dict get $rings lvp bbox] 3]) + 1.0}]
+    set bottom [expr {min([lindex [dict get $stacks n extent] 1], [lindex [dict get $rings hvn bbox] 1], [lindex [dict get $rings lvn bbox] 1]) - 1.0}]
     set right [expr {[lindex [dict get $stacks p outer bbox] 2] + 1.5}]
     set left_hv [lindex [dict get $rings hvp bbox] 0]
     set lvp [dict get $rings lvp bbox]
@@ -496,28 +484,33 @@ proc leg::draw {} {
     drop [dict get $stacks n inner sides bottom] $vss
 
     # switch sources to rails, on metal2 and metal3 for the rail current
-    lassign [dict get $pads p] sx1 sy1 sx2 sy2
+    # The metal3 stops 0.5 um short of the drain bus, since the electrode
+    # strap above that bus is metal3 too (met3.3d).
+    lassign [dict get $stacks p source] sx1 sy1 sx2 sy2
     set high [list $sx1 $sy1 $sx2 [expr {$top + 1.2}]]
-    lassign [dict get $pads n] sx1 sy1 sx2 sy2
+    set high_top [list $sx1 [expr {max($sy1, [lindex [dict get $stacks p drain] 3] + 0.5)}] $sx2 [expr {$top + 1.2}]]
+    lassign [dict get $stacks n source] sx1 sy1 sx2 sy2
     set low [list $sx1 [expr {$bottom - 1.2}] $sx2 $sy2]
-    foreach strip [list $high $low] {
+    set low_top [list $sx1 [expr {$bottom - 1.2}] $sx2 [expr {min($sy2, [lindex [dict get $stacks n drain] 1] - 0.5)}]]
+    foreach strip [list $high $low] upper [list $high_top $low_top] {
         if {([lindex $strip 2] - [lindex $strip 0]) * 2 < $rail_current} {
             error "sustim_leg: the supply strip is too narrow for $rail_current mA"
         }
-        set strip [lmap value $strip {sustim::snap $value}]
         sustim::paint_box metal2 $strip
-        sustim::via_stack -from metal2 -to metal3 -box $strip -current $rail_current
+        sustim::via_stack -from metal2 -to metal3 -box [lmap value $upper {sustim::snap $value}] -current $rail_current
     }
 
     # collector rings, on metal2 columns outside the stacks
     lassign [dict get $stacks p outer sides left] cx1 cy1 cx2 cy2
     set column [expr {($cx1 + $cx2) / 2}]
-    via metal1 metal2 $column [expr {$cy2 - 1.0}] 0.32 1.0
-    vertical metal2 $column $bottom [expr {$cy2 - 0.5}] 0.32
+    set tap [list $cx1 [expr {$cy2 - $collector}] $cx2 $cy2]
+    sustim::via_stack -from metal1 -to metal2 -box [lmap value $tap {sustim::snap $value}] -current $collector
+    vertical metal2 $column $bottom $cy2 $collector
     lassign [dict get $stacks n outer sides right] cx1 cy1 cx2 cy2
     set column [expr {($cx1 + $cx2) / 2}]
-    via metal1 metal2 $column [expr {$cy1 + 1.0}] 0.32 1.0
-    vertical metal2 $column [expr {$cy1 + 0.5}] $top 0.32
+    set tap [list $cx1 $cy1 $cx2 [expr {$cy1 + $collector}]]
+    sustim::via_stack -from metal1 -to metal2 -box [lmap value $tap {sustim::snap $value}] -current $collector
+    vertical metal2 $column $cy1 $top $collector
 
     # LABELS
     set ports {EN POL E VDDH VDDL VSS}
@@ -527,9 +520,9 @@ proc leg::draw {} {
             -box [lmap value [list -2.17 [expr {$y - 0.17}] -1.5 [expr {$y + 0.17}]] {sustim::snap $value}]
     }
     sustim::label -layer metal3 -name E -port 3 -box [lmap value $electrode {sustim::snap $value}]
-    sustim::label -layer metal3 -name VDDH -port 4 -box [lmap value $high {sustim::snap $value}]
+    sustim::label -layer metal3 -name VDDH -port 4 -box [lmap value $high_top {sustim::snap $value}]
     sustim::label -layer metal2 -name VDDL -port 5 -box [lmap value $vddl {sustim::snap $value}]
-    sustim::label -layer metal3 -name VSS -port 6 -box [lmap value $low {sustim::snap $value}]
+    sustim::label -layer metal3 -name VSS -port 6 -box [lmap value $low_top {sustim::snap $value}]
 }
 
 # A ring side reaches a rail on a metal2 strap over its whole length.
