@@ -18,7 +18,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The calibration bench did not fit the CI time. One 500 us cycle of an unextracted channel took 20 to 34 s on one core at a 5 ns tran step, and 18 calibration runs came to 90 to 130 min.
      - high
      - Long benches use a tran step of 100 ns or more, each compared once with a ten times smaller step. The controller clock is digital only, no vectors are saved and extraction is capacitance only. The seconds per PWM period of the extracted channel are measured before the calibration bench is written.
-     - efficiency bench prints seconds_per_period (0.28 s alone on one core, over the 0.25 s assumed, see doc/channel.md); step comparison in tests/test_efficiency.sh --step; calibration timing with the stimulator (step 4)
+     - efficiency bench prints seconds_per_period (0.27 to 0.28 s alone on one core with the 96 um NMOS, over the 0.25 s first assumed, see doc/channel.md); step comparison in tests/test_efficiency.sh --step; calibration timing with the stimulator (step 4)
    * - R2
      - The offset budget took one device's mismatch as the pair's. With the first sizes 3 sigma came to 6.6 to 8.7 mV, over 10 mV for about 15% of 40-sample seeds.
      - high
