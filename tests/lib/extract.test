@@ -42,10 +42,8 @@ foreach {name type w l fingers m current gatepin expected} {
 } {
     test extract-$name "$name extracts as [lindex $expected 0]" -body {
         fresh_cell extract_$name
-        set device [sustim::switch_array -type $type -w $w -l $l -fingers $fingers -m $m \
-            -x 0 -y 0 -current $current -gatepin $gatepin]
-        sustim::guard_ring -type [expr {$type eq "nfet_g5v0d10v5" ? "p" : "n"}] -voltage hv \
-            -box [dict get $device core]
+        array_in_ring -type $type -w $w -l $l -fingers $fingers -m $m \
+            -x 0 -y 0 -current $current -gatepin $gatepin
         device_summary [extracted_devices]
     } -result $expected
 }

@@ -20,6 +20,17 @@ proc painted_layers {} {
     return $layers
 }
 
+# ARRAYS IN RINGS
+# An array in the tap ring of its own type, drawn around its core.
+proc array_in_ring {args} {
+    set device [sustim::switch_array {*}$args]
+    set type [dict get $args -type]
+    set ring [expr {[string match n* $type] ? "p" : "n"}]
+    set voltage [expr {[string match *g5v0d10v5 $type] ? "hv" : "lv"}]
+    sustim::guard_ring -type $ring -voltage $voltage -box [dict get $device core]
+    return $device
+}
+
 # MAGIC DRC
 proc drc_errors {} {
     drc on

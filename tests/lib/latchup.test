@@ -1,15 +1,5 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
-# An array in the tap ring of its own type, drawn around its core.
-proc array_in_ring {args} {
-    set device [sustim::switch_array {*}$args]
-    set type [dict get $args -type]
-    set ring [expr {[string match n* $type] ? "p" : "n"}]
-    set voltage [expr {[string match *g5v0d10v5 $type] ? "hv" : "lv"}]
-    sustim::guard_ring -type $ring -voltage $voltage -box [dict get $device core]
-    return $device
-}
-
 # ARRAYS AT HIGH CURRENT
 # The first review's nine arrays, which broke LU.2 or LU.3 when their
 # buses pushed the ring away from the diffusion.
