@@ -6,227 +6,23 @@ namespace eval leg {
     variable schematic [file join $root cells sustim_leg.spice]
 
     variable rails {VDDH VDDL VSS}
-    variable slot 0.7            ;# pitch of vertical metal2 wires
-    variable track 0.7           ;# pitch of metal3 tracks in the channel
-    variable gap 0.9             ;# between neighbours in a row
     variable separation 20.0     ;# logic to bridge switches (design review R4)
     variable switch_current 8.0  ;# average per switch, mA
     variable rail_current 15.0   ;# VDDH, VSS and E at duty 0.8 (review case S4)
     variable collector 2.0       ;# mA injected, and um of collector ring and strap (review T2)
-    variable models {
-        sky130_fd_pr__pfet_01v8 {pfet_01v8 lv p}
-        sky130_fd_pr__nfet_01v8 {nfet_01v8 lv n}
-        sky130_fd_pr__pfet_g5v0d10v5 {pfet_g5v0d10v5 hv p}
-        sky130_fd_pr__nfet_g5v0d10v5 {nfet_g5v0d10v5 hv n}
-    }
-}
-
-# SCHEMATIC
-proc leg::read_devices {path} {
-    variable models
-    set handle [open $path]
-    set text [string map [list "\n+" " "] [read $handle]]
-    close $handle
-
-    set devices [dict create]
-    set inside 0
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} [string trim $line]]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq "sustim_leg"} {
-            set inside 1
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-        }
-        if {!$inside || ![string match x* $first]} {
-            continue
-        }
-        lassign $words name drain gate source body model
-        if {![dict exists $models $model]} {
-            error "sustim_leg: $name uses $model, which the layout does not draw"
-        }
-        lassign [dict get $models $model] type voltage polarity
-        set device [dict create type $type voltage $voltage polarity $polarity \
-            drain $drain gate $gate source $source body $body m 1]
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^(\w+)=([0-9.eE+-]+)$} $word -> key value]} {
-                error "sustim_leg: $name has a parameter \"$word\" that is not key=number"
-            }
-            dict set device [string tolower $key] $value
-        }
-        foreach key {w l} {
-            if {![dict exists $device $key]} {
-                error "sustim_leg: $name has no [string toupper $key]"
-            }
-        }
-        dict set devices $name $device
-    }
-    if {![dict size $devices]} {
-        error "sustim_leg: no devices found in $path"
-    }
-    return $devices
-}
-
-# A source on a rail is strapped to its ring, so put the rail on the source side.
-proc leg::orient {devices} {
-    variable rails
-    dict for {name device} $devices {
-        dict with device {}
-        if {$drain in $rails && $source ni $rails} {
-            dict set devices $name drain $source
-            dict set devices $name source $drain
-        }
-    }
-    return $devices
-}
-
-# GEOMETRY
-proc leg::shift {box dx dy} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-proc leg::union {boxes} {
-    lassign [lindex $boxes 0] x1 y1 x2 y2
-    foreach box [lrange $boxes 1 end] {
-        lassign $box left bottom right top
-        set x1 [expr {min($x1, $left)}]
-        set y1 [expr {min($y1, $bottom)}]
-        set x2 [expr {max($x2, $right)}]
-        set y2 [expr {max($y2, $top)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-proc leg::array {device x y gatepin} {
-    set fingers 1
-    dict with device {}
-    return [sustim::switch_array -type $type -w [expr {$w / $fingers}] -l $l -fingers $fingers -m $m \
-        -x $x -y $y -gatepin $gatepin -current [expr {[dict exists $device current] ? $current : 0.2}]]
-}
-
-# Devices are drawn once at the origin in a scratch cell to learn their shapes.
-proc leg::measure {devices} {
-    sustim::new_cell sustim_scratch
-    set shapes [dict create]
-    dict for {name device} $devices {
-        set gatepin [expr {[dict get $device polarity] eq "p" ? "bottom" : "top"}]
-        dict set shapes $name [array $device 0 0 $gatepin]
-    }
-    return $shapes
-}
-
-# WIRES
-proc leg::via {from to x y {width 0.32} {height 0.32}} {
-    set box [list [expr {$x - $width / 2}] [expr {$y - $height / 2}] \
-        [expr {$x + $width / 2}] [expr {$y + $height / 2}]]
-    sustim::via_stack -from $from -to $to -box [lmap value $box {sustim::snap $value}]
-}
-
-# A bare via2 on the crossing of a column and a track, which give its
-# metal2 and metal3 enclosures.
-proc leg::via2_at {x y} {
-    sustim::paint_box via2 [list [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
-}
-
-proc leg::vertical {layer x y1 y2 {width 0.3}} {
-    sustim::paint_box $layer [list [expr {$x - $width / 2}] [expr {min($y1, $y2)}] \
-        [expr {$x + $width / 2}] [expr {max($y1, $y2)}]]
-}
-
-proc leg::horizontal {layer y x1 x2 {width 0.34}} {
-    sustim::paint_box $layer [list [expr {min($x1, $x2)}] [expr {$y - $width / 2}] \
-        [expr {max($x1, $x2)}] [expr {$y + $width / 2}]]
-}
-
-# LOGIC PLACEMENT
-# Devices of one voltage go in two rows, PMOS above the channel with their
-# gates facing down and NMOS below with gates facing up. Every pin drops to
-# the channel on its own metal2 column, so no two columns share an x.
-proc leg::place_block {devices shapes names cursor} {
-    variable rails
-    variable slot
-    variable gap
-
-    set ends [dict create p $cursor n $cursor]
-    set placed [dict create]
-    set pins {}
-    foreach name $names {
-        set device [dict get $devices $name]
-        set shape [dict get $shapes $name]
-        set row [dict get $device polarity]
-        lassign [dict get $shape bbox] bx1 by1 bx2 by2
-        lassign [dict get $shape gate] gx1 - gx2
-        lassign [dict get $shape drain] rx1 - rx2
-
-        # leftmost origin that clears the row and the last column
-        set x [expr {[dict get $ends $row] - $bx1}]
-        set gate_low [expr {$gx1 + 0.17}]
-        set drain_low [expr {$rx1 + 0.17}]
-        set need [expr {$cursor - min($gate_low, $drain_low)}]
-        set x [expr {max($x, $need)}]
-
-        set columns {}
-        set gate_x [expr {max($x + $gate_low, $cursor)}]
-        set drain_x [expr {max($x + $drain_low, $gate_x + $slot)}]
-        if {$drain_x > $x + $rx2 - 0.17} {
-            error "sustim_leg: $name is too narrow for its gate and drain columns"
-        }
-        lappend columns [list [dict get $device gate] gate $gate_x $row $name]
-        lappend columns [list [dict get $device drain] drain $drain_x $row $name]
-        set right [expr {$x + $bx2}]
-        if {[dict get $device source] ni $rails} {
-            set riser [expr {max($right + 0.45, $drain_x + $slot)}]
-            lappend columns [list [dict get $device source] source $riser $row $name]
-            set right [expr {$riser + 0.3}]
-        }
-        lappend pins {*}$columns
-        set cursor [expr {[lindex $columns end 2] + $slot}]
-        dict set ends $row [expr {$right + $gap}]
-        dict set placed $name $x
-    }
-    return [list $placed $pins [expr {max([dict get $ends p], [dict get $ends n], $cursor)}]]
-}
-
-# TRACKS
-# Left-edge assignment of each net's span to the lowest free track.
-proc leg::assign_tracks {spans} {
-    variable slot
-    set order [lsort -real -index 1 $spans]
-    set tracks {}
-    set assigned [dict create]
-    foreach span $order {
-        lassign $span net left right
-        set index 0
-        foreach end $tracks {
-            if {$end + $slot <= $left} {
-                break
-            }
-            incr index
-        }
-        if {$index == [llength $tracks]} {
-            lappend tracks $right
-        } else {
-            lset tracks $index $right
-        }
-        dict set assigned $net $index
-    }
-    return [list $assigned [llength $tracks]]
 }
 
 # BRIDGE SWITCH
 # The gate strap runs on past the device so that its via lands outside the
 # drain bus. Two rings follow: own-type tap ring, then the opposite-type
 # collector ring at the other rail (design review R4).
-proc leg::switch_stack {device x y gatepin} {
+proc leg::switch_stack {device x y} {
     variable collector
-    set shape [array $device $x $y $gatepin]
+    set shape [sustim::device_array $device $x $y]
     lassign [dict get $shape gate] gx1 gy1 gx2 gy2
     set extension [list [expr {$gx1 - 2.6}] $gy1 $gx1 $gy2]
     sustim::paint_box metal1 $extension
-    set inside [union [list [dict get $shape core] $extension]]
+    set inside [sustim::union_boxes [list [dict get $shape core] $extension]]
     if {[dict get $device polarity] eq "p"} {
         set inner [sustim::guard_ring -type n -voltage hv -well fill -box $inside]
         set outer [sustim::guard_ring -type p -voltage hv -width $collector -box [dict get $inner bbox]]
@@ -244,13 +40,12 @@ proc leg::switch_stack {device x y gatepin} {
 proc leg::draw {} {
     variable schematic
     variable rails
-    variable track
     variable separation
     variable switch_current
     variable rail_current
     variable collector
 
-    set devices [orient [read_devices $schematic]]
+    set devices [sustim::orient_devices [sustim::read_devices $schematic sustim_leg] $rails]
     set switches [dict create]
     foreach name [dict keys $devices] {
         set device [dict get $devices $name]
@@ -262,156 +57,27 @@ proc leg::draw {} {
     if {[dict size $switches] != 2} {
         error "sustim_leg: expected one PMOS and one NMOS switch on E, found [dict values $switches]"
     }
-    set shapes [measure $devices]
+
+    # SWITCH SHAPES
+    sustim::new_cell sustim_scratch
+    set shapes [dict create]
     dict for {polarity name} $switches {
-        set gatepin [expr {$polarity eq "p" ? "bottom" : "top"}]
-        dict set shapes $name [switch_stack [dict get $devices $name] 0 0 $gatepin]
+        dict set shapes $name [switch_stack [dict get $devices $name] 0 0]
     }
     sustim::new_cell sustim_leg
     cellname delete sustim_scratch
 
-    # BLOCKS
-    set cursor 0.0
-    set xs [dict create]
-    set pins {}
-    set blocks {}
-    foreach voltage {lv hv} {
-        set names {}
-        dict for {name device} $devices {
-            if {[dict get $device voltage] eq $voltage && $name ni [dict values $switches]} {
-                lappend names $name
-            }
-        }
-        set start $cursor
-        lassign [place_block $devices $shapes $names $cursor] placed columns cursor
-        set xs [dict merge $xs $placed]
-        lappend pins {*}$columns
-        lappend blocks $voltage $names $start $cursor
-        set cursor [expr {$cursor + 4.0}]
-    }
-    set logic_right [expr {$cursor - 4.0}]
-    set switch_x [expr {$logic_right + $separation}]
-
-    # EXITS
+    # LOGIC
     set exits [dict create EN left POL left]
     dict for {polarity name} $switches {
         dict set exits [dict get $devices $name gate] right
     }
-
-    # SPANS
-    set nets [dict create]
-    foreach pin $pins {
-        dict lappend nets [lindex $pin 0] [lindex $pin 2]
-    }
-    set spans {}
-    dict for {net columns} $nets {
-        set left [tcl::mathfunc::min {*}$columns]
-        set right [tcl::mathfunc::max {*}$columns]
-        if {[dict exists $exits $net]} {
-            if {[dict get $exits $net] eq "left"} {
-                set left -2.0
-            } else {
-                set right [expr {$switch_x + 1.6}]
-            }
-        } elseif {[llength $columns] < 2} {
-            error "sustim_leg: net $net reaches the channel at one pin only"
-        }
-        lappend spans [list $net $left $right]
-    }
-    lassign [assign_tracks $spans] track_of count
-    puts "sustim_leg: [llength $pins] columns, $count tracks"
-
-    # ROWS AND RINGS
-    # Rows hang off the channel edges; the channel height follows the tracks.
-    set channel_low 0.0
-    set channel_high [expr {$channel_low + 0.6 + $count * $track}]
-    set rings [dict create]
-    foreach {voltage names start end} $blocks {
-        foreach polarity {n p} {
-            set boxes {}
-            foreach name $names {
-                set device [dict get $devices $name]
-                if {[dict get $device polarity] ne $polarity} {
-                    continue
-                }
-                lassign [dict get $shapes $name diff] - dy1 - dy2
-                lassign [dict get $shapes $name bbox] - by1 - by2
-                if {$polarity eq "n"} {
-                    set y [expr {$channel_low - 1.8 - $by2}]
-                } else {
-                    set y [expr {$channel_high + 1.8 - $by1}]
-                }
-                dict set devices $name y $y
-                lappend boxes [shift [dict get $shapes $name bbox] [dict get $xs $name] $y]
-            }
-            if {![llength $boxes]} {
-                continue
-            }
-            set type [expr {$polarity eq "n" ? "p" : "n"}]
-            set ring [sustim::guard_ring -type $type -voltage $voltage -box [union $boxes]]
-            dict set rings $voltage$polarity $ring
-        }
-    }
-
-    # DEVICES
-    dict for {name x} $xs {
-        set device [dict get $devices $name]
-        set gatepin [expr {[dict get $device polarity] eq "p" ? "bottom" : "top"}]
-        dict set placed $name [array $device $x [dict get $device y] $gatepin]
-    }
-
-    # RAIL STRAPS
-    # Each rail source is strapped on metal1 straight to its ring.
-    foreach name [dict keys $placed] {
-        set device [dict get $devices $name]
-        if {[dict get $device source] ni $rails} {
-            continue
-        }
-        set ring [dict get $rings [dict get $device voltage][dict get $device polarity]]
-        lassign [dict get $placed $name source] sx1 sy1 sx2 sy2
-        lassign [dict get $ring inner] ix1 iy1 ix2 iy2
-        if {[dict get $device polarity] eq "p"} {
-            sustim::paint_box metal1 [list $sx1 $sy1 $sx2 [expr {$iy2 + 0.2}]]
-        } else {
-            sustim::paint_box metal1 [list $sx1 [expr {$iy1 - 0.2}] $sx2 $sy2]
-        }
-    }
-
-    # COLUMNS
-    set track_y [dict create]
-    dict for {net index} $track_of {
-        dict set track_y $net [expr {$channel_low + 0.65 + $index * $track}]
-    }
-    foreach pin $pins {
-        lassign $pin net kind x row name
-        set shape [dict get $placed $name]
-        set y [dict get $track_y $net]
-        switch $kind {
-            gate {
-                lassign [dict get $shape gate] - gy1 - gy2
-                set start [expr {($gy1 + $gy2) / 2}]
-                via metal1 metal2 $x $start 0.32 [expr {$gy2 - $gy1}]
-            }
-            drain {
-                lassign [dict get $shape drain] - ry1 - ry2
-                set start [expr {$row eq "p" ? $ry1 + 0.1 : $ry2 - 0.1}]
-            }
-            source {
-                lassign [dict get $shape source] sx1 sy1 sx2 sy2
-                sustim::paint_box metal1 [list $sx2 $sy1 [expr {$x + 0.16}] $sy2]
-                set start [expr {($sy1 + $sy2) / 2}]
-                via metal1 metal2 $x $start 0.32 [expr {min(0.5, $sy2 - $sy1)}]
-            }
-        }
-        vertical metal2 $x $start [expr {$y + ($y > $start ? 0.2 : -0.2)}]
-        via2_at $x $y
-    }
-
-    # TRACKS
-    foreach span $spans {
-        lassign $span net left right
-        horizontal metal3 [dict get $track_y $net] [expr {$left - 0.17}] [expr {$right + 0.17}]
-    }
+    set rows [sustim::device_rows -schematic $schematic -subcircuit sustim_leg -rails $rails \
+        -skip [dict values $switches] -exits $exits -reach [expr {$separation + 1.6}]]
+    set rings [dict get $rows rings]
+    set track_y [dict get $rows tracks]
+    lassign [dict get $rows channel] channel_low channel_high
+    set switch_x [expr {[dict get $rows right] + $separation}]
 
     # SWITCHES
     set stacks [dict create]
@@ -425,7 +91,7 @@ proc leg::draw {} {
         } else {
             set y [expr {$channel_low - 0.4 - $oy2}]
         }
-        set stack [switch_stack [dict get $devices $name] $x $y [expr {$polarity eq "p" ? "bottom" : "top"}]]
+        set stack [switch_stack [dict get $devices $name] $x $y]
         dict set stacks $polarity $stack
 
         # gate column
@@ -433,10 +99,10 @@ proc leg::draw {} {
         lassign [dict get $stack extension] ex1 ey1 ex2 ey2
         # the two gate columns must not share an x, whatever the track order
         set column [expr {$ex1 + ($polarity eq "p" ? 0.3 : 1.2)}]
-        via metal1 metal2 $column [expr {($ey1 + $ey2) / 2}] 0.32 [expr {$ey2 - $ey1}]
+        sustim::via_at metal1 metal2 $column [expr {($ey1 + $ey2) / 2}] 0.32 [expr {$ey2 - $ey1}]
         set ty [dict get $track_y $net]
-        vertical metal2 $column [expr {($ey1 + $ey2) / 2}] [expr {$ty + ($ty > $ey1 ? 0.2 : -0.2)}]
-        via2_at $column $ty
+        sustim::vertical metal2 $column [expr {($ey1 + $ey2) / 2}] [expr {$ty + ($ty > $ey1 ? 0.2 : -0.2)}]
+        sustim::via2_at $column $ty
     }
 
     # ELECTRODE
@@ -461,7 +127,7 @@ proc leg::draw {} {
             error "sustim_leg: the $polarity switch source bus is not on metal2"
         }
         set stack [dict get $stacks $polarity]
-        dict set stacks $polarity extent [union [list [dict get $stack bbox] [dict get $stack outer bbox]]]
+        dict set stacks $polarity extent [sustim::union_boxes [list [dict get $stack bbox] [dict get $stack outer bbox]]]
     }
     set top [expr {max([lindex [dict get $stacks p extent] 3], [lindex [dict get $rings hvp bbox] 3], [lindex [dict get $rings lvp bbox] 3]) + 1.0}]
     set bottom [expr {min([lindex [dict get $stacks n extent] 1], [lindex [dict get $rings hvn bbox] 1], [lindex [dict get $rings lvn bbox] 1]) - 1.0}]
@@ -505,12 +171,12 @@ proc leg::draw {} {
     set column [expr {($cx1 + $cx2) / 2}]
     set tap [list $cx1 [expr {$cy2 - $collector}] $cx2 $cy2]
     sustim::via_stack -from metal1 -to metal2 -box [lmap value $tap {sustim::snap $value}] -current $collector
-    vertical metal2 $column $bottom $cy2 $collector
+    sustim::vertical metal2 $column $bottom $cy2 $collector
     lassign [dict get $stacks n outer sides right] cx1 cy1 cx2 cy2
     set column [expr {($cx1 + $cx2) / 2}]
     set tap [list $cx1 $cy1 $cx2 [expr {$cy1 + $collector}]]
     sustim::via_stack -from metal1 -to metal2 -box [lmap value $tap {sustim::snap $value}] -current $collector
-    vertical metal2 $column $cy1 $top $collector
+    sustim::vertical metal2 $column $cy1 $top $collector
 
     # LABELS
     set ports {EN POL E VDDH VDDL VSS}

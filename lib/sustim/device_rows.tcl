@@ -1,0 +1,421 @@
+# DEVICE ROWS
+
+namespace eval sustim {
+    variable models {
+        sky130_fd_pr__pfet_01v8 {pfet_01v8 lv p}
+        sky130_fd_pr__nfet_01v8 {nfet_01v8 lv n}
+        sky130_fd_pr__pfet_g5v0d10v5 {pfet_g5v0d10v5 hv p}
+        sky130_fd_pr__nfet_g5v0d10v5 {nfet_g5v0d10v5 hv n}
+    }
+    variable slot 0.7            ;# pitch of vertical metal2 wires
+    variable track 0.7           ;# pitch of metal3 tracks in the channel
+    variable row_gap 0.9         ;# between neighbours in a row
+    variable block_gap 4.0       ;# between the 1.8 V and 5 V blocks
+    variable exit_left -2.0      ;# where left exits end
+}
+
+# SCHEMATIC
+# Every X line of the subcircuit is a MOS of the kit, with W and L given.
+proc sustim::read_devices {path subcircuit} {
+    variable models
+    set command read_devices
+    if {[catch {open $path} handle]} {
+        fail $command -schematic "cannot be read: $handle"
+    }
+    set text [string map [list "\n+" " "] [read $handle]]
+    close $handle
+
+    set devices [dict create]
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} [string trim $line]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $subcircuit} {
+            set inside 1
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+        }
+        if {!$inside || ![string match x* $first]} {
+            continue
+        }
+        lassign $words name drain gate source body model
+        if {![dict exists $models $model]} {
+            fail $command -schematic "has $name on $model, which the library does not draw"
+        }
+        lassign [dict get $models $model] type voltage polarity
+        set device [dict create type $type voltage $voltage polarity $polarity \
+            drain $drain gate $gate source $source body $body m 1]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^(\w+)=([0-9.eE+-]+)$} $word -> key value]} {
+                fail $command -schematic "has $name with \"$word\", which is not key=number"
+            }
+            dict set device [string tolower $key] $value
+        }
+        foreach key {w l} {
+            if {![dict exists $device $key]} {
+                fail $command -schematic "has $name without [string toupper $key]"
+            }
+        }
+        dict set devices $name $device
+    }
+    if {![dict size $devices]} {
+        fail $command -subcircuit "$subcircuit has no devices in $path"
+    }
+    return $devices
+}
+
+# A source on a rail is strapped to its ring, so the rail goes on the source side.
+proc sustim::orient_devices {devices rails} {
+    dict for {name device} $devices {
+        dict with device {}
+        if {$drain in $rails && $source ni $rails} {
+            dict set devices $name drain $source
+            dict set devices $name source $drain
+        }
+    }
+    return $devices
+}
+
+# GEOMETRY
+proc sustim::shift_box {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc sustim::union_boxes {boxes} {
+    lassign [lindex $boxes 0] x1 y1 x2 y2
+    foreach box [lrange $boxes 1 end] {
+        lassign $box left bottom right top
+        set x1 [expr {min($x1, $left)}]
+        set y1 [expr {min($y1, $bottom)}]
+        set x2 [expr {max($x2, $right)}]
+        set y2 [expr {max($y2, $top)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# One schematic device as a switch array, PMOS with the gate pin below.
+proc sustim::device_array {device x y} {
+    set fingers 1
+    set current 0.2
+    dict with device {}
+    set gatepin [expr {$polarity eq "p" ? "bottom" : "top"}]
+    return [switch_array -type $type -w [expr {$w / $fingers}] -l $l -fingers $fingers -m $m \
+        -x $x -y $y -gatepin $gatepin -current $current]
+}
+
+# Devices are drawn once at the origin in a scratch cell to learn their
+# shapes, and the cell being drawn is loaded again.
+proc sustim::measure_devices {devices} {
+    set current [cellname list self]
+    new_cell sustim_scratch
+    set shapes [dict create]
+    dict for {name device} $devices {
+        dict set shapes $name [device_array $device 0 0]
+    }
+    load $current
+    cellname delete sustim_scratch
+    return $shapes
+}
+
+# WIRES
+proc sustim::via_at {from to x y {width 0.32} {height 0.32}} {
+    set box [list [expr {$x - $width / 2}] [expr {$y - $height / 2}] \
+        [expr {$x + $width / 2}] [expr {$y + $height / 2}]]
+    via_stack -from $from -to $to -box [lmap value $box {snap $value}]
+}
+
+# A bare via2 on the crossing of a column and a track, which give its
+# metal2 and metal3 enclosures.
+proc sustim::via2_at {x y} {
+    paint_box via2 [list [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
+}
+
+proc sustim::vertical {layer x y1 y2 {width 0.3}} {
+    paint_box $layer [list [expr {$x - $width / 2}] [expr {min($y1, $y2)}] \
+        [expr {$x + $width / 2}] [expr {max($y1, $y2)}]]
+}
+
+proc sustim::horizontal {layer y x1 x2 {width 0.34}} {
+    paint_box $layer [list [expr {min($x1, $x2)}] [expr {$y - $width / 2}] \
+        [expr {max($x1, $x2)}] [expr {$y + $width / 2}]]
+}
+
+# PLACEMENT
+# Devices of one voltage go in two rows, PMOS above the channel with their
+# gates facing down and NMOS below with gates facing up. Every pin drops to
+# the channel on its own metal2 column, so no two columns share an x.
+proc sustim::place_block {devices shapes names cursor rails subcircuit} {
+    variable slot
+    variable row_gap
+
+    set ends [dict create p $cursor n $cursor]
+    set placed [dict create]
+    set pins {}
+    foreach name $names {
+        set device [dict get $devices $name]
+        set shape [dict get $shapes $name]
+        set row [dict get $device polarity]
+        lassign [dict get $shape bbox] bx1 by1 bx2 by2
+        lassign [dict get $shape gate] gx1 - gx2
+        lassign [dict get $shape drain] rx1 - rx2
+
+        # leftmost origin that clears the row and the last column
+        set x [expr {[dict get $ends $row] - $bx1}]
+        set gate_low [expr {$gx1 + 0.17}]
+        set drain_low [expr {$rx1 + 0.17}]
+        set need [expr {$cursor - min($gate_low, $drain_low)}]
+        set x [expr {max($x, $need)}]
+
+        set columns {}
+        set gate_x [expr {max($x + $gate_low, $cursor)}]
+        set drain_x [expr {max($x + $drain_low, $gate_x + $slot)}]
+        if {$drain_x > $x + $rx2 - 0.17} {
+            error "$subcircuit: $name is too narrow for its gate and drain columns"
+        }
+        lappend columns [list [dict get $device gate] gate $gate_x $row $name]
+        lappend columns [list [dict get $device drain] drain $drain_x $row $name]
+        set right [expr {$x + $bx2}]
+        if {[dict get $device source] ni $rails} {
+            set riser [expr {max($right + 0.45, $drain_x + $slot)}]
+            lappend columns [list [dict get $device source] source $riser $row $name]
+            set right [expr {$riser + 0.3}]
+        }
+        lappend pins {*}$columns
+        set cursor [expr {[lindex $columns end 2] + $slot}]
+        dict set ends $row [expr {$right + $row_gap}]
+        dict set placed $name $x
+    }
+    return [list $placed $pins [expr {max([dict get $ends p], [dict get $ends n], $cursor)}]]
+}
+
+# TRACKS
+# Left-edge assignment of each net's span to the lowest free track.
+proc sustim::assign_tracks {spans} {
+    variable slot
+    set order [lsort -real -index 1 $spans]
+    set tracks {}
+    set assigned [dict create]
+    foreach span $order {
+        lassign $span net left right
+        set index 0
+        foreach end $tracks {
+            if {$end + $slot <= $left} {
+                break
+            }
+            incr index
+        }
+        if {$index == [llength $tracks]} {
+            lappend tracks $right
+        } else {
+            lset tracks $index $right
+        }
+        dict set assigned $net $index
+    }
+    return [list $assigned [llength $tracks]]
+}
+
+proc sustim::device_rows_defaults {} {
+    return {schematic {} subcircuit {} rails {} skip {} exits {} reach 0 currents {}}
+}
+
+proc sustim::device_rows_check {parameters} {
+    set command device_rows
+    required $command $parameters {schematic subcircuit rails}
+    dict with parameters {}
+    set devices [orient_devices [read_devices $schematic $subcircuit] $rails]
+    foreach name $skip {
+        if {![dict exists $devices $name]} {
+            fail $command -skip "names $name, which is not in $subcircuit"
+        }
+        dict unset devices $name
+    }
+    if {[catch {dict size $exits}]} {
+        fail $command -exits "must be a list of net and side pairs, got \"$exits\""
+    }
+    dict for {net side} $exits {
+        choice $command -exits $side {left right}
+    }
+    number $command -reach $reach
+    dict for {name current} $currents {
+        if {![dict exists $devices $name]} {
+            fail $command -currents "names $name, which is not in the rows of $subcircuit"
+        }
+        dict set devices $name current [number $command -currents $current]
+    }
+    dict for {name device} $devices {
+        dict with device {}
+        if {$source in $rails && $source ne $body} {
+            fail $command -schematic "has $name with its source on $source and its body on $body,\
+                but a rail source is strapped to the ring, which carries the body"
+        }
+    }
+    return [dict create devices $devices subcircuit $subcircuit rails $rails \
+        exits $exits reach $reach]
+}
+
+# ROWS
+# Draws the rows of each voltage from x = 0, their rings, the metal2
+# columns and the metal3 tracks of the channel at y = 0 upwards. Right
+# exits run on to -reach um past the last block.
+proc sustim::device_rows_draw {parameters} {
+    variable track
+    variable block_gap
+    variable exit_left
+    dict with parameters {}
+
+    set shapes [measure_devices $devices]
+
+    # BLOCKS
+    set cursor 0.0
+    set xs [dict create]
+    set pins {}
+    set blocks {}
+    foreach voltage {lv hv} {
+        set names {}
+        dict for {name device} $devices {
+            if {[dict get $device voltage] eq $voltage} {
+                lappend names $name
+            }
+        }
+        if {![llength $names]} {
+            continue
+        }
+        set start $cursor
+        lassign [place_block $devices $shapes $names $cursor $rails $subcircuit] placed columns cursor
+        set xs [dict merge $xs $placed]
+        lappend pins {*}$columns
+        lappend blocks $voltage $names $start $cursor
+        set cursor [expr {$cursor + $block_gap}]
+    }
+    set logic_right [expr {$cursor - $block_gap}]
+
+    # SPANS
+    set nets [dict create]
+    foreach pin $pins {
+        dict lappend nets [lindex $pin 0] [lindex $pin 2]
+    }
+    dict for {net side} $exits {
+        if {![dict exists $nets $net]} {
+            error "$subcircuit: exit $net reaches no pin"
+        }
+    }
+    set spans {}
+    dict for {net columns} $nets {
+        set left [tcl::mathfunc::min {*}$columns]
+        set right [tcl::mathfunc::max {*}$columns]
+        if {[dict exists $exits $net]} {
+            if {[dict get $exits $net] eq "left"} {
+                set left $exit_left
+            } else {
+                set right [expr {$logic_right + $reach}]
+            }
+        } elseif {[llength $columns] < 2} {
+            error "$subcircuit: net $net reaches the channel at one pin only"
+        }
+        lappend spans [list $net $left $right]
+    }
+    lassign [assign_tracks $spans] track_of count
+    puts "$subcircuit: [llength $pins] columns, $count tracks"
+
+    # ROWS AND RINGS
+    # Rows hang off the channel edges; the channel height follows the tracks.
+    set channel_low 0.0
+    set channel_high [expr {$channel_low + 0.6 + $count * $track}]
+    set rings [dict create]
+    foreach {voltage names start end} $blocks {
+        foreach polarity {n p} {
+            set boxes {}
+            foreach name $names {
+                set device [dict get $devices $name]
+                if {[dict get $device polarity] ne $polarity} {
+                    continue
+                }
+                lassign [dict get $shapes $name bbox] - by1 - by2
+                if {$polarity eq "n"} {
+                    set y [expr {$channel_low - 1.8 - $by2}]
+                } else {
+                    set y [expr {$channel_high + 1.8 - $by1}]
+                }
+                dict set devices $name y $y
+                lappend boxes [shift_box [dict get $shapes $name bbox] [dict get $xs $name] $y]
+            }
+            if {![llength $boxes]} {
+                continue
+            }
+            set type [expr {$polarity eq "n" ? "p" : "n"}]
+            set ring [guard_ring -type $type -voltage $voltage -box [union_boxes $boxes]]
+            dict set rings $voltage$polarity $ring
+        }
+    }
+
+    # DEVICES
+    set placed [dict create]
+    dict for {name x} $xs {
+        set device [dict get $devices $name]
+        dict set placed $name [device_array $device $x [dict get $device y]]
+    }
+
+    # RAIL STRAPS
+    # Each rail source is strapped on metal1 straight to its ring.
+    foreach name [dict keys $placed] {
+        set device [dict get $devices $name]
+        if {[dict get $device source] ni $rails} {
+            continue
+        }
+        set ring [dict get $rings [dict get $device voltage][dict get $device polarity]]
+        lassign [dict get $placed $name source] sx1 sy1 sx2 sy2
+        lassign [dict get $ring inner] ix1 iy1 ix2 iy2
+        if {[dict get $device polarity] eq "p"} {
+            paint_box metal1 [list $sx1 $sy1 $sx2 [expr {$iy2 + 0.2}]]
+        } else {
+            paint_box metal1 [list $sx1 [expr {$iy1 - 0.2}] $sx2 $sy2]
+        }
+    }
+
+    # COLUMNS
+    set track_y [dict create]
+    dict for {net index} $track_of {
+        dict set track_y $net [expr {$channel_low + 0.65 + $index * $track}]
+    }
+    foreach pin $pins {
+        lassign $pin net kind x row name
+        set shape [dict get $placed $name]
+        set y [dict get $track_y $net]
+        switch $kind {
+            gate {
+                lassign [dict get $shape gate] - gy1 - gy2
+                set start [expr {($gy1 + $gy2) / 2}]
+                via_at metal1 metal2 $x $start 0.32 [expr {$gy2 - $gy1}]
+            }
+            drain {
+                lassign [dict get $shape drain] - ry1 - ry2
+                set start [expr {$row eq "p" ? $ry1 + 0.1 : $ry2 - 0.1}]
+            }
+            source {
+                lassign [dict get $shape source] sx1 sy1 sx2 sy2
+                paint_box metal1 [list $sx2 $sy1 [expr {$x + 0.16}] $sy2]
+                set start [expr {($sy1 + $sy2) / 2}]
+                via_at metal1 metal2 $x $start 0.32 [expr {min(0.5, $sy2 - $sy1)}]
+            }
+        }
+        vertical metal2 $x $start [expr {$y + ($y > $start ? 0.2 : -0.2)}]
+        via2_at $x $y
+    }
+
+    # TRACKS
+    foreach span $spans {
+        lassign $span net left right
+        horizontal metal3 [dict get $track_y $net] [expr {$left - 0.17}] [expr {$right + 0.17}]
+    }
+
+    return [dict create rings $rings tracks $track_y placed $placed devices $devices \
+        right $logic_right channel [list $channel_low $channel_high]]
+}
+
+proc sustim::device_rows {args} {
+    set parameters [options device_rows [device_rows_defaults] $args]
+    return [device_rows_draw [device_rows_check $parameters]]
+}
