@@ -1,6 +1,6 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS = sustim_leg sustim_channel
+CELLS = sustim_detector sustim_leg sustim_channel
 LIBRARY = $(wildcard lib/sustim/*.tcl)
 
 .PHONY: all layouts test own-tests signoff characterise clean
@@ -16,8 +16,9 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 	cd build/mag && $(MAGIC) ../../layout/$*.tcl </dev/null >../layout/$*.log 2>&1 || { tail -n 30 ../layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -n 30 build/layout/$*.log; exit 1; }
 
+build/gds/sustim_detector.gds: cells/sustim_detector.spice
 build/gds/sustim_leg.gds: cells/sustim_leg.spice
-build/gds/sustim_channel.gds: build/gds/sustim_leg.gds
+build/gds/sustim_channel.gds: build/gds/sustim_leg.gds build/gds/sustim_detector.gds
 
 # TESTS
 test: own-tests signoff

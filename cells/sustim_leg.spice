@@ -1,4 +1,4 @@
-.subckt sustim_leg EN POL E VDDH VDDL VSS
+.subckt sustim_leg EN POL HOLD E VDDH VDDL VSS
 * The layout places the devices of each voltage in the order listed here.
 
 * DECODE
@@ -29,6 +29,11 @@ XMLSHIFTN1 LS5B LS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
 XMLSHIFTN2 LS5 LSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
 XMLSHIFTP1 LS5B LS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
 XMLSHIFTP2 LS5 LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
+
+* HOLD sets both shifters to the state that turns their switches off
+* while VDDL is absent, since their inputs are then both off.
+XMHSHOLD HS5 HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
+XMLSHOLD LS5 HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 
 * INTERLOCK
 * The long weak devices charging the wide gate inputs on GNLOW and GPHIGHB set the dead time.

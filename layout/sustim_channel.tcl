@@ -4,27 +4,7 @@ package require sustim
 namespace eval channel {
     variable gap 2.0             ;# between the two legs' rail ends
     variable bar_current 15.0    ;# VDDH and VSS bars, mA (review case S4)
-}
-
-# LEG PORTS
-# Port boxes come from the leg's own .mag, in Magic's 5 nm units.
-proc channel::leg_ports {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set ports [dict create]
-    foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
-            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
-        dict set ports $name [list $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]]
-    }
-    foreach name {EN POL E VDDH VDDL VSS} {
-        if {![dict exists $ports $name]} {
-            error "sustim_channel: the leg has no port $name"
-        }
-    }
-    set right [tcl::mathfunc::max {*}[lmap {- x} [regexp -all -inline -line {^rect -?\d+ -?\d+ (-?\d+) -?\d+$} $text] {set x}]]
-    dict set ports right [expr {$right * 0.005}]
-    return $ports
+    variable detector_x 36.0     ;# over the leg's 5 V logic, 20 um or more from the switches
 }
 
 # Leg 1 is the mirror image of leg 0 about x = mirror.
@@ -33,15 +13,28 @@ proc channel::mirror_box {box mirror} {
     return [list [expr {2 * $mirror - $x2}] $y1 [expr {2 * $mirror - $x1}] $y2]
 }
 
+# The detector is drawn upside down with its origin at x, y.
+proc channel::flip_box {box x y} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
+}
+
+proc channel::via_pad {from to x y} {
+    set box [list [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]]
+    sustim::via_stack -from $from -to $to -box [lmap value $box {sustim::snap $value}]
+}
+
 proc channel::draw {} {
     variable gap
     variable bar_current
+    variable detector_x
 
-    set ports [leg_ports sustim_leg.mag]
+    set ports [sustim::cell_ports sustim_leg.mag {EN POL HOLD E VDDH VDDL VSS}]
+    set detector [sustim::cell_ports sustim_detector.mag {HOLD VDDH VDDL VSS}]
     sustim::new_cell sustim_channel
 
     # LEGS
-    set right [dict get $ports right]
+    set right [lindex [dict get $ports bbox] 2]
     set mirror [expr {$right + $gap / 2}]
     box values 0um 0um 0um 0um
     getcell sustim_leg child 0 0 parent 0 0
@@ -68,11 +61,51 @@ proc channel::draw {} {
         dict set bars $name $bar
     }
 
+    # DETECTOR
+    # The leg's VDDH rail runs level with its VDDL rail. The detector is
+    # flipped so that its own VDDH rail lies on it.
+    lassign [dict get $ports VDDL] - rail
+    lassign [dict get $detector VDDH] - detector_rail
+    set detector_y [sustim::snap [expr {[lindex $rail 1] + [lindex $detector_rail 3]}]]
+    box values 0um 0um 0um 0um
+    getcell sustim_detector v child 0 0 parent ${detector_x}um ${detector_y}um
+    identify XDETECT
+    set detector_top [lindex [flip_box [dict get $detector bbox] $detector_x $detector_y] 3]
+
+    # detector VSS, on metal4 from the leg's VSS rail along the bottom edge
+    lassign [flip_box [lindex [dict get $detector VSS] 1] $detector_x $detector_y] vx1 vy1 vx2 vy2
+    set column [expr {$vx1 + 0.6}]
+    set bottom [expr {[lindex [dict get $ports bbox] 1] + 0.6}]
+    via_pad metal2 metal4 $column $bottom
+    via_pad metal2 metal4 $column [expr {($vy1 + $vy2) / 2}]
+    sustim::vertical metal4 $column $bottom [expr {($vy1 + $vy2) / 2}] 0.6
+
+    # HOLD
+    # A metal4 trunk above the channel carries HOLD from the detector's
+    # right end to the HOLD pins at the two legs' outer ends.
+    lassign [flip_box [lindex [dict get $detector HOLD] 1] $detector_x $detector_y] hx1 hy1 hx2 hy2
+    set hold_y [expr {($hy1 + $hy2) / 2}]
+    sustim::paint_box metal3 [list $hx1 $hy1 [expr {$hx2 + 0.7}] $hy2]
+    set drops [list [list [expr {$hx2 + 0.7}] $hold_y]]
+    lassign [dict get $ports HOLD] - pin
+    lassign $pin px1 py1 px2 py2
+    sustim::paint_box metal3 [list [expr {$px1 - 1.0}] $py1 $px2 $py2]
+    lappend drops [list [expr {$px1 - 1.0}] [expr {($py1 + $py2) / 2}]]
+    lassign [mirror_box [list [expr {$px1 - 1.0}] $py1 $px2 $py2] $mirror] mx1 my1 mx2 my2
+    sustim::paint_box metal3 [list $mx1 $my1 $mx2 $my2]
+    lappend drops [list $mx2 [expr {($my1 + $my2) / 2}]]
+
+    # detector VDDL, on metal3 to the leg's VDDL riser
+    lassign [flip_box [lindex [dict get $detector VDDL] 1] $detector_x $detector_y] dx1 dy1 dx2 dy2
+    set riser [expr {([lindex $rail 0] + [lindex $rail 2]) / 2}]
+    sustim::paint_box metal3 [list [expr {$riser - 1.0}] $dy1 $dx2 $dy2]
+
     # VDDL STRAP
-    # The two VDDL rails sit at the far ends and are joined above the VDDH bar.
+    # The two VDDL rails sit at the far ends and are joined above the VDDH
+    # bar and the detector.
     lassign [dict get $ports VDDL] layer box
     set other [mirror_box $box $mirror]
-    set level [expr {[lindex [dict get $bars VDDH] 3] + 1.0}]
+    set level [expr {max([lindex [dict get $bars VDDH] 3], $detector_top) + 1.0}]
     foreach end [list $box $other] {
         lassign $end x1 y1 x2 y2
         set middle [expr {($x1 + $x2) / 2}]
@@ -82,6 +115,16 @@ proc channel::draw {} {
     set strap [list [lindex $box 0] $level [lindex $other 2] [expr {$level + 1.2}]]
     sustim::paint_box metal3 $strap
     dict set bars VDDL $strap
+
+    # hold trunk
+    set trunk [expr {$level + 2.5}]
+    foreach drop $drops {
+        lassign $drop x y
+        via_pad metal3 metal4 $x $y
+        sustim::vertical metal4 $x $y [expr {$trunk + 0.3}] 0.6
+    }
+    set ends [lsort -real [lmap drop $drops {lindex $drop 0}]]
+    sustim::horizontal metal4 $trunk [expr {[lindex $ends 0] - 0.3}] [expr {[lindex $ends end] + 0.3}] 0.6
 
     # PORTS
     set index 0

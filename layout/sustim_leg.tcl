@@ -68,7 +68,7 @@ proc leg::draw {} {
     cellname delete sustim_scratch
 
     # LOGIC
-    set exits [dict create EN left POL left]
+    set exits [dict create EN left POL left HOLD left]
     dict for {polarity name} $switches {
         dict set exits [dict get $devices $name gate] right
     }
@@ -142,12 +142,12 @@ proc leg::draw {} {
     }
 
     # ring taps to rails
-    drop [dict get $rings hvp sides top] $vddh
-    drop [dict get $rings lvp sides top] $vddl
-    drop [dict get $rings hvn sides bottom] $vss
-    drop [dict get $rings lvn sides bottom] $vss
-    drop [dict get $stacks p inner sides top] $vddh
-    drop [dict get $stacks n inner sides bottom] $vss
+    sustim::ring_drop [dict get $rings hvp sides top] $vddh
+    sustim::ring_drop [dict get $rings lvp sides top] $vddl
+    sustim::ring_drop [dict get $rings hvn sides bottom] $vss
+    sustim::ring_drop [dict get $rings lvn sides bottom] $vss
+    sustim::ring_drop [dict get $stacks p inner sides top] $vddh
+    sustim::ring_drop [dict get $stacks n inner sides bottom] $vss
 
     # switch sources to rails, on metal2 and metal3 for the rail current
     # The metal3 stops 0.5 um short of the drain bus, since the electrode
@@ -179,27 +179,16 @@ proc leg::draw {} {
     sustim::vertical metal2 $column $cy1 $top $collector
 
     # LABELS
-    set ports {EN POL E VDDH VDDL VSS}
-    foreach net {EN POL} {
+    set ports {EN POL HOLD E VDDH VDDL VSS}
+    foreach net {EN POL HOLD} {
         set y [dict get $track_y $net]
         sustim::label -layer metal3 -name $net -port [expr {[lsearch $ports $net] + 1}] \
             -box [lmap value [list -2.17 [expr {$y - 0.17}] -1.5 [expr {$y + 0.17}]] {sustim::snap $value}]
     }
-    sustim::label -layer metal3 -name E -port 3 -box [lmap value $electrode {sustim::snap $value}]
-    sustim::label -layer metal3 -name VDDH -port 4 -box [lmap value $high_top {sustim::snap $value}]
-    sustim::label -layer metal2 -name VDDL -port 5 -box [lmap value $vddl {sustim::snap $value}]
-    sustim::label -layer metal3 -name VSS -port 6 -box [lmap value $low_top {sustim::snap $value}]
-}
-
-# A ring side reaches a rail on a metal2 strap over its whole length.
-proc leg::drop {side rail} {
-    lassign $side x1 y1 x2 y2
-    lassign $rail - ry1 - ry2
-    set width [expr {min($x2 - $x1, 4.0)}]
-    set middle [expr {($x1 + $x2) / 2}]
-    set box [list [expr {$middle - $width / 2}] $y1 [expr {$middle + $width / 2}] $y2]
-    sustim::via_stack -from metal1 -to metal2 -box [lmap value $box {sustim::snap $value}]
-    sustim::paint_box metal2 [list [lindex $box 0] [expr {min($y1, $ry1)}] [lindex $box 2] [expr {max($y2, $ry2)}]]
+    sustim::label -layer metal3 -name E -port 4 -box [lmap value $electrode {sustim::snap $value}]
+    sustim::label -layer metal3 -name VDDH -port 5 -box [lmap value $high_top {sustim::snap $value}]
+    sustim::label -layer metal2 -name VDDL -port 6 -box [lmap value $vddl {sustim::snap $value}]
+    sustim::label -layer metal3 -name VSS -port 7 -box [lmap value $low_top {sustim::snap $value}]
 }
 
 # BUILD

@@ -78,6 +78,37 @@ proc sustim::orient_devices {devices rails} {
     return $devices
 }
 
+# PORTS OF A SAVED CELL
+# Port boxes and the bounding box of a cell's .mag, in um. A .mag is in
+# 0.01 um units unless its magscale line says otherwise.
+proc sustim::cell_ports {path names} {
+    set command cell_ports
+    if {[catch {open $path} handle]} {
+        fail $command -path "cannot be read: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    set unit 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        set unit [expr {0.01 * $numerator / $denominator}]
+    }
+    set ports [dict create]
+    foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict set ports $name [list $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]]
+    }
+    foreach name $names {
+        if {![dict exists $ports $name]} {
+            fail $command -path "has no port $name"
+        }
+    }
+    set boxes [lmap {- x1 y1 x2 y2} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text] {
+        lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}
+    }]
+    dict set ports bbox [union_boxes $boxes]
+    return $ports
+}
+
 # GEOMETRY
 proc sustim::shift_box {box dx dy} {
     lassign $box x1 y1 x2 y2
@@ -141,6 +172,17 @@ proc sustim::vertical {layer x y1 y2 {width 0.3}} {
 proc sustim::horizontal {layer y x1 x2 {width 0.34}} {
     paint_box $layer [list [expr {min($x1, $x2)}] [expr {$y - $width / 2}] \
         [expr {max($x1, $x2)}] [expr {$y + $width / 2}]]
+}
+
+# A ring side reaches a rail on a metal2 strap over its whole length.
+proc sustim::ring_drop {side rail} {
+    lassign $side x1 y1 x2 y2
+    lassign $rail - ry1 - ry2
+    set width [expr {min($x2 - $x1, 4.0)}]
+    set middle [expr {($x1 + $x2) / 2}]
+    set box [list [expr {$middle - $width / 2}] $y1 [expr {$middle + $width / 2}] $y2]
+    via_stack -from metal1 -to metal2 -box [lmap value $box {snap $value}]
+    paint_box metal2 [list [lindex $box 0] [expr {min($y1, $ry1)}] [lindex $box 2] [expr {max($y2, $ry2)}]]
 }
 
 # PLACEMENT

@@ -1,7 +1,7 @@
 # VIA STACK
 
 namespace eval sustim {
-    variable metals {locali metal1 metal2 metal3}
+    variable metals {locali metal1 metal2 metal3 metal4}
 
     # Contact to local interconnect for each layer below it, with the two
     # ways of meeting the one-direction enclosures of the layer and of li.
@@ -25,6 +25,7 @@ namespace eval sustim {
         locali {viali mcon 170 190 {{60 30} {30 60}}}
         metal1 {via1 via1 260 60 {{30 0} {0 30}}}
         metal2 {via2 via2 280 120 {{45 25} {25 45}}}
+        metal3 {via3 via3 320 80 {{30 5} {5 30}}}
     }
 }
 
@@ -60,7 +61,7 @@ proc sustim::via_stack_check {parameters} {
         fail $command -box "is below the minimum area of a tap, 0.07011 um2 (nsd.10b, psd.10b)"
     }
     foreach layer [lrange $metals [max $bottom 0] $top] {
-        set name [dict get {locali li metal1 m1 metal2 m2 metal3 m3} $layer]
+        set name [dict get {locali li metal1 m1 metal2 m2 metal3 m3 metal4 m4} $layer]
         if {min($x2 - $x1, $y2 - $y1) < [rule ${name}_width]
                 || ($x2 - $x1) * ($y2 - $y1) < [rule ${name}_area]} {
             fail $command -box "is below the minimum width or area of $layer"

@@ -3,8 +3,8 @@ namespace eval sustim {
 
     # RULES IN NANOMETRES
     variable rules [dict create \
-        li_width 170 m1_width 140 m2_width 140 m3_width 300 \
-        li_area 56100 m1_area 83000 m2_area 67600 m3_area 240000 \
+        li_width 170 m1_width 140 m2_width 140 m3_width 300 m4_width 300 \
+        li_area 56100 m1_area 83000 m2_area 67600 m3_area 240000 m4_area 240000 \
         nwell_width 840 tap_area 70110 \
     ]
 
