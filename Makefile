@@ -3,7 +3,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS = sustim_detector sustim_leg sustim_channel
 LIBRARY = $(wildcard lib/sustim/*.tcl)
 
-.PHONY: all layouts test own-tests signoff characterise clean
+.PHONY: all layouts test own-tests check-guard signoff characterise clean
 
 all: layouts
 
@@ -21,10 +21,17 @@ build/gds/sustim_leg.gds: cells/sustim_leg.spice
 build/gds/sustim_channel.gds: build/gds/sustim_leg.gds build/gds/sustim_detector.gds
 
 # TESTS
-test: own-tests signoff
+test: own-tests check-guard signoff
 
 own-tests: all
 	bash tests/run.sh
+
+# Every cell is checked before the target fails, so one run lists all misses.
+check-guard: layouts
+	@mkdir -p build/guard
+	@status=0; for cell in $(CELLS); do \
+	  klayout -b -r rules/guard_ring.py -rd input=build/gds/$$cell.gds -rd report=build/guard/$$cell.lyrdb || status=1; \
+	done; exit $$status
 
 signoff: all
 	@start=$$(date +%s); signoff run signoff/sustim.toml; status=$$?; \

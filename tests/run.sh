@@ -33,6 +33,9 @@ run_suite() {
 run_suite library magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" tests/lib/run.tcl
 run_suite efficiency bash tests/test_efficiency.sh
 run_suite switching bash tests/test_switching.sh
+run_suite guard_ring bash tests/test_guard_ring.sh
+run_suite powerup bash tests/test_powerup.sh
+run_suite leakage bash tests/test_leakage.sh
 
 # SUMMARY
 for line in "${broken[@]}"; do

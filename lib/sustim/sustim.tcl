@@ -229,9 +229,10 @@ proc sustim::save_box {} {
     return {}
 }
 
+# box values reads in internal units but sets in lambda unless told.
 proc sustim::restore_box {saved} {
     if {$saved ne ""} {
-        box values {*}$saved
+        box values {*}[lmap value $saved {string cat $value i}]
     }
 }
 

@@ -172,7 +172,6 @@ test label-plain "a plain label makes no port" -body {
     port E1 index
 } -result {}
 
-cleanupTests
 
 # BOXES FOR LAYOUT SCRIPTS
 test snap-grid "snap rounds to the 5 nm grid" -body {
@@ -202,3 +201,18 @@ test new-cell-empty "new_cell brings back no shapes, from disk or from memory" -
     select area
     lindex [what -list] 0
 } -result {}
+
+# BOX KEPT
+# box values reads in internal units and sets in lambda, so a box put back
+# without its unit doubled on every call until Magic ran out of range.
+test paint_box-keeps-box "paint_box and label leave the box as they found it" -body {
+    fresh_cell box_kept
+    box values 1um 2um 3um 4um
+    set before [box values]
+    sustim::paint_box metal1 {0 0 1 1}
+    sustim::label -layer metal1 -box {0 0 1 1} -name A
+    sustim::paint_box metal2 {0 0 1 1}
+    expr {[box values] eq $before}
+} -result 1
+
+cleanupTests

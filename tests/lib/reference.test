@@ -8,9 +8,9 @@ set examples [regexp -all -inline {```tcl\n(.*?)```} [read $handle]]
 close $handle
 set examples [lmap {- code} $examples {set code}]
 
-test reference-count "the reference page has its four examples" -body {
+test reference-count "the reference page has its five examples" -body {
     llength $examples
-} -result 4
+} -result 5
 
 set index 0
 foreach code $examples {

@@ -1,0 +1,111 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+# SCHEMATICS
+proc schematic {name text} {
+    set handle [open $name.spice w]
+    puts $handle $text
+    close $handle
+    return $name.spice
+}
+
+set inverter [schematic inverter {.subckt inverter A Y VDDH VSS
+XMP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 m=1
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 m=1
+.ends inverter}]
+
+set good [list -schematic $inverter -subcircuit inverter -rails {VDDH VSS} -exits {A left Y right} -reach 1]
+
+proc rows_with {args} {
+    sustim::device_rows {*}[dict merge $::good $args]
+}
+
+# REFUSALS
+foreach {name options message} [list \
+    schematic-missing [list -schematic absent.spice] \
+        {read_devices: -schematic cannot be read: *} \
+    subcircuit-unknown {-subcircuit buffer} \
+        {read_devices: -subcircuit buffer has no devices in inverter.spice} \
+    exit-side {-exits {A up}} \
+        {device_rows: -exits must be one of left, right, got "up"} \
+    exits-odd {-exits {A left Y}} \
+        {device_rows: -exits must be a list of net and side pairs, got "A left Y"} \
+    skip-unknown {-skip XMQ} \
+        {device_rows: -skip names XMQ, which is not in inverter} \
+    reach-text {-reach far} \
+        {device_rows: -reach must be a number, got "far"} \
+    current-unknown {-currents {XMQ 1}} \
+        {device_rows: -currents names XMQ, which is not in the rows of inverter} \
+    model-unknown [list -schematic [schematic nokit {.subckt inverter A Y VDDH VSS
+XMN Y A VSS VSS nokit_nfet L=0.5 W=1
+.ends}]] \
+        {read_devices: -schematic has XMN on nokit_nfet, which the library does not draw} \
+    parameter-text [list -schematic [schematic text {.subckt inverter A Y VDDH VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=wide
+.ends}]] \
+        {read_devices: -schematic has XMN with "W=wide", which is not key=number} \
+    width-missing [list -schematic [schematic narrow {.subckt inverter A Y VDDH VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5
+.ends}]] \
+        {read_devices: -schematic has XMN without W} \
+    rail-body [list -schematic [schematic body {.subckt inverter A Y VDDH VSS
+XMP Y A VDDH VSS sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+.ends}]] \
+        {device_rows: -schematic has XMP with its source on VDDH and its body on VSS,*} \
+] {
+    fresh_cell rows_refused_$name
+    test device_rows-$name "device_rows refuses $name" -body {
+        rows_with {*}$options
+    } -returnCodes error -match glob -result $message
+
+    test device_rows-$name-unpainted "device_rows paints nothing for $name" -body {
+        catch {rows_with {*}$options}
+        painted_layers
+    } -result {}
+}
+
+test device_rows-missing "device_rows names every missing option" -body {
+    sustim::device_rows -exits {A left}
+} -returnCodes error -result {device_rows: -schematic, -subcircuit and -rails are required}
+
+test device_rows-exit-unused "an exit that reaches no pin stops the layout" -body {
+    fresh_cell rows_exit_unused
+    rows_with -exits {A left Z right}
+} -returnCodes error -result {inverter: exit Z reaches no pin}
+
+test device_rows-single-pin "a net with one pin and no exit stops the layout" -body {
+    fresh_cell rows_single_pin
+    rows_with -schematic [schematic lonely {.subckt inverter A Y VDDH VSS
+XMP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMN Z A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+.ends}]
+} -returnCodes error -result {inverter: net Z reaches the channel at one pin only}
+
+# A DRAWN BLOCK
+# The inverter is drawn, checked and extracted in cells of their own.
+test device_rows-extracted "the inverter extracts as its schematic" -body {
+    fresh_cell rows_extracted
+    rows_with
+    lsort [lmap device [extracted_devices] {lrange $device 0 2}]
+} -result {{sky130_fd_pr__nfet_g5v0d10v5 1 0.5} {sky130_fd_pr__pfet_g5v0d10v5 1 0.5}}
+
+test device_rows-drc "the inverter is clean in Magic's full DRC" -body {
+    fresh_cell rows_drc
+    rows_with
+    drc_errors
+} -result 0
+
+test device_rows-result "the result gives rings, tracks and the channel" -body {
+    fresh_cell rows_result
+    set rows [rows_with]
+    list [lsort [dict keys [dict get $rows rings]]] [lsort [dict keys [dict get $rows tracks]]] \
+        [llength [dict get $rows channel]]
+} -result {{hvn hvp} {A Y} 2}
+
+test device_rows-scratch "the cell being drawn stays the edit cell" -body {
+    fresh_cell rows_scratch
+    rows_with
+    list [cellname list self] [expr {"sustim_scratch" in [cellname list allcells]}]
+} -result {rows_scratch 0}
+
+cleanupTests

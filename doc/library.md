@@ -15,7 +15,7 @@ Every procedure takes options as `-name value` pairs, checks all of them before 
 - A call with several required options missing names all of them in one message.
 - Every message begins with the procedure's name and the option (for example `switch_array: -w of 0.4176 um is below the minimum of 0.42 um for nfet_01v8`), and the error code is `SUSTIM` followed by the options named.
 
-Cuts are sized at 0.2 mA each or less (licon, mcon, via1 and via2), and wide metal at our own rule of 1 mA per um of width (design review R6 and S4).
+Cuts are sized at 0.2 mA each or less (licon, mcon, via1, via2 and via3), and wide metal at our own rule of 1 mA per um of width (design review R6 and S4).
 
 Magic extracts no 5 V devices from a cell that `drc(full)` has already checked in the same session. A test that extracts and checks DRC must therefore extract first, or extract in another cell.
 
@@ -105,12 +105,12 @@ Fills a box with the largest arrays of cuts from one layer up to another, and pa
 
 | option | unit | default | meaning |
 |---|---|---|---|
-| -from | | required | poly, psubdiff, nsubdiff, mvpsubdiff, mvnsubdiff, locali, metal1 or metal2 |
-| -to | | required | locali, metal1, metal2 or metal3, above -from |
+| -from | | required | poly, psubdiff, nsubdiff, mvpsubdiff, mvnsubdiff, locali, metal1, metal2 or metal3 |
+| -to | | required | locali, metal1, metal2, metal3 or metal4, above -from |
 | -box | um | required | the box, at least the minimum width and area of every metal in the stack |
 | -current | mA | 0.2 | sizes every level at 0.2 mA a cut; a box that holds too few is refused |
 
-It returns a dictionary of cut counts by level (licon, mcon, via1, via2). A stack from an n tap (nsubdiff or mvnsubdiff) also paints its n-well, 0.18 um (1.8 V) or 0.33 um (5 V) past the box and at least 0.84 um wide. A tap box must have at least 0.07011 um2 (nsd.10b, psd.10b). A stack from source or drain diffusion (ndiff, pdiff, mvndiff or mvpdiff) is refused, because that diffusion needs its gates and a tap within 15 um. switch_array draws those contacts.
+It returns a dictionary of cut counts by level (licon, mcon, via1, via2, via3). A stack from an n tap (nsubdiff or mvnsubdiff) also paints its n-well, 0.18 um (1.8 V) or 0.33 um (5 V) past the box and at least 0.84 um wide. A tap box must have at least 0.07011 um2 (nsd.10b, psd.10b). A stack from source or drain diffusion (ndiff, pdiff, mvndiff or mvpdiff) is refused, because that diffusion needs its gates and a tap within 15 um. switch_array draws those contacts.
 
 ```tcl
 sustim::via_stack -from metal1 -to metal3 -box {0 0 4 4} -current 15
@@ -146,6 +146,32 @@ Puts a label on metal, and makes it a port where -port is given.
 
 It returns nothing, and fails if the port was not made (another label under -box).
 
+## device_rows
+
+Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL-presence detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type. Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first.
+
+| option | unit | default | meaning |
+|---|---|---|---|
+| -schematic | | required | a SPICE file whose X lines in the subcircuit are kit MOS with W and L (m and fingers optional) |
+| -subcircuit | | required | the subcircuit's name |
+| -rails | | required | the supply nets; a source on a rail is strapped to its ring, so it must be the device's body too |
+| -skip | | none | devices left out, for example the switches that a script draws itself |
+| -exits | | none | net and side pairs (left or right); a left exit ends at x = -2 um |
+| -reach | um | 0 | how far the right exits run past the last block |
+| -currents | mA | none | device and current pairs, for the cuts of that device's strips (0.2 mA otherwise) |
+
+The channel's lower edge is at y = 0 and the first block starts at x = 0. A net with one pin and no exit stops the layout, and so does an exit that reaches no pin. It returns a dictionary with the rings by voltage and polarity (hvn, hvp, lvn, lvp, each as guard_ring returns it), the track y of each net (tracks), the placed devices (placed), the devices as read (devices), the right end of the last block (right) and the channel's lower and upper edges (channel). A 5 V inverter:
+
+```tcl
+set handle [open inverter.spice w]
+puts $handle ".subckt inverter A Y VDDH VSS
+XMP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+.ends inverter"
+close $handle
+sustim::device_rows -schematic inverter.spice -subcircuit inverter -rails {VDDH VSS} -exits {A left Y right} -reach 1
+```
+
 ## Layout script helpers
 
 | procedure | does |
@@ -154,5 +180,8 @@ It returns nothing, and fails if the port was not made (another label under -box
 | sustim::paint_box LAYER BOX | snaps BOX to the grid, paints it and returns it |
 | sustim::new_cell NAME | opens an empty cell NAME, dropping any copy on disk or in memory |
 | sustim::write_cell NAME COMMAND GDS | runs COMMAND, saves NAME and writes GDS, and ends Magic with exit status 1 on any error |
+| sustim::cell_ports PATH NAMES | reads a saved .mag and returns each port's layer and box in um, and its bbox; a missing name stops the script |
+| sustim::ring_drop SIDE RAIL | joins a ring side to a metal2 rail on a strap up to 4 um wide |
+| sustim::read_devices PATH SUBCIRCUIT | returns the devices of a subcircuit as device_rows reads them |
 
 paint_box snaps on purpose, for boxes that a layout script computes. The drawing procedures above never snap.
