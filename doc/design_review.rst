@@ -33,12 +33,12 @@ The last column names the test or run that covers a finding, or the later step o
      - Dead times pull an electrode below VSS. At phase-2 edges E1 reached -0.5 to -0.66 V, with milliamperes through the drain junction for the dead time.
      - medium
      - Every bridge switch sits in a double ring (own-type tap ring, opposite-type collector ring at its rail). Logic and level shifters are 20 um or more from the switches. The dead time is kept at 5 to 15 ns at load 3.
-     - sustim_leg layout (double rings, 20 um spacing); own dead-time rows at both temperature extremes, 5.3 to 17.2 ns since the 96 um NMOS (doc/channel.md), so above 15 ns at ss, 125 C; guard-ring rule script and dead-time bench at load 3 (step 2)
+     - rules/guard_ring.py in make check-guard, which finds every 5 V transistor of the three built layouts in a closed ring of its own type with a contact at least every 2 um, and the four bridge switches also in their collector rings (tests/test_guard_ring.sh, 26 cases); the planted fault guard_ring_removed, which signoff's faults check catches; own dead-time rows at both temperature extremes, 5.68 to 17.20 ns (doc/channel.md), so above 15 ns at ss, 125 C; benches/long/deadtime.sp at load 3, which measured -0.70 to -0.94 V at the first phase-2 edges, deeper than the review's -0.66 V, and 13 to 40 pC a period through the drain junctions (doc/channel.md, Dead time at load 3)
    * - R5
      - With VDDH up and VDDL absent, a cross-coupled level shifter sat at 1.1 to 1.4 V on its weak node and the inverter reading it drew 20 to 75 uA.
      - medium
      - A VDDL-presence detector holds every shifter in its off state until VDDL is valid, at 100 nA or less. Two binding rows (powerup_charge, powerup_supply) were added.
-     - powerup bench (step 2)
+     - sustim_detector in the channel, with a hold NMOS on each shifter; rows powerup_charge and powerup_supply met at tt, ss_cold and ff_hot after extraction (1.1e-7 nC and 0.087 uA at most) and at every crossing; own row powerup_switches_off, since without the detector both high-side switches woke on and no charge crossed the load; own rows detector_absent, detector_present (32.5 nA at ff_hot) and detector_release (0.99 to 1.15 V); all in signoff run and doc/channel.md
    * - R6
      - One cut per mA in the bridge straps was 3.4 times over the kit's rating at load 3.
      - medium
@@ -53,7 +53,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The 48 um low-side NMOS leaks 0.65 nA/um at 125 C and 5.5 V, so the leakage stretch row (10 nA) misses at ff_hot.
      - low
      - None. It is a stretch row, measured, printed and listed as unmet. The 96 um NMOS of T2 roughly doubles the NMOS part of that leakage.
-     - leakage bench (step 2)
+     - benches/leakage.sp in signoff run: 70.7 nA at ff_hot, 56 nA of it in the NMOS at E = VDDH (35 nA with the 48 um NMOS); signoff prints it as a missed stretch row, since a stretch row cannot stand in signoff/pending; the crossings found 121.8 nA at sf, 125 C, which no locked corner covers (doc/channel.md, Crossings)
    * - R9
      - At load 3 the two switches in series (82 to 112 Ohm) are as large as Rs, so E0 reaches 3.8 V and the efficiency is near 48%.
      - low
@@ -93,7 +93,7 @@ The last column names the test or run that covers a finding, or the later step o
      - At load 3 and phase-1 duty 0.6 to 0.8, Cdl discharges through both low-side switches in every off-time, so E1 sits below VSS for whole off-times. With the 48 um NMOS a bare bridge at ff, 125 C put E1 at -0.55 V, with 1.2 mA through the drain junction and 31 nC per cycle.
      - medium
      - The low-side NMOS is doubled to 96 um, which gave -0.41 V, 53 uA and 4.7 nC per cycle in the review's same run. Its driver is scaled with it. The collector rings and their straps are 2 um wide, for 2 mA at our rule of 1 mA per um. A dead-time bench runs a whole cycle at duty 0.8 and load 3, at ff_hot and at ss, 125 C.
-     - cells/sustim_leg.spice (XMNSW, 12 units of 8 um) and the leg layout, matched by lvs in signoff run; dead-time rows and efficiency before and after in doc/channel.md; the dead-time bench (pending row unbuilt:bench:deadtime, step 2)
+     - cells/sustim_leg.spice (XMNSW, 12 units of 8 um) and the leg layout, matched by lvs in signoff run; dead-time rows and efficiency before and after in doc/channel.md; benches/long/deadtime.sp at ff_hot and at ss, 125 C, which put E1 at -0.44 and -0.37 V in the gap, with 78 and 14 pC through the junctions (doc/channel.md, Dead time at load 3)
    * - T3
      - The offset row ran at tt only, while every row binds at tt and two extreme corners, and the loop's margin is thinnest at ff_hot.
      - medium

@@ -17,7 +17,8 @@ run_deck() {
         printf '%s\n' "$@"
         echo ".end"
     } > "$folder/run.sp"
-    (cd "$folder" && ngspice -b run.sp > run.log 2>&1) || return 1
+    # A run that does not converge can loop for ever, so it is cut off and fails.
+    (cd "$folder" && timeout 600 ngspice -b run.sp > run.log 2>&1) || return 1
     ! grep -qiE '^ *(error|fatal)|failed!' "$folder/run.log"
 }
 

@@ -6,8 +6,52 @@ cd "$(dirname "$0")/../.."
 # The efficiency bench at tstep 100 ns against 10 ns, on the schematic at tt.
 bash tests/test_efficiency.sh --step
 
+# The dead-time bench at tstep 100 ns against 10 ns, on the schematic at ff_hot.
+bash tests/test_deadtime.sh --step
+
 # CROSSINGS
 # ss at 125 C and 4.5 V is the worst case for the switches' on-resistance.
 signoff sim signoff/sustim.toml efficiency --corner ss_cold --at temp=125
 signoff sim signoff/sustim.toml switching --corner ss_cold --at temp=125
 signoff sim signoff/sustim.toml switching --corner ff_hot --at temp=-40
+
+# The corners that the locked ones leave out, from signoff/crossings.toml.
+for crossing in ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot ss_cold_rc_low ff_hot_rc_high; do
+    nice signoff sim -j 4 signoff/crossings.toml efficiency switching powerup leakage detector \
+        --corner "$crossing" --out "build/crossings/$crossing"
+done
+
+# No one supply is the worst for every figure at sf and fs, so those corners
+# also run at both ends of the range. The power-up bench holds VDDL at 0 and
+# takes VDDH alone.
+# skewed CROSSING VDDH VDDL runs the channel's benches at one crossing and supply
+skewed() {
+    local folder=build/crossings/supply/$1_$2
+    nice signoff sim -j 4 signoff/crossings.toml efficiency switching leakage \
+        --corner "$1" --at vdd="$2" --at vddl="$3" --out "$folder"
+    nice signoff sim -j 4 signoff/crossings.toml powerup --corner "$1" --at vdd="$2" --out "${folder}_powerup"
+}
+
+for crossing in sf_cold sf_hot fs_cold fs_hot; do
+    skewed "$crossing" 4.5 1.62
+    skewed "$crossing" 5.5 1.98
+done
+
+# DEAD TIME
+# The bench reads the switches' junction currents under their schematic names,
+# so it runs on cells/ with plain ngspice, each corner in its own folder.
+source tests/bench_common.sh
+
+# deadtime CORNER PROCESS TEMP VDDH VDDL prints the bench's figures at one corner
+deadtime() {
+    local folder=$PWD/build/long/deadtime_$1
+    run_deck "$folder" benches/long/deadtime.sp "$PWD/cells/sustim_channel.spice" \
+        ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $2" ".temp $3" ".param vdd=$4 vddl=$5"
+    echo "deadtime at $1"
+    grep -E '^[a-z0-9_]+ = ' "$folder/run.log"
+}
+
+deadtime tt tt 37 5 1.8
+deadtime ss_cold ss -40 4.5 1.62
+deadtime ff_hot ff 125 5.5 1.98
+deadtime ss_hot ss 125 4.5 1.62

@@ -9,7 +9,8 @@ A channel drives two electrodes (E0 and E1) across the tissue. In the first phas
 | cell | contents | state |
 |---|---|---|
 | sustim_leg | one electrode: decode at VDDL, two 1.8-to-5 V level shifters, interlock, tapered drivers and the two switches | laid out, see doc/channel.md |
-| sustim_channel | two legs sharing VDDH, VDDL and VSS, electrodes E0 and E1 | laid out |
+| sustim_detector | VDDL-presence detector, which holds every level shifter off while VDDL is absent | laid out, see doc/channel.md |
+| sustim_channel | two legs sharing VDDH, VDDL and VSS, electrodes E0 and E1, and the detector | laid out |
 | sustim_comparator | residual-voltage comparator | not built yet |
 | sustim_stimulator | channel, comparator and controller | not built yet |
 
@@ -26,7 +27,7 @@ The project needs the sky130A PDK under PDK_ROOT, Magic, netgen, ngspice, KLayou
     make          # every layout, netlist and model, from source
     make test     # our own tests, then signoff run signoff/sustim.toml
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make characterise` runs the long forms of the benches.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make check-guard` runs our guard-ring rule script on every built layout, and `make test` includes it. `make characterise` runs the long forms of the benches and the crossings outside CI.
 
 | path | contents |
 |---|---|
@@ -34,6 +35,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make charact
 | layout/ | one Magic Tcl script per cell |
 | cells/ | hand-written SPICE schematics |
 | benches/ | ngspice decks in their short form, and benches/long/ |
-| signoff/ | sustim.toml, the copied limits file, pending |
-| tests/ | our own tests, tests/cases/ (our inputs), tests/fixtures/ (inputs from elsewhere) |
+| rules/ | guard_ring.py, our KLayout rule script for guard rings |
+| signoff/ | sustim.toml, the copied limits file, pending, and crossings.toml for the corners outside CI |
+| tests/ | our own tests, tests/cases/ (our inputs), tests/fixtures/ (inputs from elsewhere), tests/faults/ (planted faults) |
 | doc/ | design notes and the design review table |

@@ -13,13 +13,43 @@ A leg drives one electrode through a 120 um PMOS to VDDH and a 96 um NMOS to VSS
 
 The signal path of a leg is as follows:
 - decode at VDDL on 1.8 V devices, all at L = 0.5 um to keep their leakage at ff, 125 C negligible;
-- two cross-coupled 1.8-to-5 V level shifters, one for each switch;
+- two cross-coupled 1.8-to-5 V level shifters, one for each switch, each with a 0.42 um NMOS that pulls its output low while HOLD is high, which is the state that turns its switch off;
 - the interlock, two skewed inverters that sense the switch gates (GN and GP). A NAND lets GP fall only once GN is below the NMOS threshold, and a NOR lets GN rise only once GP is near VDDH;
 - two inverters after each gate, tapered towards the switch.
 
 The skewed inverters use long weak devices (PMOS L = 12 um, NMOS L = 14 um) that charge the NAND and NOR inputs, so they set the dead time. The NMOS is longer because the fall dead time came out shortest at ff, -40 C.
 
 The NMOS switch's driver was scaled with the switch. Its output stage is 9 um of NMOS and 20 um of PMOS, and the inverter before it 2 um and 6 um. The pull-down is 1.8 times the first layout's rather than 2 times, which keeps the first layout's ratio of gate load to pull-down width (about 12). At 2 times GN fell faster and the shortest dead time (NMOS off to PMOS on, ff, -40 C) came out at 5.20 ns, against 5.33 ns at 1.8 times and 5.41 ns at 1.6 times (`signoff sim signoff/sustim.toml switching` on the layout before its collector rings were widened).
+
+## VDDL-presence detector
+
+With VDDH up and VDDL absent, both inputs of a cross-coupled shifter are off and its state is undefined (design review R5). On the schematic without the detector, every high-side shifter woke in the on state at tt, ss_cold and ff_hot, so both high-side switches were on and both electrodes sat at VDDH. No charge crossed the load, so the power-up rows would have passed. A 10 fF imbalance on one leg's shifter nodes was enough to wake that leg with its low side on, which put 144 to 175 nC through the load and drew 0.8 to 1 mA from VDDH. These were runs of benches/powerup.sp on the schematic of commit 2476f17 with plain ngspice, and the imbalance was a probe that is not kept. The own row powerup_switches_off now holds the largest gate drive of the four switches after the ramp below 0.6 V, which the load current alone cannot show.
+
+One detector (sustim_detector) serves the channel. Its output HOLD goes to the hold NMOS of all four shifters. It is a latch between two nodes, ABSENT and PRESENT.
+
+| device | size (W/L, um) | role |
+|---|---|---|
+| XMSENSE | 2 / 0.5 | NMOS with VDDL on its gate, pulls ABSENT low once VDDL is present |
+| XMDROP1, XMDROP2 | 0.42 / 16 | two PMOS diodes from VDDH, the source of XMABSENT |
+| XMABSENT | 0.42 / 1 | PMOS with VDDL on its gate, pulls ABSENT up from the diodes while VDDL is absent |
+| XMKEEP | 0.42 / 3 | keeper, holds ABSENT at VDDH with no current in the diodes |
+| XMPRESENTP, XMPRESENTN | 0.42 / 8, 1 / 0.5 | inverter from ABSENT to PRESENT, skewed so that ABSENT and the keeper win the race at power-up |
+| XMHOLDP, XMHOLDN | 1 / 0.5, 0.42 / 0.5 | inverter from PRESENT to HOLD |
+
+While VDDH ramps with VDDL at 0, PRESENT starts at 0, so the keeper turns on as soon as VDDH passes a PMOS threshold and ABSENT and HOLD follow VDDH. Once VDDL rises past about 1 V, XMSENSE overcomes the keeper and the latch turns over. With VDDL present the diodes leave XMABSENT's source within a PMOS threshold of VDDL, so the only steady current is what two long diodes pass at that voltage. If VDDL is lost, XMABSENT pulls ABSENT up through the diodes and the latch turns back.
+
+The keeper sets the release threshold. At L = 2 um it reached 1.375 V at fs, -40 C and 5.5 V, too close to the lowest VDDL of 1.62 V, and at L = 4 um it fell to 0.82 V at sf, 125 C. L = 3 um gives 0.83 to 1.29 V over every corner and crossing. The first version had three diodes of L = 4 um. It drew only 9 nA at ff_hot with VDDL present, but at ss_cold its diodes passed picoamps with VDDL gone, so HOLD came back 0.7 ms after VDDL was lost. Two diodes of L = 16 um bring that to under 1 us, for 33 nA at ff_hot.
+
+| figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| current with VDDL at 0 | 0.04 nA | 0.01 nA | 4.4 nA | at most 100 nA (own row detector_absent) |
+| current with VDDL present | 0.98 nA | 0.02 nA | 32.5 nA | at most 100 nA (own row detector_present) |
+| VDDL at which HOLD falls, VDDL rising | 1.07 V | 1.15 V | 0.99 V | 0.8 to 1.4 V (own row detector_release) |
+| VDDL at which HOLD rises, VDDL falling | 0.49 V | 0.56 V | 0.59 V | none |
+
+The figures are from `signoff run signoff/sustim.toml` on the extracted detector (benches/detector.sp). The thresholds come from a transient ramp of VDDL, 0 to 2 V in 200 us and back in 1 ms. A DC sweep would be shorter, but under the HSPICE compatibility that signoff runs ngspice in, the sweep loses the latch's state between points. It gave 0.54 V rising and 0.98 V falling at tt, where plain ngspice gave 1.15 V and 0.38 V on the same netlist. The falling threshold trails the ramp by the time the diodes need to charge ABSENT, so it reads low by a few tens of mV.
+
+The hysteresis is wide. A VDDL that sags to between 0.6 and 1 V after power-up does not assert HOLD, and the shifters then keep whatever state they had.
 
 ## Layout
 
@@ -33,30 +63,38 @@ The straps that carry the bridge current (the electrode, the switch sources and 
 
 Leg 1 is the mirror image of leg 0, so the two switch columns meet in the middle of the channel and share the VDDH and VSS bars.
 
+The logic rows of the leg and of the detector are drawn by sustim::device_rows (doc/library.md), which was the leg's own placer and router. The detector sits upside down above leg 0's 5 V logic, with its VDDH rail on the leg's VDDH rail, and keeps 34 um from the switches. Its VSS comes down on metal4 from leg 0's VSS rail, and its VDDL input joins leg 0's VDDL riser on metal3. HOLD runs on a metal4 trunk above the VDDL strap, down to the HOLD pins at the two legs' outer ends. Both legs expose HOLD on metal3 beside EN and POL, and the channel has no HOLD port of its own.
+
 ## Results
 
 Unless noted, every figure is from `signoff run signoff/sustim.toml` on the extracted layouts, as committed with this note.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| efficiency, load 1, duty 0.2 | 95.08% | 95.27% | 94.36% | at least 80% |
-| dead time, NMOS off to PMOS on | 10.0 ns | 9.2 ns | 9.5 ns | 5 to 30 ns (own row) |
-| dead time, PMOS off to NMOS on | 9.8 ns | 8.8 ns | 10.9 ns | 5 to 30 ns (own row) |
-| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.4 ns | 11.8 ns | 10.6 ns | at most 50 ns (own row) |
-| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 9.9 ns | 11.2 ns | 8.9 ns | at most 50 ns (own row) |
+| efficiency, load 1, duty 0.2 | 94.94% | 95.43% | 94.50% | at least 80% |
+| charge through load 1 at power-up | 4.5e-8 nC | 5.9e-8 nC | 1.1e-7 nC | at most 1 nC |
+| VDDH current at the end of power-up | 0.011 uA | 0.006 uA | 0.087 uA | at most 10 uA |
+| largest switch gate drive after the power-up ramp | 2 uV | 4 uV | 3 uV | at most 0.6 V (own row) |
+| leakage into an electrode, both switches off | 0.38 nA | 0.07 nA | 70.7 nA | at most 10 nA (stretch row, missed) |
+| dead time, NMOS off to PMOS on | 10.0 ns | 10.5 ns | 9.8 ns | 5 to 30 ns (own row) |
+| dead time, PMOS off to NMOS on | 9.9 ns | 9.0 ns | 11.0 ns | 5 to 30 ns (own row) |
+| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.7 ns | 12.8 ns | 9.8 ns | at most 50 ns (own row) |
+| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 10.0 ns | 11.2 ns | 9.0 ns | at most 50 ns (own row) |
 
 The dead time is measured between the gate drive of one switch falling below 0.6 V and that of the other rising above it. 0.6 V is below the threshold of either switch at every corner, so the figure is the interval in which neither switch can conduct.
 
+The leakage is almost all in the 96 um low-side NMOS with its electrode at VDDH, 56 of the 71 nA at ff_hot, about 0.59 nA/um. With the 48 um NMOS of the first layout the same bench gave 35 nA. It is a stretch row and stays missed in release 1 (design review R8). signoff keeps no pending row for a stretch row, so it is recorded here.
+
 | figure | value | run |
 |---|---|---|
-| area of sustim_leg | 8243 um2 | signoff run (lvs) |
-| area of sustim_channel | 25863 um2, against the stretch row's 5000 um2 | signoff run (lvs) |
-| efficiency at ss, 125 C, 4.5 V | 93.99% | `signoff sim signoff/sustim.toml efficiency --corner ss_cold --at temp=125` |
-| shortest dead time | 5.33 ns at ff, -40 C (NMOS off to PMOS on) | own row deadtime_rise_temperature in signoff run |
-| longest dead time | 17.16 ns at ss, 125 C (PMOS off to NMOS on) | own row deadtime_fall_temperature |
-| simulation time per PWM period, extracted channel | 0.27 to 0.28 s | the deck that signoff run wrote for efficiency at tt, run twice alone with `ngspice -b` pinned to one core |
+| area of sustim_leg | 8598 um2 | signoff run (lvs) |
+| area of sustim_detector | 1192 um2 | signoff run (lvs) |
+| area of sustim_channel | 28716 um2, against the stretch row's 5000 um2 | signoff run (lvs) |
+| shortest dead time | 5.68 ns at ff, -40 C (PMOS off to NMOS on) | own row deadtime_fall_temperature in signoff run |
+| longest dead time | 17.20 ns at ss, 125 C (PMOS off to NMOS on) | own row deadtime_fall_temperature |
+| simulation time per PWM period, extracted channel | 0.29 to 0.30 s (0.26 to 0.27 s for the layout before the detector) | the deck that signoff run wrote for efficiency at tt, run twice for each layout, alternately, alone with `ngspice -b` pinned to one core |
 
-The time per PWM period is above the 0.25 s that the calibration bench's CI budget first assumed, and close to the 0.28 to 0.29 s that the architecture's Time budget now uses. The transient takes about 250 accepted points for each PWM period with 160 devices in the extracted channel.
+The detector and the four hold devices add 13 devices to the extracted channel (173 against 160), and they cost about 11% in time per PWM period, although none of them switches in the efficiency run. The architecture's Time budget assumes 0.28 to 0.29 s.
 
 The longest dead time, 17.2 ns at ss, 125 C and 4.5 V, is above the 15 ns that the plan aims for at load 3 (design review R4), although inside the 5 to 30 ns of the own rows. Shortening it further would take the fast cold corner below 5 ns.
 
@@ -89,10 +127,58 @@ The eight more devices are the driver's extra units (XMGNN, XMGNP and XMGNDRIVEP
 |---|---|---|
 | efficiency | efficiency_pct, vcdl_after_phase2_mv, run_seconds, seconds_per_period | one cycle at load 1: 40 periods, a 5 us gap, N2 = 12 periods, then rest until abs(Vcdl) is below 1 mV |
 | switching | deadtime_rise_ns, deadtime_fall_ns, delay_rise_ns, delay_fall_ns | one PWM period of E0 at load 1 |
+| powerup | electrode_nc, supply_ua, drive_v | VDDH ramped from 0 in 10 us with VDDL and the inputs at 0, load 1, then 100 us |
+| leakage | leakage_na and each electrode's current at 0, VDDH/2 and VDDH | operating points with EN0 and EN1 low, both electrodes driven |
+| detector (on sustim_detector) | absent_na, present_na, release_v, renew_v | operating points with VDDL at 0 and at the corner's level, then VDDL ramped to 2 V and back |
+| long/deadtime (long form, schematic) | lowest_mv, highest_mv, junction_pc | phase 1 of 40 periods at duty 0.8 on load 3, the gap, then 44 periods of phase 2 at duty 0.2 |
 
 N2 = 12 leaves +7.6 to +12.8 mV in Cdl after phase 2 at the three corners (+13 to +23 mV with the 48 um NMOS, which left -29 mV for 13). The energy integral runs until Vcdl has settled in the rest, so the remainder is dissipated in Rs and counted.
 
 The efficiency measure was compared with a hand calculation on a stand-in channel of 50 Ohm ideal switches (tests/test_efficiency.sh): 93.28% against 93.14%. The hand calculation steps the Rs + 2 Ron and Cdl loop with exact exponentials and charges one Cel to VDDH at each pulse. The tran step of 100 ns was compared once with 10 ns on the schematic at tt: 94.112% against 94.125%, a difference of 0.013 points against a tenth of the margin, 1.4 points (`bash tests/test_efficiency.sh --step`, run outside CI).
+
+Each of the new benches was compared once with a hand calculation on a stand-in channel or detector of ideal elements. tests/test_powerup.sh checks the charge of a known current for a known time and the current of a known resistor, within 0.5%, and the gate drive of each switch in turn. tests/test_leakage.sh checks the current of known resistors on each electrode, in both orders. tests/test_detector.sh checks known thresholds within 10 mV and the currents of known resistors within 0.5%. tests/test_deadtime.sh checks known excursions and junction charges. Each also runs copies of its bench with one mistake planted (a signed current, a wrong window, swapped thresholds), which must fail.
+
+The power-up bench was compared once at a 10 ns step on the schematic at tt. The supply current moved by 0.007%, and the charge stayed at the level of numerical noise (3e-10 nC).
+
+## Dead time at load 3
+
+At load 3 the current through Rs is tens of milliamperes, and Rs x Cel is 1 ns, so in each dead time the electrode that was carrying the current is pulled past its rail until a drain junction conducts (design review R4). benches/long/deadtime.sp runs phase 1 at duty 0.8 and then 44 periods of phase 2 at duty 0.2, which brings Vcdl back within 0.1 V of 0. It reads the forward current of each switch's electrode-side junction (BSIM4's ibd) and gives the charge per period, so it runs on the schematic, where the device names are known. The schematic gives the switches no diffusion geometry, and BSIM4 would then use a fixed junction at every temperature, so the bench first sets each unit's drain area and perimeter to the extracted layout's (1.16 um2 and 8.29 um for the NMOS, 1.45 um2 and 10.29 um for the PMOS).
+
+| figure | tt | ss_cold | ff_hot | ss, 125 C, 4.5 V |
+|---|---|---|---|---|
+| lowest electrode voltage, phase 2 | -844 mV | -943 mV | -731 mV | -700 mV |
+| highest electrode voltage above VDDH, phase 2 | -1627 mV | -1406 mV | -1844 mV | -1802 mV |
+| junction charge per period, phase 2 | 24.3 pC | 13.2 pC | 39.9 pC | 38.5 pC |
+| lowest electrode voltage in the gap | -368 mV | -304 mV | -441 mV | -371 mV |
+| junction charge in the gap | 0.01 pC | 0 pC | 78.4 pC | 13.6 pC |
+| junction charge per cycle | 1.07 nC | 0.58 nC | 1.95 nC | 1.73 nC |
+
+The figures are from the DEAD TIME part of benches/long/run.sh (`make characterise`), with the kit's combined models as signoff uses them. Nothing in the bridge goes above VDDH at load 3, because the floating electrode only swings by about Vcdl. The charge per period is largest in the first periods of phase 2 (70 to 185 pC) and falls with Vcdl, and the peak junction current at the first edges is 11 to 17 mA. The first phase-2 edges reach -0.70 to -0.94 V, below the -0.5 to -0.66 V of the review, and about 90% of the charge per cycle comes from those dead-time spikes. In the gap E1 sits at -0.44 V at ff_hot, close to the -0.41 V that the review found with the 96 um NMOS (design review T2). The step was compared once at ff_hot: at 10 ns the charge per period moved by 1.7% and the lowest voltage by 0.013 mV (`bash tests/test_deadtime.sh --step`). The charge that the off NMOS carries in reverse through its channel stays in the bridge and is not counted.
+
+No row limits these figures. The injected charge is collected by the double rings that the guard-ring rule script checks around every switch, and the logic keeps 20 um or more from the switches.
+
+## Crossings
+
+The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector --corner NAME` on the extracted layouts. The table is from those runs on this layout.
+
+| crossing | efficiency | dead time rise / fall | load charge at power-up | VDDH current after power-up | switch drive after power-up | leakage | detector release / renew | detector current, VDDL present |
+|---|---|---|---|---|---|---|---|---|
+| ss, 125 C, 4.5 V | 94.18% | 15.69 / 17.20 ns | 7.2e-8 nC | 0.011 uA | 1 uV | 10.5 nA | 1.00 / 0.47 V | 2.0 nA |
+| ff, 125 C, 4.5 V | 94.29% | 12.72 / 13.39 ns | 4.6e-8 nC | 0.057 uA | 3 uV | 48.1 nA | 0.91 / 0.41 V | 6.7 nA |
+| sf, -40 C, 5.0 V | 95.12% | 7.57 / 7.04 ns | 1.7e-8 nC | 0.365 uA | 4 uV | 0.20 nA | 1.01 / 0.53 V | 0.03 nA |
+| sf, 125 C, 5.0 V | 94.47% | 11.65 / 13.86 ns | 3.0e-8 nC | 0.128 uA | 4 uV | 121.8 nA | 0.87 / 0.36 V | 7.2 nA |
+| fs, -40 C, 5.0 V | 96.24% | 7.47 / 6.83 ns | 4.4e-8 nC | 0.002 uA | 2 uV | 0.20 nA | 1.26 / 0.81 V | 0.2 nA |
+| fs, 125 C, 5.0 V | 93.88% | 12.67 / 13.21 ns | 4.3e-8 nC | 0.017 uA | 2 uV | 5.9 nA | 1.12 / 0.62 V | 19.1 nA |
+| ss, -40 C, 4.5 V, passives low | 95.43% | 10.50 / 8.96 ns | 5.9e-8 nC | 0.006 uA | 4 uV | 0.07 nA | 1.15 / 0.55 V | 0.02 nA |
+| ff, 125 C, 5.5 V, passives high | 94.50% | 9.83 / 11.00 ns | 1.1e-7 nC | 0.087 uA | 3 uV | 70.7 nA | 0.99 / 0.49 V | 32.5 nA |
+
+Every binding row and every own row is met at every crossing. The least efficiency is 93.88% (fs, 125 C) against 80%. The dead times stay between 6.83 and 17.20 ns.
+
+Each sf and fs corner was also run at both ends of the supply range (`--at vdd=4.5 --at vddl=1.62` and `--at vdd=5.5 --at vddl=1.98`, in build/crossings/supply). On the layout with the detector's first sizes (the bridge is the same) the efficiency stayed between 93.93 and 96.02%, and the dead times between 6.36 ns (fs, -40 C, 5.5 V) and 15.45 ns. On this layout the detector's release came to 1.29 V at fs, -40 C, 5.5 V, 0.11 V inside its own row and 0.33 V below the lowest VDDL, and to 0.83 V at sf, 125 C, 4.5 V, 0.03 V inside its row.
+
+The leakage stretch row misses at four crossings, worst at sf, 125 C: 121.8 nA at 5.0 V and 150.9 nA at 5.5 V. In the kit's models sf makes the 5 V NMOS fast and shifts its threshold further than ff does, so the off low-side switch leaks about twice as much as at ff_hot. No locked corner covers this. It is the stretch row of design review R8, which stays missed in release 1.
+
+The two crossings with the passives opposite to the transistors give the same figures as ss_cold and ff_hot. The extracted channel holds only fixed wiring capacitance and no kit resistors or capacitors, so the res and cap corners have nothing to act on, in CI too.
 
 ## Level shifters
 
