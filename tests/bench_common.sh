@@ -22,6 +22,17 @@ run_deck() {
     ! grep -qiE '^ *(error|fatal)|failed!' "$folder/run.log"
 }
 
+# simulate CASE DECK CHANNEL [LINE ...] runs DECK in the test's own folder
+# for CASE and prints the figures listed in names, or fails
+simulate() {
+    local folder=$work/$1 name
+    shift
+    run_deck "$folder" "$@" || return 1
+    for name in $names; do
+        figure "$folder" $name || return 1
+    done
+}
+
 # figure FOLDER NAME prints the value printed as NAME = value, or fails
 figure() {
     sed -n "s/^$2 = *\([-+.0-9eE]*\).*/\1/p" "$1/run.log" | grep .

@@ -13,17 +13,6 @@ names="phase1_lowest_mv phase1_highest_mv phase1_junction_pc gap_lowest_mv gap_j
 # extra pulse moves the charge a period by far more than the tolerance.
 short=".param phase1=3 phase2=4"
 
-# RUNNING
-# simulate CASE DECK CHANNEL [LINE ...] prints the eight figures, or fails
-simulate() {
-    local folder=$work/$1 name
-    shift
-    run_deck "$folder" "$@" || return 1
-    for name in $names; do
-        figure "$folder" $name || return 1
-    done
-}
-
 # HAND VALUES
 # Phase 1 gives -660 mV, VDDH + 500 mV and 1 mA for 50 ns a period (50 pC), and
 # the gap -900 mV and 1 mA for 1 us (1000 pC), in every case. In phase 2 the

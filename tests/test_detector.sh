@@ -5,18 +5,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$root/benches/detector.sp
 standin=$root/tests/cases/detector_switch.spice
 work=$root/build/tests/detector
+names="absent_na present_na release_v renew_v"
 source "$root/tests/bench_common.sh"
-
-# RUNNING
-# simulate CASE DECK [LINE ...] prints the four figures, or fails
-simulate() {
-    local folder=$work/$1 name
-    shift
-    run_deck "$folder" "$@" || return 1
-    for name in absent_na present_na release_v renew_v; do
-        figure "$folder" $name || return 1
-    done
-}
 
 # HAND VALUES
 # With VDDL absent VDDH feeds the base resistor alone. With VDDL present the

@@ -5,15 +5,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$root/benches/efficiency.sp
 standin=$root/tests/cases/channel_ideal.spice
 work=$root/build/tests/efficiency
+names="efficiency_pct"
 source "$root/tests/bench_common.sh"
-
-# RUNNING
-# simulate CASE DECK CHANNEL [LINE ...] prints efficiency_pct, or fails
-simulate() {
-    local folder=$work/$1
-    shift
-    run_deck "$folder" "$@" && figure "$folder" efficiency_pct
-}
 
 # HAND CALCULATION
 # The tissue loop is Rs + 2 Ron in series with Cdl, stepped with exact exponentials

@@ -8,17 +8,6 @@ work=$root/build/tests/leakage
 source "$root/tests/bench_common.sh"
 names="leakage_na e0_vss_na e0_half_na e0_vddh_na e1_vss_na e1_half_na e1_vddh_na"
 
-# RUNNING
-# simulate CASE DECK CHANNEL [LINE ...] prints the seven figures, or fails
-simulate() {
-    local folder=$work/$1 name
-    shift
-    run_deck "$folder" "$@" || return 1
-    for name in $names; do
-        figure "$folder" $name || return 1
-    done
-}
-
 # HAND VALUES
 # The stand-in's E0 has a resistor to VSS and E1 one to VDDH, so the current
 # into E0 at V is V / ohms and into E1 it is (V - VDDH) / ohms.

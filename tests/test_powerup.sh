@@ -5,18 +5,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$root/benches/powerup.sp
 standin=$root/tests/cases/channel_powerup.spice
 work=$root/build/tests/powerup
+names="electrode_nc supply_ua"
 source "$root/tests/bench_common.sh"
-
-# RUNNING
-# simulate CASE DECK CHANNEL [LINE ...] prints electrode_nc and supply_ua, or fails
-simulate() {
-    local folder=$work/$1 name
-    shift
-    run_deck "$folder" "$@" || return 1
-    for name in electrode_nc supply_ua; do
-        figure "$folder" $name || return 1
-    done
-}
 
 # HAND VALUES
 # The stand-in's E0 takes the pulse current for the pulse time and gives it

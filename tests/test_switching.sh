@@ -5,18 +5,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$root/benches/switching.sp
 standin=$root/tests/cases/channel_delays.spice
 work=$root/build/tests/switching
+names="deadtime_rise_ns deadtime_fall_ns delay_rise_ns delay_fall_ns"
 source "$root/tests/bench_common.sh"
-
-# RUNNING
-# simulate CASE DECK CHANNEL [LINE ...] prints the four figures, or fails
-simulate() {
-    local folder=$work/$1 name
-    shift
-    run_deck "$folder" "$@" || return 1
-    for name in deadtime_rise_ns deadtime_fall_ns delay_rise_ns delay_fall_ns; do
-        figure "$folder" $name || return 1
-    done
-}
 
 # HAND VALUES
 # Dead times are the line delays apart, and each delay is one line delay.
