@@ -19,11 +19,6 @@ proc channel::flip_box {box x y} {
     return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
 }
 
-proc channel::via_pad {from to x y} {
-    set box [list [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]]
-    sustim::via_stack -from $from -to $to -box [lmap value $box {sustim::snap $value}]
-}
-
 proc channel::draw {} {
     variable gap
     variable bar_current
@@ -72,12 +67,12 @@ proc channel::draw {} {
     identify XDETECT
     set detector_top [lindex [flip_box [dict get $detector bbox] $detector_x $detector_y] 3]
 
-    # detector VSS, on metal4 from the leg's VSS rail along the bottom edge
+    # detector VSS, on a metal4 riser from the leg's VSS rail
     lassign [flip_box [lindex [dict get $detector VSS] 1] $detector_x $detector_y] vx1 vy1 vx2 vy2
     set column [expr {$vx1 + 0.6}]
     set bottom [expr {[lindex [dict get $ports bbox] 1] + 0.6}]
-    via_pad metal2 metal4 $column $bottom
-    via_pad metal2 metal4 $column [expr {($vy1 + $vy2) / 2}]
+    sustim::via_at metal2 metal4 $column $bottom 0.6 0.6
+    sustim::via_at metal2 metal4 $column [expr {($vy1 + $vy2) / 2}] 0.6 0.6
     sustim::vertical metal4 $column $bottom [expr {($vy1 + $vy2) / 2}] 0.6
 
     # HOLD
@@ -120,7 +115,7 @@ proc channel::draw {} {
     set trunk [expr {$level + 2.5}]
     foreach drop $drops {
         lassign $drop x y
-        via_pad metal3 metal4 $x $y
+        sustim::via_at metal3 metal4 $x $y 0.6 0.6
         sustim::vertical metal4 $x $y [expr {$trunk + 0.3}] 0.6
     }
     set ends [lsort -real [lmap drop $drops {lindex $drop 0}]]
