@@ -11,6 +11,7 @@ namespace eval sustim {
     variable track 0.7           ;# pitch of metal3 tracks in the channel
     variable row_gap 0.9         ;# between neighbours in a row
     variable block_gap 4.0       ;# between the 1.8 V and 5 V blocks
+    variable well_gap 5.0        ;# between rings of one row on different bodies
     variable exit_left -2.0      ;# where left exits end
 }
 
@@ -192,15 +193,25 @@ proc sustim::ring_drop {side rail} {
 proc sustim::place_block {devices shapes names cursor rails subcircuit} {
     variable slot
     variable row_gap
+    variable well_gap
 
     set ends [dict create p $cursor n $cursor]
+    set bodies [dict create p {} n {}]
     set placed [dict create]
+    set risers [dict create]
     set pins {}
     foreach name $names {
         set device [dict get $devices $name]
         set shape [dict get $shapes $name]
         set row [dict get $device polarity]
         lassign [dict get $shape bbox] bx1 by1 bx2 by2
+
+        # a new body starts a ring of its own, a well's space further on
+        set body [dict get $device body]
+        if {[dict get $bodies $row] ni [list {} $body]} {
+            dict set ends $row [expr {[dict get $ends $row] - $row_gap + $well_gap}]
+        }
+        dict set bodies $row $body
         lassign [dict get $shape gate] gx1 - gx2
         lassign [dict get $shape drain] rx1 - rx2
 
@@ -224,13 +235,14 @@ proc sustim::place_block {devices shapes names cursor rails subcircuit} {
             set riser [expr {max($right + 0.45, $drain_x + $slot)}]
             lappend columns [list [dict get $device source] source $riser $row $name]
             set right [expr {$riser + 0.3}]
+            dict set risers $name $right
         }
         lappend pins {*}$columns
         set cursor [expr {[lindex $columns end 2] + $slot}]
         dict set ends $row [expr {$right + $row_gap}]
         dict set placed $name $x
     }
-    return [list $placed $pins [expr {max([dict get $ends p], [dict get $ends n], $cursor)}]]
+    return [list $placed $pins [expr {max([dict get $ends p], [dict get $ends n], $cursor)}] $risers]
 }
 
 # TRACKS
@@ -313,6 +325,7 @@ proc sustim::device_rows_draw {parameters} {
     # BLOCKS
     set cursor 0.0
     set xs [dict create]
+    set risers [dict create]
     set pins {}
     set blocks {}
     foreach voltage {lv hv} {
@@ -326,8 +339,9 @@ proc sustim::device_rows_draw {parameters} {
             continue
         }
         set start $cursor
-        lassign [place_block $devices $shapes $names $cursor $rails $subcircuit] placed columns cursor
+        lassign [place_block $devices $shapes $names $cursor $rails $subcircuit] placed columns cursor edges
         set xs [dict merge $xs $placed]
+        set risers [dict merge $risers $edges]
         lappend pins {*}$columns
         lappend blocks $voltage $names $start $cursor
         set cursor [expr {$cursor + $block_gap}]
@@ -364,12 +378,16 @@ proc sustim::device_rows_draw {parameters} {
 
     # ROWS AND RINGS
     # Rows hang off the channel edges; the channel height follows the tracks.
+    # Each body of a row has its own ring. The body of the most devices
+    # gives the ring its plain name (hvp), and any other is named after its
+    # body (hvp_VDDL).
     set channel_low 0.0
     set channel_high [expr {$channel_low + 0.6 + $count * $track}]
     set rings [dict create]
+    set ring_of [dict create]
     foreach {voltage names start end} $blocks {
         foreach polarity {n p} {
-            set boxes {}
+            set groups [dict create]
             foreach name $names {
                 set device [dict get $devices $name]
                 if {[dict get $device polarity] ne $polarity} {
@@ -382,14 +400,37 @@ proc sustim::device_rows_draw {parameters} {
                     set y [expr {$channel_high + 1.8 - $by1}]
                 }
                 dict set devices $name y $y
-                lappend boxes [shift_box [dict get $shapes $name bbox] [dict get $xs $name] $y]
+
+                # a source riser lies inside the ring too
+                set box [shift_box [dict get $shapes $name bbox] [dict get $xs $name] $y]
+                if {[dict exists $risers $name]} {
+                    lset box 2 [expr {max([lindex $box 2], [dict get $risers $name])}]
+                }
+                dict lappend groups [dict get $device body] $name $box
             }
-            if {![llength $boxes]} {
+            if {![dict size $groups]} {
                 continue
             }
+            set main [lindex [lsort -stride 2 -index 1 -command {apply {{a b} {
+                expr {[llength $b] - [llength $a]}
+            }}} $groups] 0]
             set type [expr {$polarity eq "n" ? "p" : "n"}]
-            set ring [guard_ring -type $type -voltage $voltage -box [union_boxes $boxes]]
-            dict set rings $voltage$polarity $ring
+            set extents {}
+            dict for {body members} $groups {
+                set key [expr {$body eq $main ? "$voltage$polarity" : "$voltage${polarity}_$body"}]
+                set box [union_boxes [dict values $members]]
+                foreach extent $extents {
+                    lassign $extent other low high
+                    if {[lindex $box 0] < $high && [lindex $box 2] > $low} {
+                        error "$subcircuit: the devices on $body lie among those of $other in one row"
+                    }
+                }
+                lappend extents [list $key [lindex $box 0] [lindex $box 2]]
+                dict set rings $key [guard_ring -type $type -voltage $voltage -box $box]
+                foreach name [dict keys $members] {
+                    dict set ring_of $name $key
+                }
+            }
         }
     }
 
@@ -407,7 +448,7 @@ proc sustim::device_rows_draw {parameters} {
         if {[dict get $device source] ni $rails} {
             continue
         }
-        set ring [dict get $rings [dict get $device voltage][dict get $device polarity]]
+        set ring [dict get $rings [dict get $ring_of $name]]
         lassign [dict get $placed $name source] sx1 sy1 sx2 sy2
         lassign [dict get $ring inner] ix1 iy1 ix2 iy2
         if {[dict get $device polarity] eq "p"} {

@@ -8,9 +8,9 @@ set examples [regexp -all -inline {```tcl\n(.*?)```} [read $handle]]
 close $handle
 set examples [lmap {- code} $examples {set code}]
 
-test reference-count "the reference page has its five examples" -body {
+test reference-count "the reference page has its seven examples" -body {
     llength $examples
-} -result 5
+} -result 7
 
 set index 0
 foreach code $examples {

@@ -108,4 +108,70 @@ test device_rows-scratch "the cell being drawn stays the edit cell" -body {
     list [cellname list self] [expr {"sustim_scratch" in [cellname list allcells]}]
 } -result {rows_scratch 0}
 
+# BODIES
+# A PMOS on a second rail has a well and ring of its own, named after its body.
+set shifter [schematic shifter {.subckt shifter A Y Z VDDH VDDL VSS
+XMDOWNP Y A VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMDOWNN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+XMUPP Z Y VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMUPN Z Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+XMKEEPP Z Y VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=1
+.ends shifter}]
+set bodies [list -schematic $shifter -subcircuit shifter -rails {VDDH VDDL VSS} -exits {A left Z right}]
+
+test device_rows-body-rings "a second body gets its own ring" -body {
+    fresh_cell rows_bodies
+    set rows [sustim::device_rows {*}$bodies]
+    lsort [dict keys [dict get $rows rings]]
+} -result {hvn hvp hvp_VDDL}
+
+test device_rows-body-wells "the two PMOS bodies extract as two nets" -body {
+    fresh_cell rows_body_wells
+    sustim::device_rows {*}$bodies
+    set wells {}
+    foreach device [extracted_devices] {
+        if {[string match *pfet* [lindex $device 0]]} {
+            lappend wells [lindex $device 3 3]
+        }
+    }
+    llength [lsort -unique $wells]
+} -result 2
+
+test device_rows-body-drc "the two wells are clean in Magic's full DRC" -body {
+    fresh_cell rows_body_drc
+    sustim::device_rows {*}$bodies
+    drc_errors
+} -result 0
+
+test device_rows-body-among "a body between two others of its row stops the layout" -body {
+    fresh_cell rows_body_among
+    sustim::device_rows -schematic [schematic among {.subckt among A Y Z VDDH VDDL VSS
+XMUPP Z Y VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMDOWNP Y A VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMKEEPP Z Y VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=1
+XMDOWNN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+XMUPN Z Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+.ends among}] -subcircuit among -rails {VDDH VDDL VSS} -exits {A left Z right}
+} -returnCodes error -result {among: the devices on VDDL lie among those of hvp in one row}
+
+# SOURCE RISERS
+# The last PMOS of a row has its source off the rails, so its riser column
+# lies past its diffusion and must stay inside the ring.
+test device_rows-riser-inside "a source riser at the row's end stays off the ring" -body {
+    fresh_cell rows_riser
+    rows_with -schematic [schematic stacked {.subckt inverter A Y VDDH VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+XMP1 MID A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMP2 Y A MID VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+.ends}]
+    set nets {}
+    foreach device [extracted_devices] {
+        if {[string match *pfet* [lindex $device 0]]} {
+            lassign [lindex $device 3] drain gate source body
+            lappend nets $drain $source
+        }
+    }
+    llength [lsort -unique $nets]
+} -result 3
+
 cleanupTests

@@ -148,7 +148,7 @@ It returns nothing, and fails if the port was not made (another label under -box
 
 ## device_rows
 
-Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL-presence detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type. Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first.
+Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL-presence detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type, and a row whose devices sit on two bodies (a 5 V PMOS on VDDL among those on VDDH) gets a ring for each, 5 um apart. The devices of each body must follow one another in the file. Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first.
 
 | option | unit | default | meaning |
 |---|---|---|---|
@@ -160,7 +160,7 @@ Draws the devices of one subcircuit of a schematic as a logic block, the way the
 | -reach | um | 0 | how far the right exits run past the last block |
 | -currents | mA | none | device and current pairs, for the cuts of that device's strips (0.2 mA otherwise) |
 
-The channel's lower edge is at y = 0 and the first block starts at x = 0. A net with one pin and no exit stops the layout, and so does an exit that reaches no pin. It returns a dictionary with the rings by voltage and polarity (hvn, hvp, lvn, lvp, each as guard_ring returns it), the track y of each net (tracks), the placed devices (placed), the devices as read (devices), the right end of the last block (right) and the channel's lower and upper edges (channel). A 5 V inverter:
+The channel's lower edge is at y = 0 and the first block starts at x = 0. A net with one pin and no exit stops the layout, and so does an exit that reaches no pin. It returns a dictionary with the rings by voltage and polarity (hvn, hvp, lvn, lvp, each as guard_ring returns it, and a ring of a second body named after it, as hvp_VDDL; the plain name goes to the body of the most devices), the track y of each net (tracks), the placed devices (placed), the devices as read (devices), the right end of the last block (right) and the channel's lower and upper edges (channel). A 5 V inverter:
 
 ```tcl
 set handle [open inverter.spice w]
@@ -170,6 +170,69 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
 .ends inverter"
 close $handle
 sustim::device_rows -schematic inverter.spice -subcircuit inverter -rails {VDDH VSS} -exits {A left Y right} -reach 1
+```
+
+## cc_pair
+
+Draws a common-centroid pair of 5 V devices A and B for a differential input. Every unit is one gate finger, and two fingers of one device share a drain strip (S g D g S), so the devices are placed in pairs of fingers. Neighbouring pairs share their source strips. With `-pattern row` the pairs run A B B A A B B A in one diffusion row. With `-pattern cross` there are two rows, A B B A in the first and B A A B in the second, which places the devices on the diagonals of a cross. Either way the centroids of A and B coincide.
+
+| option | unit | default | meaning |
+|---|---|---|---|
+| -type | | required | nfet_g5v0d10v5 or pfet_g5v0d10v5 |
+| -w | um | required | finger width, one value for both devices or a list {wA wB}, each at least 0.42 |
+| -l | um | required | gate length, at least 0.5 |
+| -units | | required | fingers per device, a multiple of 4 for both patterns |
+| -pattern | | row | row or cross |
+| -dummies | | 1 | dummy fingers at each end of each row, 0 allowed |
+| -x, -y | um | required | lower left corner of the first row's diffusion |
+| -current | mA | 0.2 | current of each device, which sizes the cuts and the source bus |
+
+A multiple of 4 gives each device two pairs for every four pairs of a row, or one pair in each row of a cross. Every strip carries two fingers' share of one device's current, and a current that needs more contact rows than the narrower width holds is refused on -current.
+
+Beyond the diffusion each gate net has a level of poly contacts under a li bar, with the dummies' level closest. A finger runs up to the level of its gate. The dummies' contacts are strapped on metal1 to the source strips beside them, so a dummy has its gate and both strips on S. Above the levels the nets run on metal2 buses from bottom to top: S, DA, DB, GA and GB. Each strip's metal1 strap rises to its bus and drops a via1 on it. The gate li bars reach their buses through a metal1 column at each end. Every bus covers the whole length of the array, so it can be reached from either end. In a cross the second row is the mirror image of the first about the buses, moved half a gate pitch to the right so that the two rows' straps interleave. The second row's source vias sit in the upper half of the S bus.
+
+Where -w gives two widths, every strip is 0.35 um instead of 0.29 um. The wide diffusion then steps back 0.075 um from a narrow gate (poly.4) and still extends 0.25 um past its own gate (poly.7), and a shared strip is contacted over its whole width. The narrow fingers are centred on the wide ones, so both devices share one centre line. The PMOS n-well encloses the diffusion by 0.33 um. The caller draws the tap ring round the core, and Magic's DRC judges the latch-up reach. A finger taller than about 25 um cannot meet LU.2 or LU.3 from a ring.
+
+| key | contents |
+|---|---|
+| bbox | box of every shape |
+| core | box of every shape below metal2, which is what a tap ring's -box must enclose |
+| nwell | the n-well of a PMOS pair, empty for an NMOS pair |
+| source, drain_a, drain_b, gate_a, gate_b | each bus as {layer box}, all on metal2 |
+| centroid_a, centroid_b | {x y} of each device, the area-weighted centre of its drawn gates |
+| fingers | one {device box} per gate, the device being a, b or dummy |
+| pitch | gate pitch, um |
+| cuts | counts of licon, mcon, via1 and polycont, and under strip the via1 per strap on its bus |
+
+A PMOS input pair in its n tap ring:
+
+```tcl
+set pair [sustim::cc_pair -type pfet_g5v0d10v5 -w 12.5 -l 2 -units 16 -x 0 -y 0]
+sustim::guard_ring -type n -voltage hv -box [dict get $pair core]
+```
+
+## mirror
+
+Draws a current mirror of unit fingers with a common gate and a common source, and one drain per branch. A branch of ratio r has r x -units pairs of fingers, that is 2 r x -units fingers of -w by -l, and its current is r x -current. The pairs of all branches are placed in one row in a mirror-symmetric order, so every branch is centred on the middle of the row.
+
+| option | unit | default | meaning |
+|---|---|---|---|
+| -type | | required | nfet_g5v0d10v5 or pfet_g5v0d10v5 |
+| -w, -l | um | required | unit finger size, at least 0.42 by 0.5 |
+| -ratio | | required | one whole number per branch, two branches or more |
+| -units | | 1 | pairs of fingers per ratio step |
+| -diode | | 0 | the branch whose drain is tied to the gate, or {} for none |
+| -dummies | | 1 | dummy fingers at each end, 0 allowed |
+| -x, -y | um | required | lower left corner of the diffusion |
+| -current | mA | 0.2 | current per ratio step |
+
+The order is built for the left half of the row and mirrored. Each branch gives half of its pairs to the left half, and each position is taken by the branch furthest behind its share. A branch with an odd number of pairs takes the middle pair. Only one branch can do so, and a -ratio and -units that give two branches an odd number of pairs are refused. For example {1 1} with -units 2 gives A B B A, and {1 2} with -units 2 gives B A B B A B. A {1 1} mirror therefore needs an even -units.
+
+The routing is that of cc_pair with one gate level. The buses run on metal2 from bottom to top in the order S, G, D0, D1 and so on. The diode is tied by a via1 from the gate's end columns to its drain bus. The result has the keys of cc_pair, with gate and drain_0, drain_1 and so on for the buses, and centroids, a list of {x y} in branch order, in place of centroid_a and centroid_b. A long-channel NMOS mirror in its p tap ring:
+
+```tcl
+set mirror [sustim::mirror -type nfet_g5v0d10v5 -w 2.5 -l 10 -ratio {1 1} -units 2 -x 0 -y 0]
+sustim::guard_ring -type p -voltage hv -box [dict get $mirror core]
 ```
 
 ## Layout script helpers
