@@ -1,6 +1,6 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS = sustim_detector sustim_leg sustim_channel
+CELLS = sustim_detector sustim_leg sustim_channel sustim_comparator
 LIBRARY = $(wildcard lib/sustim/*.tcl)
 
 .PHONY: all layouts test own-tests check-guard signoff characterise clean
@@ -18,6 +18,7 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 
 build/gds/sustim_detector.gds: cells/sustim_detector.spice
 build/gds/sustim_leg.gds: cells/sustim_leg.spice
+build/gds/sustim_comparator.gds: cells/sustim_comparator.spice
 build/gds/sustim_channel.gds: build/gds/sustim_leg.gds build/gds/sustim_detector.gds
 
 # TESTS

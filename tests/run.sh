@@ -38,6 +38,8 @@ run_suite powerup bash tests/test_powerup.sh
 run_suite leakage bash tests/test_leakage.sh
 run_suite deadtime bash tests/test_deadtime.sh
 run_suite detector bash tests/test_detector.sh
+run_suite offset bash tests/test_offset.sh
+run_suite comparator_long bash tests/test_comparator_long.sh
 
 # SUMMARY
 for line in "${broken[@]}"; do

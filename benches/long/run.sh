@@ -37,6 +37,21 @@ for crossing in sf_cold sf_hot fs_cold fs_hot; do
     skewed "$crossing" 5.5 1.98
 done
 
+# COMPARATOR
+# The offset row's 40 samples against 300 at each locked corner, then 40 at
+# every crossing, and the operating point and decision sweep everywhere.
+for corner in tt ss_cold ff_hot; do
+    nice signoff sim signoff/crossings.toml offset --corner "$corner" --samples 300 \
+        --out "build/long/offset_300_$corner"
+done
+for crossing in tt ss_cold ff_hot ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot; do
+    nice signoff sim signoff/crossings.toml comparator --corner "$crossing" --out "build/long/comparator_$crossing"
+done
+for crossing in ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot ss_cold_rc_low ff_hot_rc_high; do
+    nice signoff sim signoff/crossings.toml offset --corner "$crossing" --samples 40 \
+        --out "build/crossings/offset_$crossing"
+done
+
 # DEAD TIME
 # The bench reads the switches' junction currents under their schematic names,
 # so it runs on cells/ with plain ngspice, each corner in its own folder.

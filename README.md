@@ -11,14 +11,14 @@ A channel drives two electrodes (E0 and E1) across the tissue. In the first phas
 | sustim_leg | one electrode: decode at VDDL, two 1.8-to-5 V level shifters, interlock, tapered drivers and the two switches | laid out, see doc/channel.md |
 | sustim_detector | VDDL-presence detector, which holds every level shifter off while VDDL is absent | laid out, see doc/channel.md |
 | sustim_channel | two legs sharing VDDH, VDDL and VSS, electrodes E0 and E1, and the detector | laid out |
-| sustim_comparator | residual-voltage comparator | not built yet |
+| sustim_comparator | residual-voltage comparator: level shifters, a preamplifier on a common-centroid PMOS pair, a StrongARM latch and a 5 V-to-1.8 V output | laid out, see doc/comparator.md |
 | sustim_stimulator | channel, comparator and controller | not built yet |
 
 The open items are listed in signoff/pending.
 
 ## Library
 
-lib/sustim is loaded in Magic with `package require sustim`. It draws 5 V (and 1.8 V) MOS switch arrays with a multiplier M, high-voltage guard rings, via stacks and straps sized for a current. It uses Magic's own sky130A layers and none of the kit's device generators or cells. doc/library.md is its reference, with every option, what each procedure returns and an example of each, which the library's tests run.
+lib/sustim is loaded in Magic with `package require sustim`. It draws 5 V (and 1.8 V) MOS switch arrays with a multiplier M, common-centroid pairs and current mirrors with dummies, high-voltage guard rings, via stacks and straps sized for a current, and the logic blocks of a schematic in rows. It uses Magic's own sky130A layers and none of the kit's device generators or cells. doc/library.md is its reference, with every option, what each procedure returns and an example of each, which the library's tests run.
 
 ## Set-up and test
 

@@ -1,0 +1,75 @@
+# Comparator
+
+## Design
+
+sustim_comparator gives the sign of V_rest at the end of a stimulation cycle. It compares E0 (INP) with E1 (INN) while E1 is held at VSS and E0 is released, so both inputs sit within a few hundred millivolts of VSS. It is a preamplifier followed by a clocked latch, on 5 V devices apart from its 1.8 V input inverters and output buffer.
+
+| port | domain | function |
+|---|---|---|
+| INP, INN | VDDH | inputs, joined to E0 and E1 in the stimulator |
+| CMP_EN | VDDL | 1 turns the bias and the preamplifier on |
+| CMP_STROBE | VDDL | rising edge fires the latch, 0 holds it in reset |
+| CMP_OUT | VDDL | 1 when INP was above INN at the strobe, 0 in reset |
+| HOLD | VDDH | from the VDDL-presence detector, holds the comparator disabled and in reset |
+| VDDH, VDDL, VSS | | supplies |
+
+In the measure step CMP_EN rises, CMP_STROBE rises 3 us later and stays high through the update tick, and CMP_OUT is read at the end of that tick. The latch decides within a few nanoseconds of the strobe and holds its result with no static current until CMP_STROBE falls.
+
+The signal path is as follows:
+- two 1.8-to-5 V level shifters, the same cross-coupled circuit as the legs', for CMP_EN and CMP_STROBE, each with a 0.42 um NMOS that pulls its output low while HOLD is high (design review S3);
+- a bias chain that runs only while enabled. A long PMOS (0.42/20 um) with its gate on the inverted enable feeds a diode NMOS (2/4 um), which is mirrored into the diode of the PMOS tail mirror. While disabled one NMOS grounds the NMOS mirror's gate and one PMOS lifts the tail mirror's gate to VDDH;
+- the preamplifier, a PMOS pair with an NMOS mirror load and a PMOS tail of about 13 uA. Its output OUT1 and the mirror's diode node DIODE sit at the same voltage when the inputs are equal;
+- a StrongARM latch on PMOS inputs, driven by OUT1 and DIODE, with its tail clocked by the strobe and NMOS resets on its four inner nodes;
+- a 5 V inverter on VDDL, whose PMOS sits in an n-well of its own on VDDL, followed by a 1.8 V inverter. An equal inverter loads the latch's other output.
+
+| part | devices | W/L, um | notes |
+|---|---|---|---|
+| input pair | XMINA, XMINB | 16 fingers of 12.5/2 each | 400 um2 per side, common centroid, n-well at VDDH |
+| mirror load | XMLOADA, XMLOADB | 4 fingers of 2.5/10 each | 100 um2 per side, gm about a quarter of the pair's |
+| tail mirror | XMTAILREF, XMTAIL | 4 fingers of 2/4 each | 1:1 |
+| latch inputs | XMLINP, XMLINN | 2/1 | |
+| latch tail | XMLTAIL | 0.42/2 | slow on purpose, see below |
+
+The input pair's n-well is tied to VDDH, not to the tail. The body effect then keeps the pair in saturation with its gates at VSS. The preamplifier's gain is 96 at tt (table below), so the latch's own offset and kickback are divided by about 100 when referred to the inputs.
+
+The latch is small and slow on purpose. OUT1 is a high-impedance node, and the rising latch tail kicks it through the latch's input devices while DIODE, which is held by a diode, barely moves. With 10/2 um latch inputs and a 4/0.5 um tail the trip point moved by -6.4 mV. With that fast a tail the decision also depended on the simulator's step, and at +5 mV a 0.2 ns step and a 2 ns step gave opposite answers. With 2/1 um inputs and a 0.42/2 um tail the trip point came out within 1.1 mV of zero at the three corners, and the same at steps of 0.5, 2 and 10 ns. These were design probes on the schematic with plain ngspice and ideal inputs, and are not kept.
+
+Each input device is 16 fingers, and the schematic writes it with m=16. The kit scales a device's mismatch with its mult parameter and not with m, so a run of the schematic draws one mismatch for all 16 fingers, four times too much. The extracted netlist has one device for each finger, so the offset figures below come from the extracted netlist only.
+
+## Offset
+
+benches/offset.sp measures the threshold in the circuit. E0 is driven through the load 2 network (10 kOhm and 10 nF, with 10 pF of Cel) and E1 through 50 Ohm with its Cel, so kickback into the electrodes is part of the figure (design review R3). The trial difference is the Cdl voltage, held by an .ic during the operating point only. Each trial runs the measure step, and a binary search over plus and minus 1 V in 12 steps brackets the threshold to 0.49 mV. A search that never turns prints its limit, +1000 or -1000 mV (design review R7).
+
+| corner | mean | 3 sigma | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|
+| tt | MEAN_TT | SIGMA_TT | LOW_TT | HIGH_TT |
+| ss_cold | MEAN_SS | SIGMA_SS | LOW_SS | HIGH_SS |
+| ff_hot | MEAN_FF | SIGMA_FF | LOW_FF | HIGH_FF |
+
+These are the 40 fixed-seed samples of each corner in signoff run, on the extracted layout, in mV. The limit is plus and minus 10 mV on mean minus and plus 3 sigma. The budget of the architecture's Comparator section was 3.4 mV at 3 sigma.
+
+## Faults
+
+The planted fault input_pair_mismatch makes XMINA four times as wide as XMINB, in the schematic and in the layout script. FAULT_TEXT A finger of 50 um is too tall for its tap ring to reach (LU.3), which the faults check does not see, since it only simulates the row.
+
+## Layout
+
+The cell is 240 um by 49 um. The logic is drawn by sustim::device_rows, 1.8 V devices at the left and 5 V devices to their right. The 5 V-to-1.8 V inverters' PMOS open the 5 V row in a ring of their own on VDDL, so the VDDL rail runs on over them and the VDDH rail starts after them.
+
+The analog part sits to the right of the logic, 4 um past its rings:
+- the input pair is one cc_pair row, A B B A over pairs of fingers with a dummy at each end, beside the tail mirror in one n tap ring;
+- the load mirror is one mirror row below the channel, in a p tap ring;
+- each of the two rings has a collector ring of the opposite type outside it (p+ at VSS above, n-well at VDDH below), because rules/guard_ring.py asks for one around any 5 V device wider than 20 um, and the pair and the load are 425 um and 25 um wide with their dummies;
+- OUT1, DIODE and BIASP leave the channel on metal2 jogs and rise on metal3 to their buses.
+
+INP and INN are labelled on metal3 at the top edge, the logic ports on metal3 at the left edge and the rails on metal2. The cell meets DRC, LVS (45 devices, 9 ports) and extraction in signoff run.
+
+## Current
+
+| corner | enabled, before the strobe | preamplifier gain | disabled | decision changes over plus and minus 1 V |
+|---|---|---|---|---|
+| tt | ENABLED_TT | GAIN_TT | DISABLED_TT | CHANGES_TT |
+| ss_cold | ENABLED_SS | GAIN_SS | DISABLED_SS | CHANGES_SS |
+| ff_hot | ENABLED_FF | GAIN_FF | DISABLED_FF | CHANGES_FF |
+
+These come from benches/long/comparator.sp on the extracted layout with ideal inputs (`signoff sim signoff/crossings.toml comparator --corner X`, run by make characterise). The binary search assumes exactly one change of decision over its range, which the last column checks.
