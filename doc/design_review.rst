@@ -23,12 +23,12 @@ The last column names the test or run that covers a finding, or the later step o
      - The offset budget took one device's mismatch as the pair's. With the first sizes 3 sigma came to 6.6 to 8.7 mV, over 10 mV for about 15% of 40-sample seeds.
      - high
      - Input pair of 400 um2 per side in common centroid, mirror load of 100 um2, a preamplifier gain of 10 or more ahead of the latch. The 3 sigma budget is 3.4 mV.
-     - offset row (comparator, step 3)
+     - row offset in signoff run, 40 samples at each of tt, ss_cold and ff_hot on the extracted comparator: mean plus and minus 3 sigma from -2.41 to +5.57 mV, 3 sigma 3.41 to 3.52 mV; the long form of 300 samples at each corner (make characterise); the pair is 16 fingers of 12.5/2 um a side in one A B B A row and the load 4 fingers of 2.5/10 um a side, whose centroids tests/lib/analog.test checks on the extracted devices; preamplifier gain 96 at tt from benches/long/comparator.sp (Comparator note, Offset and Current)
    * - R3
      - A bare StrongARM kicked the released E0 by about 100 mV and moved the trip point by +14 to +16 mV at loads 1 and 2, so the loop could miss row vrest with a comparator that met row offset.
      - high
      - A preamplifier ahead of the latch, and an offset bench that drives the inputs through the electrode networks, so kickback is part of the offset row. V_rest is read 100 ns before the strobe.
-     - offset and vrest rows (steps 3 and 4)
+     - row offset, whose bench drives E0 through 10 kOhm, 10 nF and Cel and E1 through 50 Ohm and Cel, so kickback is in its figure (tests/test_offset.sh checks the network with a deck that moves it onto E1, and the Cdl level within 2 uV); a preamplifier of gain 96 ahead of a latch sized small and slow for the kick on the preamplifier's output (Comparator note, Design); row vrest with the calibration bench (step 4)
    * - R4
      - Dead times pull an electrode below VSS. At phase-2 edges E1 reached -0.5 to -0.66 V, with milliamperes through the drain junction for the dead time.
      - medium
@@ -48,7 +48,7 @@ The last column names the test or run that covers a finding, or the later step o
      - A 4:1 input pair moved the trip point beyond a search range sized for 10 mV, which voids the run instead of failing the row.
      - low
      - The offset search covers plus and minus 1 V in 12 steps, and a search that ends at a limit prints that limit.
-     - the mismatch fault and the +300 mV stand-in (step 3)
+     - the planted fault input_pair_mismatch, which signoff's faults check catches with the row at 53.6 to 79.5 mV, inside the search range; tests/test_offset.sh, whose stand-ins at +5, -5 and +300 mV read back within 0.5 mV with their sign and whose stand-ins at plus and minus 1.2 V print the limits; the decision sweep of benches/long/comparator.sp, which finds one change of decision over plus and minus 1 V at every corner and crossing (Comparator note, Current)
    * - R8
      - The 48 um low-side NMOS leaks 0.65 nA/um at 125 C and 5.5 V, so the leakage stretch row (10 nA) misses at ff_hot.
      - low
@@ -72,8 +72,8 @@ The last column names the test or run that covers a finding, or the later step o
    * - S3
      - The comparator's own level shifters for enable and strobe are not held by the VDDL-presence detector, so with VDDL absent they can draw tens of microamperes and enable the preamplifier.
      - medium
-     - Not built yet. The detector's output must also hold the comparator's shifters, and the powerup bench must run on sustim_stimulator as well.
-     - the reasons of the pending rows unbuilt:cell:sustim_comparator and unbuilt:cell:sustim_stimulator
+     - The comparator's enable and strobe shifters each have a hold NMOS on the comparator's HOLD port, which pulls them to the disabled and reset state. The stimulator must join the detector's HOLD to that port, and the powerup bench must run on sustim_stimulator as well.
+     - sustim_comparator (Comparator note, Design); the reason of the pending row unbuilt:cell:sustim_stimulator
    * - S4
      - The bridge straps were sized for the average current at duty 0.2 (6 mA at load 3). At duty 0.8 and 5.5 V the shared VDDH strap carries about 15 mA averaged over a 400 us cycle, so 30 cuts would each carry 0.5 mA.
      - medium

@@ -38,8 +38,11 @@ for crossing in sf_cold sf_hot fs_cold fs_hot; do
 done
 
 # COMPARATOR
-# The offset row's 40 samples against 300 at each locked corner, then 40 at
-# every crossing, and the operating point and decision sweep everywhere.
+# The offset bench at tstep 10 ns against 1 ns, on the layout at tt without
+# mismatch. Then the row's 40 samples against 300 at each locked corner, 40
+# at every crossing, and the operating point and decision sweep everywhere.
+signoff sim signoff/crossings.toml offset --corner tt --samples 0 --out build/long/offset_step_10n
+signoff sim signoff/crossings.toml offset --corner tt --samples 0 --at tstep=1n --out build/long/offset_step_1n
 for corner in tt ss_cold ff_hot; do
     nice signoff sim signoff/crossings.toml offset --corner "$corner" --samples 300 \
         --out "build/long/offset_300_$corner"

@@ -18,7 +18,7 @@ In the measure step CMP_EN rises, CMP_STROBE rises 3 us later and stays high thr
 The signal path is as follows:
 - two 1.8-to-5 V level shifters, the same cross-coupled circuit as the legs', for CMP_EN and CMP_STROBE, each with a 0.42 um NMOS that pulls its output low while HOLD is high (design review S3);
 - a bias chain that runs only while enabled. A long PMOS (0.42/20 um) with its gate on the inverted enable feeds a diode NMOS (2/4 um), which is mirrored into the diode of the PMOS tail mirror. While disabled one NMOS grounds the NMOS mirror's gate and one PMOS lifts the tail mirror's gate to VDDH;
-- the preamplifier, a PMOS pair with an NMOS mirror load and a PMOS tail of about 13 uA. Its output OUT1 and the mirror's diode node DIODE sit at the same voltage when the inputs are equal;
+- the preamplifier, a PMOS pair with an NMOS mirror load and a PMOS tail mirror of 1:2, so the tail carries twice the bias current, 8.5 uA of the 16.9 uA that the comparator draws at tt while enabled. Its output OUT1 and the mirror's diode node DIODE sit at the same voltage when the inputs are equal;
 - a StrongARM latch on PMOS inputs, driven by OUT1 and DIODE, with its tail clocked by the strobe and NMOS resets on its four inner nodes;
 - a 5 V inverter on VDDL, whose PMOS sits in an n-well of its own on VDDL, followed by a 1.8 V inverter. An equal inverter loads the latch's other output.
 
@@ -26,7 +26,7 @@ The signal path is as follows:
 |---|---|---|---|
 | input pair | XMINA, XMINB | 16 fingers of 12.5/2 each | 400 um2 per side, common centroid, n-well at VDDH |
 | mirror load | XMLOADA, XMLOADB | 4 fingers of 2.5/10 each | 100 um2 per side, gm about a quarter of the pair's |
-| tail mirror | XMTAILREF, XMTAIL | 4 fingers of 2/4 each | 1:1 |
+| tail mirror | XMTAILREF, XMTAIL | 4 and 8 fingers of 2/4 | 1:2 |
 | latch inputs | XMLINP, XMLINN | 2/1 | |
 | latch tail | XMLTAIL | 0.42/2 | slow on purpose, see below |
 
@@ -42,15 +42,40 @@ benches/offset.sp measures the threshold in the circuit. E0 is driven through th
 
 | corner | mean | 3 sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| tt | MEAN_TT | SIGMA_TT | LOW_TT | HIGH_TT |
-| ss_cold | MEAN_SS | SIGMA_SS | LOW_SS | HIGH_SS |
-| ff_hot | MEAN_FF | SIGMA_FF | LOW_FF | HIGH_FF |
+| tt | +1.66 | 3.44 | -1.78 | +5.10 |
+| ss_cold | +1.11 | 3.52 | -2.41 | +4.63 |
+| ff_hot | +2.16 | 3.41 | -1.24 | +5.57 |
 
-These are the 40 fixed-seed samples of each corner in signoff run, on the extracted layout, in mV. The limit is plus and minus 10 mV on mean minus and plus 3 sigma. The budget of the architecture's Comparator section was 3.4 mV at 3 sigma.
+These are the 40 fixed-seed samples of each corner in signoff run, on the extracted layout, in mV. The limit is plus and minus 10 mV on mean minus and plus 3 sigma. The budget of the architecture's Comparator section was 3.4 mV at 3 sigma, and the row meets it within the 11% by which 40 samples can misjudge sigma.
+
+The long form ran 300 samples at each corner with the same bench on the same layout (`signoff sim signoff/crossings.toml offset --corner X --samples 300`, in make characterise). Its 3 sigma is 13 to 14% below the 40-sample figures, a little more than the 11% standard error of a sigma from 40 samples.
+
+| corner | mean, 300 samples | 3 sigma, 300 samples | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|
+| tt | +1.60 | 2.97 | -1.37 | +4.57 |
+| ss_cold | +1.11 | 3.06 | -1.95 | +4.17 |
+| ff_hot | +2.11 | 2.96 | -0.85 | +5.08 |
+
+At the crossings, 40 samples each (`--samples 40`, also in make characterise), the row was met everywhere. Its lowest end was -2.51 mV at ss, 125 C, 4.5 V and its highest +5.17 mV at fs, 125 C, with 3 sigma from 3.36 to 3.54 mV. The runs with the passives at the opposite extreme gave the locked corners' figures exactly, because the extraction holds no resistance and the comparator has no resistor.
+
+| crossing | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|
+| ss, 125 C, 4.5 V | -2.51 | +4.56 |
+| ff, 125 C, 4.5 V | -1.93 | +4.96 |
+| sf, -40 C | -2.07 | +4.65 |
+| sf, 125 C | -1.77 | +5.04 |
+| fs, -40 C | -1.90 | +5.10 |
+| fs, 125 C | -1.77 | +5.17 |
+
+The bench runs at a 10 ns tran step. At tt without mismatch it gave +1.709 mV at 10 ns and at 1 ns alike, in 3.6 s against 20.6 s.
+
+The mean is +1.1 to +2.2 mV, while the same bench on the schematic without mismatch gave -0.24 to -0.73 mV in the design probes. The difference comes with the extracted wiring, and it has not been traced to one capacitance.
+
+Each run of the bench is one mismatch sample and takes 3.9 s on average in signoff run, with the corners' runs sharing this machine's eight cores. The row's 120 runs and the same again under the planted fault took signoff run from 45 s to 242 s (make test in the working tree, before the clean-clone run).
 
 ## Faults
 
-The planted fault input_pair_mismatch makes XMINA four times as wide as XMINB, in the schematic and in the layout script. FAULT_TEXT A finger of 50 um is too tall for its tap ring to reach (LU.3), which the faults check does not see, since it only simulates the row.
+The planted fault input_pair_mismatch makes XMINA four times as wide as XMINB, in the schematic and in the layout script. signoff's faults check catches it: mean minus and plus 3 sigma of the row lie between +53.6 and +79.5 mV at the three corners. A finger of 50 um is too tall for its tap ring to reach (LU.3), which the faults check does not see, since it only simulates the row.
 
 ## Layout
 
@@ -66,10 +91,18 @@ INP and INN are labelled on metal3 at the top edge, the logic ports on metal3 at
 
 ## Current
 
-| corner | enabled, before the strobe | preamplifier gain | disabled | decision changes over plus and minus 1 V |
+| corner | enabled, before the strobe (uA) | preamplifier gain | disabled (nA) | decision changes over plus and minus 1 V |
 |---|---|---|---|---|
-| tt | ENABLED_TT | GAIN_TT | DISABLED_TT | CHANGES_TT |
-| ss_cold | ENABLED_SS | GAIN_SS | DISABLED_SS | CHANGES_SS |
-| ff_hot | ENABLED_FF | GAIN_FF | DISABLED_FF | CHANGES_FF |
+| tt | 12.7 | 96.5 | 0.48 | 1 |
+| ss_cold | 11.7 | 97.5 | 0.32 | 1 |
+| ff_hot | 14.4 | 90.3 | 19.7 | 1 |
+| ss, 125 C, 4.5 V | 7.6 | 89.3 | 3.2 | 1 |
+| ff, 125 C, 4.5 V | 9.2 | 89.6 | 13.6 | 1 |
+| sf, -40 C | 15.7 | 101.2 | 0.37 | 1 |
+| sf, 125 C | 10.2 | 94.2 | 32.5 | 1 |
+| fs, -40 C | 16.9 | 95.1 | 0.37 | 1 |
+| fs, 125 C | 11.0 | 88.2 | 2.1 | 1 |
 
-These come from benches/long/comparator.sp on the extracted layout with ideal inputs (`signoff sim signoff/crossings.toml comparator --corner X`, run by make characterise). The binary search assumes exactly one change of decision over its range, which the last column checks.
+These come from benches/long/comparator.sp on the extracted layout with ideal inputs, `signoff sim signoff/crossings.toml comparator --corner X`, which make characterise runs. The enabled current is taken from VDDH 10 ns before the strobe, and the disabled current from VDDH and VDDL together with CMP_EN and CMP_STROBE low. The binary search of the offset bench assumes exactly one change of decision over its range, from 0 below the threshold to 1 above it, and the sweep found that at every corner. Its points include every trial of the search's first three halvings.
+
+The disabled current is over the 10 nA that the architecture's idle table gives the comparator at ff_hot (19.7 nA) and at sf, 125 C (32.5 nA). The two shifters' input NMOS, 10 um each, stand off VDDH while disabled. On the schematic at ff_hot, making them ten times narrower took the disabled VDDH current from 18.0 to 7.5 nA (a design probe with plain ngspice, not kept). They are the legs' size, which the own shifter rows hold at -40 C, 5.5 V and 1.62 V, and were not made narrower without such a row for the comparator. The idle row itself allows 1 uA for the whole stimulator.
