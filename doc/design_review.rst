@@ -23,12 +23,12 @@ The last column names the test or run that covers a finding, or the later step o
      - The offset budget took one device's mismatch as the pair's. With the first sizes 3 sigma came to 6.6 to 8.7 mV, over 10 mV for about 15% of 40-sample seeds.
      - high
      - Input pair of 400 um2 per side in common centroid, mirror load of 100 um2, a preamplifier gain of 10 or more ahead of the latch. The 3 sigma budget is 3.4 mV.
-     - row offset in signoff run, 40 samples at each of tt, ss_cold and ff_hot on the extracted comparator: mean plus and minus 3 sigma from -2.41 to +5.57 mV, 3 sigma 3.41 to 3.52 mV; the long form of 300 samples at each corner (make characterise); the pair is 16 fingers of 12.5/2 um a side in one A B B A row and the load 4 fingers of 2.5/10 um a side, whose centroids tests/lib/analog.test checks on the extracted devices; preamplifier gain 96 at tt from benches/long/comparator.sp (Comparator note, Offset and Current)
+     - row offset in signoff run, 40 samples at each of tt, ss_cold and ff_hot on the extracted comparator: mean minus and plus 3 sigma from -2.18 to +5.00 mV, 3 sigma 2.98 to 3.20 mV; the long form of 300 samples at each corner, whose 3 sigma is within 2% of these (make characterise); the pair is 16 fingers of 12.5/2 um a side in one A B B A row and the load 4 fingers of 2.5/10 um a side, whose centroids tests/lib/analog.test checks on the extracted devices; preamplifier gain 88 to 108 over the corners and crossings from benches/long/comparator.sp (Comparator note, Offset and Current)
    * - R3
      - A bare StrongARM kicked the released E0 by about 100 mV and moved the trip point by +14 to +16 mV at loads 1 and 2, so the loop could miss row vrest with a comparator that met row offset.
      - high
      - A preamplifier ahead of the latch, and an offset bench that drives the inputs through the electrode networks, so kickback is part of the offset row. V_rest is read 100 ns before the strobe.
-     - row offset, whose bench drives E0 through 10 kOhm, 10 nF and Cel and E1 through 50 Ohm and Cel, so kickback is in its figure (tests/test_offset.sh checks the network with a deck that moves it onto E1, and the Cdl level within 2 uV); a preamplifier of gain 96 ahead of a latch sized small and slow for the kick on the preamplifier's output (Comparator note, Design); row vrest with the calibration bench (step 4)
+     - row offset, whose bench drives E0 through 10 kOhm, 10 nF and Cel and E1 through 50 Ohm and Cel, so kickback is in its figure (tests/test_offset.sh checks the network with a deck that moves it onto E1, and the Cdl level within 2 uV); a preamplifier of gain 88 to 108 ahead of a latch sized small and slow for the kick on the preamplifier's output (Comparator note, Design); row vrest with the calibration bench (step 4)
    * - R4
      - Dead times pull an electrode below VSS. At phase-2 edges E1 reached -0.5 to -0.66 V, with milliamperes through the drain junction for the dead time.
      - medium
@@ -48,7 +48,7 @@ The last column names the test or run that covers a finding, or the later step o
      - A 4:1 input pair moved the trip point beyond a search range sized for 10 mV, which voids the run instead of failing the row.
      - low
      - The offset search covers plus and minus 1 V in 12 steps, and a search that ends at a limit prints that limit.
-     - the planted fault input_pair_mismatch, which signoff's faults check catches with the row at 53.6 to 79.5 mV, inside the search range; tests/test_offset.sh, whose stand-ins at +5, -5 and +300 mV read back within 0.5 mV with their sign and whose stand-ins at plus and minus 1.2 V print the limits; the decision sweep of benches/long/comparator.sp, which finds one change of decision over plus and minus 1 V at every corner and crossing (Comparator note, Current)
+     - the planted fault input_pair_mismatch, which signoff's faults check catches with the row at 56.4 to 83.7 mV, inside the search range; tests/test_offset.sh, whose stand-ins at +5, -5 and +300 mV read back within 0.5 mV with their sign and whose stand-ins at plus and minus 1.2 V print the limits; the decision sweep of benches/long/comparator.sp, which finds one change of decision over plus and minus 1 V at every corner and crossing (Comparator note, Current)
    * - R8
      - The 48 um low-side NMOS leaks 0.65 nA/um at 125 C and 5.5 V, so the leakage stretch row (10 nA) misses at ff_hot.
      - low

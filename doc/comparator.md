@@ -18,7 +18,7 @@ In the measure step CMP_EN rises, CMP_STROBE rises 3 us later and stays high thr
 The signal path is as follows:
 - two 1.8-to-5 V level shifters, the same cross-coupled circuit as the legs', for CMP_EN and CMP_STROBE, each with a 0.42 um NMOS that pulls its output low while HOLD is high (design review S3);
 - a bias chain that runs only while enabled. A long PMOS (0.42/20 um) with its gate on the inverted enable feeds a diode NMOS (2/4 um), which is mirrored into the diode of the PMOS tail mirror. While disabled one NMOS grounds the NMOS mirror's gate and one PMOS lifts the tail mirror's gate to VDDH;
-- the preamplifier, a PMOS pair with an NMOS mirror load and a PMOS tail mirror of 1:2, so the tail carries twice the bias current, 8.5 uA of the 16.9 uA that the comparator draws at tt while enabled. Its output OUT1 and the mirror's diode node DIODE sit at the same voltage when the inputs are equal;
+- the preamplifier, a PMOS pair with an NMOS mirror load and a PMOS tail mirror of 1:2, so the tail carries twice the bias current, 8.5 uA of the 17.0 uA that the comparator draws at tt while enabled. Its output OUT1 and the mirror's diode node DIODE sit at the same voltage when the inputs are equal;
 - a StrongARM latch on PMOS inputs, driven by OUT1 and DIODE, with its tail clocked by the strobe and NMOS resets on its four inner nodes;
 - a 5 V inverter on VDDL, whose PMOS sits in an n-well of its own on VDDL, followed by a 1.8 V inverter. An equal inverter loads the latch's other output.
 
@@ -30,9 +30,9 @@ The signal path is as follows:
 | latch inputs | XMLINP, XMLINN | 2/1 | |
 | latch tail | XMLTAIL | 0.42/2 | slow on purpose, see below |
 
-The input pair's n-well is tied to VDDH, not to the tail. The body effect then keeps the pair in saturation with its gates at VSS. The preamplifier's gain is 96 at tt (table below), so the latch's own offset and kickback are divided by about 100 when referred to the inputs.
+The input pair's n-well is tied to VDDH, not to the tail. The body effect then keeps the pair in saturation with its gates at VSS. The preamplifier's gain is 100 at tt (table below), so the latch's own offset and kickback are divided by about 100 when referred to the inputs.
 
-The latch is small and slow on purpose. OUT1 is a high-impedance node, and the rising latch tail kicks it through the latch's input devices while DIODE, which is held by a diode, barely moves. With 10/2 um latch inputs and a 4/0.5 um tail the trip point moved by -6.4 mV. With that fast a tail the decision also depended on the simulator's step, and at +5 mV a 0.2 ns step and a 2 ns step gave opposite answers. With 2/1 um inputs and a 0.42/2 um tail the trip point came out within 1.1 mV of zero at the three corners, and the same at steps of 0.5, 2 and 10 ns. These were design probes on the schematic with plain ngspice and ideal inputs, and are not kept.
+The latch is small and slow on purpose. OUT1 is a high-impedance node, and the rising latch tail kicks it through the latch's input devices while DIODE, which is held by a diode, barely moves. With 10/2 um latch inputs and a 4/0.5 um tail the trip point moved by -6.4 mV. With that fast a tail the decision also depended on the simulator's step, and at +5 mV a 0.2 ns step and a 2 ns step gave opposite answers. With 2/1 um inputs and a 0.42/2 um tail the trip point came out within 1.1 mV of zero at the three corners, and the same at steps of 0.5, 2 and 10 ns. These were design probes on the schematic with plain ngspice, ideal inputs and the first tail mirror of 1:1, and are not kept.
 
 Each input device is 16 fingers, and the schematic writes it with m=16. The kit scales a device's mismatch with its mult parameter and not with m, so a run of the schematic draws one mismatch for all 16 fingers, four times too much. The extracted netlist has one device for each finger, so the offset figures below come from the extracted netlist only.
 
@@ -42,49 +42,49 @@ benches/offset.sp measures the threshold in the circuit. E0 is driven through th
 
 | corner | mean | 3 sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| tt | +1.66 | 3.44 | -1.78 | +5.10 |
-| ss_cold | +1.11 | 3.52 | -2.41 | +4.63 |
-| ff_hot | +2.16 | 3.41 | -1.24 | +5.57 |
+| tt | +1.49 | 3.02 | -1.53 | +4.51 |
+| ss_cold | +1.01 | 3.20 | -2.18 | +4.21 |
+| ff_hot | +2.03 | 2.98 | -0.95 | +5.00 |
 
-These are the 40 fixed-seed samples of each corner in signoff run, on the extracted layout, in mV. The limit is plus and minus 10 mV on mean minus and plus 3 sigma. The budget of the architecture's Comparator section was 3.4 mV at 3 sigma, and the row meets it within the 11% by which 40 samples can misjudge sigma.
+These are the 40 fixed-seed samples of each corner in signoff run, on the extracted layout, in mV. The limit is plus and minus 10 mV on mean minus and plus 3 sigma. The budget of the architecture's Comparator section was 3.4 mV at 3 sigma.
 
-The long form ran 300 samples at each corner with the same bench on the same layout (`signoff sim signoff/crossings.toml offset --corner X --samples 300`, in make characterise). Its 3 sigma is 13 to 14% below the 40-sample figures, a little more than the 11% standard error of a sigma from 40 samples.
+The long form ran 300 samples at each corner with the same bench on the same layout (`signoff sim signoff/crossings.toml offset --corner X --samples 300`, in make characterise). Its 3 sigma is within 2% of the 40-sample figures, well inside the 11% standard error of a sigma from 40 samples, and its mean within 0.02 mV.
 
 | corner | mean, 300 samples | 3 sigma, 300 samples | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| tt | +1.60 | 2.97 | -1.37 | +4.57 |
-| ss_cold | +1.11 | 3.06 | -1.95 | +4.17 |
-| ff_hot | +2.11 | 2.96 | -0.85 | +5.08 |
+| tt | +1.49 | 3.06 | -1.57 | +4.56 |
+| ss_cold | +1.02 | 3.13 | -2.11 | +4.15 |
+| ff_hot | +2.01 | 2.99 | -0.98 | +5.00 |
 
-At the crossings, 40 samples each (`--samples 40`, also in make characterise), the row was met everywhere. Its lowest end was -2.51 mV at ss, 125 C, 4.5 V and its highest +5.17 mV at fs, 125 C, with 3 sigma from 3.36 to 3.54 mV. The runs with the passives at the opposite extreme gave the locked corners' figures exactly, because the extraction holds no resistance and the comparator has no resistor.
+At the crossings, 40 samples each (`--samples 40`, also in make characterise), the row was met everywhere. Its lowest end was -2.21 mV at ss, 125 C, 4.5 V and its highest +4.83 mV at fs, 125 C, with 3 sigma from 3.02 to 3.34 mV. The runs with the passives at the opposite extreme gave the locked corners' figures exactly, because the extraction holds no resistance and the comparator has no resistor.
 
 | crossing | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|
-| ss, 125 C, 4.5 V | -2.51 | +4.56 |
-| ff, 125 C, 4.5 V | -1.93 | +4.96 |
-| sf, -40 C | -2.07 | +4.65 |
-| sf, 125 C | -1.77 | +5.04 |
-| fs, -40 C | -1.90 | +5.10 |
-| fs, 125 C | -1.77 | +5.17 |
+| ss, 125 C, 4.5 V | -2.21 | +4.46 |
+| ff, 125 C, 4.5 V | -1.62 | +4.57 |
+| sf, -40 C | -1.92 | +4.19 |
+| sf, 125 C | -1.53 | +4.51 |
+| fs, -40 C | -1.95 | +4.46 |
+| fs, 125 C | -1.56 | +4.83 |
 
-The bench runs at a 10 ns tran step. At tt without mismatch it gave +1.709 mV at 10 ns and at 1 ns alike, in 3.6 s against 20.6 s.
+The bench runs at a 10 ns tran step. At tt without mismatch it gave +1.709 mV at 10 ns and at 1 ns alike, in 3.8 s against 21.4 s.
 
-The mean is +1.1 to +2.2 mV, while the same bench on the schematic without mismatch gave -0.24 to -0.73 mV in the design probes. The difference comes with the extracted wiring, and it has not been traced to one capacitance.
+The mean is +1.0 to +2.0 mV, while the same bench on the schematic without mismatch gave -0.73 mV at each corner in the design probes. The difference comes with the extracted wiring, and it has not been traced to one capacitance.
 
-Each run of the bench is one mismatch sample and takes 3.9 s on average in signoff run, with the corners' runs sharing this machine's eight cores. The row's 120 runs and the same again under the planted fault took signoff run from 45 s to 242 s (make test in the working tree, before the clean-clone run).
+Each run of the bench is one mismatch sample and takes about 4 s in signoff run, with the corners' runs sharing this machine's eight cores. The row's 120 runs and the same again under the planted fault took signoff run from 45 s to about 240 s (make test in the working tree with the first tail mirror of 1:1).
 
 ## Faults
 
-The planted fault input_pair_mismatch makes XMINA four times as wide as XMINB, in the schematic and in the layout script. signoff's faults check catches it: mean minus and plus 3 sigma of the row lie between +53.6 and +79.5 mV at the three corners. A finger of 50 um is too tall for its tap ring to reach (LU.3), which the faults check does not see, since it only simulates the row.
+The planted fault input_pair_mismatch makes XMINA four times as wide as XMINB, in the schematic and in the layout script. signoff's faults check catches it: mean minus and plus 3 sigma of the row lie between +56.4 and +83.7 mV at the three corners (`signoff run signoff/sustim.toml --only faults` on this layout). A finger of 50 um is too tall for its tap ring to reach (LU.3), which the faults check does not see, since it only simulates the row.
 
 ## Layout
 
-The cell is 240 um by 49 um. The logic is drawn by sustim::device_rows, 1.8 V devices at the left and 5 V devices to their right. The 5 V-to-1.8 V inverters' PMOS open the 5 V row in a ring of their own on VDDL, so the VDDL rail runs on over them and the VDDH rail starts after them.
+The cell is 268 um by 47 um, 12691 um2. The logic is drawn by sustim::device_rows, 1.8 V devices at the left and 5 V devices to their right. The 5 V-to-1.8 V inverters' PMOS open the 5 V row in a ring of their own on VDDL, so the VDDL rail runs on over them and the VDDH rail starts after them.
 
 The analog part sits to the right of the logic, 4 um past its rings:
 - the input pair is one cc_pair row, A B B A over pairs of fingers with a dummy at each end, beside the tail mirror in one n tap ring;
 - the load mirror is one mirror row below the channel, in a p tap ring;
-- each of the two rings has a collector ring of the opposite type outside it (p+ at VSS above, n-well at VDDH below), because rules/guard_ring.py asks for one around any 5 V device wider than 20 um, and the pair and the load are 425 um and 25 um wide with their dummies;
+- each of the two rings has a collector ring of the opposite type outside it (p+ at VSS above, n-well at VDDH below), because rules/guard_ring.py asks for one around any 5 V device wider than 20 um, and the pair, the tail mirror and the load are 425, 28 and 25 um wide with their dummies;
 - OUT1, DIODE and BIASP leave the channel on metal2 jogs and rise on metal3 to their buses.
 
 INP and INN are labelled on metal3 at the top edge, the logic ports on metal3 at the left edge and the rails on metal2. The cell meets DRC, LVS (45 devices, 9 ports) and extraction in signoff run.
@@ -93,16 +93,16 @@ INP and INN are labelled on metal3 at the top edge, the logic ports on metal3 at
 
 | corner | enabled, before the strobe (uA) | preamplifier gain | disabled (nA) | decision changes over plus and minus 1 V |
 |---|---|---|---|---|
-| tt | 12.7 | 96.5 | 0.48 | 1 |
-| ss_cold | 11.7 | 97.5 | 0.32 | 1 |
-| ff_hot | 14.4 | 90.3 | 19.7 | 1 |
-| ss, 125 C, 4.5 V | 7.6 | 89.3 | 3.2 | 1 |
-| ff, 125 C, 4.5 V | 9.2 | 89.6 | 13.6 | 1 |
-| sf, -40 C | 15.7 | 101.2 | 0.37 | 1 |
-| sf, 125 C | 10.2 | 94.2 | 32.5 | 1 |
-| fs, -40 C | 16.9 | 95.1 | 0.37 | 1 |
-| fs, 125 C | 11.0 | 88.2 | 2.1 | 1 |
+| tt | 17.0 | 99.7 | 0.49 | 1 |
+| ss_cold | 15.6 | 104.3 | 0.34 | 1 |
+| ff_hot | 19.4 | 91.4 | 19.7 | 1 |
+| ss, 125 C, 4.5 V | 10.1 | 95.2 | 3.2 | 1 |
+| ff, 125 C, 4.5 V | 12.4 | 92.0 | 13.7 | 1 |
+| sf, -40 C | 21.4 | 108.3 | 0.38 | 1 |
+| sf, 125 C | 13.6 | 97.5 | 32.5 | 1 |
+| fs, -40 C | 22.6 | 101.3 | 0.39 | 1 |
+| fs, 125 C | 14.7 | 88.4 | 2.1 | 1 |
 
-These come from benches/long/comparator.sp on the extracted layout with ideal inputs, `signoff sim signoff/crossings.toml comparator --corner X`, which make characterise runs. The enabled current is taken from VDDH 10 ns before the strobe, and the disabled current from VDDH and VDDL together with CMP_EN and CMP_STROBE low. The binary search of the offset bench assumes exactly one change of decision over its range, from 0 below the threshold to 1 above it, and the sweep found that at every corner. Its points include every trial of the search's first three halvings.
+These come from benches/long/comparator.sp on the extracted layout with ideal inputs, `signoff sim signoff/crossings.toml comparator --corner X`, which make characterise runs. The enabled current is taken from VDDH 10 ns before the strobe, and half of it is the tail's (5.0 to 11.3 uA), and the disabled current from VDDH and VDDL together with CMP_EN and CMP_STROBE low. The binary search of the offset bench assumes exactly one change of decision over its range, from 0 below the threshold to 1 above it, and the sweep found that at every corner. Its points include every trial of the search's first three halvings.
 
 The disabled current is over the 10 nA that the architecture's idle table gives the comparator at ff_hot (19.7 nA) and at sf, 125 C (32.5 nA). The two shifters' input NMOS, 10 um each, stand off VDDH while disabled. On the schematic at ff_hot, making them ten times narrower took the disabled VDDH current from 18.0 to 7.5 nA (a design probe with plain ngspice, not kept). They are the legs' size, which the own shifter rows hold at -40 C, 5.5 V and 1.62 V, and were not made narrower without such a row for the comparator. The idle row itself allows 1 uA for the whole stimulator.
