@@ -24,7 +24,7 @@ namespace eval comparator {
 proc comparator::blocks {x y} {
     variable input
     variable tail
-    variable load
+    variable collector
 
     set pair [sustim::cc_pair -type pfet_g5v0d10v5 -w [dict get $input w] -l [dict get $input l] \
         -units [dict get $input units] -pattern row -x $x -y $y]
@@ -34,16 +34,17 @@ proc comparator::blocks {x y} {
         -x [sustim::snap [expr {$pair_right + 3.0}]] -y $y]
     set core [sustim::union_boxes [list [dict get $pair core] [dict get $mirror core]]]
     set upper [sustim::guard_ring -type n -voltage hv -well fill -box $core]
-    set outer [sustim::guard_ring -type p -voltage hv -width $::comparator::collector -box [dict get $upper bbox]]
+    set outer [sustim::guard_ring -type p -voltage hv -width $collector -box [dict get $upper bbox]]
     return [dict create pair $pair tail $mirror upper $upper upper_collector $outer]
 }
 
 proc comparator::load_block {x y} {
     variable load
+    variable collector
     set mirror [sustim::mirror -type nfet_g5v0d10v5 -w [dict get $load w] -l [dict get $load l] \
         -ratio [dict get $load ratio] -units [dict get $load units] -diode 0 -x $x -y $y]
     set lower [sustim::guard_ring -type p -voltage hv -box [dict get $mirror core]]
-    set outer [sustim::guard_ring -type n -voltage hv -well ring -width $::comparator::collector \
+    set outer [sustim::guard_ring -type n -voltage hv -well ring -width $collector \
         -box [dict get $lower bbox]]
     return [dict create load $mirror lower $lower lower_collector $outer]
 }
