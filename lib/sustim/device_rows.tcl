@@ -7,6 +7,7 @@ namespace eval sustim {
         sky130_fd_pr__pfet_g5v0d10v5 {pfet_g5v0d10v5 hv p}
         sky130_fd_pr__nfet_g5v0d10v5 {nfet_g5v0d10v5 hv n}
     }
+    variable device_parameters {w l m fingers}   ;# all that a device line may give after its model
     variable slot 0.7            ;# pitch of vertical metal2 wires
     variable track 0.7           ;# pitch of metal3 tracks in the channel
     variable row_gap 0.9         ;# between neighbours in a row
@@ -17,18 +18,34 @@ namespace eval sustim {
 
 # SCHEMATIC
 # Every X line of the subcircuit is a MOS of the kit, with W and L given.
+# Any other word on the line is refused, because a parameter that is not
+# drawn (nf, for one) would only show up in LVS.
 proc sustim::read_devices {path subcircuit} {
     variable models
+    variable device_parameters
     set command read_devices
     if {[catch {open $path} handle]} {
         fail $command -schematic "cannot be read: $handle"
     }
-    set text [string map [list "\n+" " "] [read $handle]]
+
+    # LINES
+    # A continuation line (+) joins the line before, which keeps its number.
+    set lines {}
+    set number 0
+    foreach text [split [read $handle] "\n"] {
+        incr number
+        if {[string index $text 0] eq "+" && [llength $lines]} {
+            lset lines end 1 "[lindex $lines end 1] [string range $text 1 end]"
+        } else {
+            lappend lines [list $number $text]
+        }
+    }
     close $handle
 
     set devices [dict create]
     set inside 0
-    foreach line [split $text "\n"] {
+    foreach entry $lines {
+        lassign $entry number line
         set words [regexp -all -inline {\S+} [string trim $line]]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [lindex $words 1] eq $subcircuit} {
@@ -49,7 +66,12 @@ proc sustim::read_devices {path subcircuit} {
         set device [dict create type $type voltage $voltage polarity $polarity \
             drain $drain gate $gate source $source body $body m 1]
         foreach word [lrange $words 6 end] {
-            if {![regexp {^(\w+)=([0-9.eE+-]+)$} $word -> key value]} {
+            if {![regexp {^(\w+)=(.*)$} $word -> key value]
+                    || [string tolower $key] ni $device_parameters} {
+                fail $command -schematic "has $name with \"$word\" on line $number\
+                    (\"[join $words]\"), but a device line may give only W, L, m and fingers"
+            }
+            if {![regexp {^[0-9.eE+-]+$} $value]} {
                 fail $command -schematic "has $name with \"$word\", which is not key=number"
             }
             dict set device [string tolower $key] $value

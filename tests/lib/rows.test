@@ -43,6 +43,16 @@ XMN Y A VSS VSS nokit_nfet L=0.5 W=1
 XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=wide
 .ends}]] \
         {read_devices: -schematic has XMN with "W=wide", which is not key=number} \
+    parameter-nf [list -schematic [schematic fingers {.subckt inverter A Y VDDH VSS
+XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=5.86 L=0.74 nf=2
+.ends}]] \
+        {read_devices: -schematic has XM1 with "nf=2" on line 2 ("XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=5.86 L=0.74 nf=2"), but a device line may give only W, L, m and fingers} \
+    parameter-unknown [list -schematic [schematic area {.subckt inverter A Y VDDH VSS
+XMP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5
++ L=0.5 W=1 ad=1
+.ends}]] \
+        {read_devices: -schematic has XMN with "ad=1" on line 3 ("XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 ad=1"), but a device line may give only W, L, m and fingers} \
     width-missing [list -schematic [schematic narrow {.subckt inverter A Y VDDH VSS
 XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5
 .ends}]] \
@@ -63,6 +73,12 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
         painted_layers
     } -result {}
 }
+
+test device_rows-parameters "W, L, m and fingers are read in either case" -body {
+    dict get [sustim::read_devices [schematic parameters {.subckt inverter A Y VDDH VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 M=2 Fingers=2
+.ends}] inverter] XMN
+} -result {type nfet_g5v0d10v5 voltage hv polarity n drain Y gate A source VSS body VSS m 2 w 2 l 0.5 fingers 2}
 
 test device_rows-missing "device_rows names every missing option" -body {
     sustim::device_rows -exits {A left}

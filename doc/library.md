@@ -148,7 +148,7 @@ It returns nothing, and fails if the port was not made (another label under -box
 
 ## device_rows
 
-Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL-presence detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type, and a row whose devices sit on two bodies (a 5 V PMOS on VDDL among those on VDDH) gets a ring for each, 5 um apart. The devices of each body must follow one another in the file. Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first.
+Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL-presence detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type, and a row whose devices sit on two bodies (a 5 V PMOS on VDDL among those on VDDH) gets a ring for each, 5 um apart. The devices of each body must follow one another in the file. A device line may give only W, L, m and fingers after its model. Any other word is refused with its line number, because the layout would not follow it (the kit's nf, for example, would be drawn as one gate of the whole width). Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first.
 
 | option | unit | default | meaning |
 |---|---|---|---|
