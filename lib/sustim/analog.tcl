@@ -58,11 +58,11 @@ proc sustim::cuts_for_share {current fingers} {
 
 # Checks the cut rule on the narrowest strip, with two fingers' share of a
 # device's current through each strip.
-proc sustim::check_strip_cuts {command current fingers width} {
+proc sustim::check_strip_cuts {command current milliamps fingers width} {
     set needed [cuts_for_share $current $fingers]
     set rows [llength [contact_rows $width]]
     if {$needed > $rows} {
-        fail $command -current "of [milliamps $current] mA needs $needed cuts per strip\
+        fail $command -current "of $milliamps mA needs $needed cuts per strip\
             at 0.2 mA each, but a [um $width] um strip holds $rows"
     }
     return $needed
@@ -398,8 +398,9 @@ proc sustim::cc_pair_check {parameters} {
     set dummies [dummy_count $command $dummies]
     set x [on_grid $command -x [number $command -x $x]]
     set y [on_grid $command -y [number $command -y $y]]
+    set milliamps $current
     set current [current $command -current $current]
-    set vias [check_strip_cuts $command $current $units [min $width_a $width_b]]
+    set vias [check_strip_cuts $command $current $milliamps $units [min $width_a $width_b]]
 
     return [dict create type $type widths [dict create a $width_a b $width_b] length $length \
         units $units pattern $pattern dummies $dummies x $x y $y current $current vias $vias]
@@ -509,8 +510,9 @@ proc sustim::mirror_check {parameters} {
     set dummies [dummy_count $command $dummies]
     set x [on_grid $command -x [number $command -x $x]]
     set y [on_grid $command -y [number $command -y $y]]
+    set milliamps $current
     set current [current $command -current $current]
-    set vias [check_strip_cuts $command $current [* 2 $units] $width]
+    set vias [check_strip_cuts $command $current $milliamps [* 2 $units] $width]
 
     return [dict create type $type width $width length $length counts $counts \
         ratio [lmap step $ratio {expr {int($step)}}] diode $diode dummies $dummies \

@@ -54,6 +54,7 @@ proc sustim::via_stack_check {parameters} {
         fail $command -to "must be above -from $from, got $to"
     }
     set area [rectangle $command -box $box]
+    set milliamps $current
     set current [current $command -current $current]
 
     lassign $area x1 y1 x2 y2
@@ -67,7 +68,7 @@ proc sustim::via_stack_check {parameters} {
             fail $command -box "is below the minimum width or area of $layer"
         }
     }
-    return [dict create from $from to $to area $area current $current]
+    return [dict create from $from to $to area $area current $current milliamps $milliamps]
 }
 
 # Largest array of one cut type in the box, trying both ways round for
@@ -128,7 +129,7 @@ proc sustim::via_stack_draw {parameters} {
             fail via_stack -box "holds no $name cut"
         }
         if {[llength $array] < $needed} {
-            fail via_stack -current "of [milliamps $current] mA needs $needed $name\
+            fail via_stack -current "of $milliamps mA needs $needed $name\
                 cuts at 0.2 mA each, but the box holds [llength $array]"
         }
         lappend shapes {*}$array
@@ -174,10 +175,11 @@ proc sustim::strap_check {parameters} {
 
     # 1 mA per um of width is our own rule, well inside the kit's ratings.
     if {$current ne ""} {
+        set milliamps $current
         set current [current $command -current $current]
         if {$width * 1000 < $current} {
             fail $command -width "of [um $width] um is too narrow for\
-                [milliamps $current] mA at 1 mA per um"
+                $milliamps mA at 1 mA per um"
         }
     }
 

@@ -46,10 +46,6 @@ proc sustim::um {value} {
     return [expr {$value / 1000.0}]
 }
 
-proc sustim::milliamps {current} {
-    return [format %g [expr {$current / 1e6}]]
-}
-
 proc sustim::box_um {rectangle} {
     return [lmap value $rectangle {um $value}]
 }
@@ -143,7 +139,8 @@ proc sustim::choice {command name value choices} {
 }
 
 # Cuts and buses are sized from the current, so a zero current is refused
-# like a zero width. The value is kept to the nearest nA.
+# like a zero width. The value is kept to the nearest nA, and a refusal
+# quotes it as given rather than rounded.
 proc sustim::current {command name value} {
     number $command $name $value
     if {$value <= 0} {

@@ -21,6 +21,7 @@ proc sustim::switch_array_check {parameters} {
     }
     set x [on_grid $command -x [number $command -x $x]]
     set y [on_grid $command -y [number $command -y $y]]
+    set milliamps $current
     set current [current $command -current $current]
     choice $command -gatepin $gatepin {top bottom}
 
@@ -32,12 +33,12 @@ proc sustim::switch_array_check {parameters} {
     set share [expr {($current * min($gates, 2) + $gates - 1) / $gates}]
     set needed [cuts_needed $share]
     if {$needed > $rows} {
-        fail $command -current "of [milliamps $current] mA needs $needed\
+        fail $command -current "of $milliamps mA needs $needed\
             cuts per strip at 0.2 mA each, but a [um $width] um strip holds $rows"
     }
 
     return [dict create type $type width $width length $length gates $gates \
-        x $x y $y current $current needed $needed gatepin $gatepin]
+        x $x y $y current $current milliamps $milliamps needed $needed gatepin $gatepin]
 }
 
 # Licon, mcon and via1 share rows on a 0.36 um pitch, so every stack of
@@ -99,7 +100,7 @@ proc sustim::switch_array_draw {parameters} {
         set collector_box [list $left_edge [- $source_top $collector] $right_edge $source_top]
         set collector_cuts [cut_array $collector_box via1 260 60 {{30 0}}]
         if {[llength $collector_cuts] < $total} {
-            fail switch_array -current "of [milliamps $current] mA needs $total via1 cuts\
+            fail switch_array -current "of $milliamps mA needs $total via1 cuts\
                 under the source strips, but the collector holds [llength $collector_cuts]"
         }
     }
@@ -117,7 +118,7 @@ proc sustim::switch_array_draw {parameters} {
         if {$width + 1390 > 2 * $reach} {
             fail switch_array -w "of [um $width] um $message; use more fingers"
         }
-        fail switch_array -current "of [milliamps $current] mA $message"
+        fail switch_array -current "of $milliamps mA $message"
     }
 
     # DIFFUSION AND GATES

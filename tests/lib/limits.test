@@ -50,6 +50,32 @@ test limits-switch-current-shared "interior strips share the current of two gate
     expr {[dict get $device cuts strip via1] >= 10}
 } -result 1
 
+# CURRENT AS GIVEN
+# w=2 holds five cuts per strip, and an inner strip of four fingers
+# carries half the current, so 2 mA is the limit of the first three.
+foreach {name script message} {
+    switch {sustim::switch_array -type nfet_g5v0d10v5 -w 2 -l 0.5 -fingers 4 -x 0 -y 0 -current 2.000001}
+        {switch_array: -current of 2.000001 mA needs 6 cuts per strip at 0.2 mA each, but a 2.0 um strip holds 5}
+    pair {sustim::cc_pair -type nfet_g5v0d10v5 -w 2 -l 0.5 -units 4 -x 0 -y 0 -current 2.000001}
+        {cc_pair: -current of 2.000001 mA needs 6 cuts per strip at 0.2 mA each, but a 2.0 um strip holds 5}
+    mirror {sustim::mirror -type nfet_g5v0d10v5 -w 2 -l 1 -ratio {1 1} -units 2 -x 0 -y 0 -current 2.000001}
+        {mirror: -current of 2.000001 mA needs 6 cuts per strip at 0.2 mA each, but a 2.0 um strip holds 5}
+    stack {sustim::via_stack -from metal1 -to metal2 -box {0 0 0.32 0.9} -current 0.600001}
+        {via_stack: -current of 0.600001 mA needs 4 via1 cuts at 0.2 mA each, but the box holds 3}
+    strap {sustim::strap -layer metal2 -from {0 0} -to {20 0} -width 2 -current 2.000001}
+        {strap: -width of 2.0 um is too narrow for 2.000001 mA at 1 mA per um}
+} {
+    fresh_cell limit_given_$name
+    test limits-current-given-$name "a refused current is quoted as given" -body {
+        uplevel #0 $script
+    } -returnCodes error -result $message
+}
+
+test limits-current-given-at "switch_array takes 2 mA on four fingers of w=2" -body {
+    fresh_cell limit_given_at
+    dict get [sustim::switch_array -type nfet_g5v0d10v5 -w 2 -l 0.5 -fingers 4 -x 0 -y 0 -current 2] cuts strip
+} -result {licon 5 mcon 5 via1 5}
+
 # VIA STACK CURRENT
 # A 0.32 x 0.9 um box holds three via1 cuts in a column.
 test limits-stack-current-at "via_stack takes exactly three cuts of current" -body {

@@ -11,7 +11,7 @@ Every procedure takes options as `-name value` pairs, checks all of them before 
 
 - Every length and coordinate must lie on the 5 nm grid. A value off the grid is refused, and the message gives the nearest grid point. A difference of up to 0.001 nm counts as floating-point noise and is accepted, so sums of grid values pass.
 - A size below its rule (a gate width, a length, a ring or strap width) is refused before it meets the grid. A value such as 0.4176 um is never rounded up onto a 0.42 um minimum.
-- A current must be positive. Cuts and buses are sized from it, so a zero current is refused like a zero width. A current is kept to the nearest nA.
+- A current must be positive. Cuts and buses are sized from it, so a zero current is refused like a zero width. A current is kept to the nearest nA, and a message quotes it as given.
 - A call with several required options missing names all of them in one message.
 - Every message begins with the procedure's name and the option (for example `switch_array: -w of 0.4176 um is below the minimum of 0.42 um for nfet_01v8`), and the error code is `SUSTIM` followed by the options named.
 
