@@ -183,7 +183,7 @@ Draws a common-centroid pair of 5 V devices A and B for a differential input. Ev
 | -l | um | required | gate length, at least 0.5 |
 | -units | | required | fingers per device, a multiple of 4 for both patterns |
 | -pattern | | row | row or cross |
-| -dummies | | 1 | dummy fingers at each end of each row, 0 allowed |
+| -dummies | | 1 | dummy fingers at each end of each row, 0 allowed (100 at most) |
 | -x, -y | um | required | lower left corner of the first row's diffusion |
 | -current | mA | 0.2 | current of each device, which sizes the cuts and the source bus |
 
@@ -219,10 +219,10 @@ Draws a current mirror of unit fingers with a common gate and a common source, a
 |---|---|---|---|
 | -type | | required | nfet_g5v0d10v5 or pfet_g5v0d10v5 |
 | -w, -l | um | required | unit finger size, at least 0.42 by 0.5 |
-| -ratio | | required | one whole number per branch, two branches or more |
-| -units | | 1 | pairs of fingers per ratio step |
+| -ratio | | required | one whole number per branch, from 1 to 1000, two branches or more |
+| -units | | 1 | pairs of fingers per ratio step, so the row has the sum of -ratio x -units pairs (5000 at most) |
 | -diode | | 0 | the branch whose drain is tied to the gate, or {} for none |
-| -dummies | | 1 | dummy fingers at each end, 0 allowed |
+| -dummies | | 1 | dummy fingers at each end, 0 allowed (100 at most) |
 | -x, -y | um | required | lower left corner of the diffusion |
 | -current | mA | 0.2 | current per ratio step |
 
