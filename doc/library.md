@@ -11,7 +11,7 @@ Every procedure takes options as `-name value` pairs, checks all of them before 
 
 - Every length and coordinate must lie on the 5 nm grid. A value off the grid is refused, and the message gives the nearest grid point. A difference of up to 0.001 nm counts as floating-point noise and is accepted, so sums of grid values pass.
 - A size below its rule (a gate width, a length, a ring or strap width) is refused before it meets the grid. A value such as 0.4176 um is never rounded up onto a 0.42 um minimum.
-- A current must be positive. Cuts and buses are sized from it, so a zero current is refused like a zero width. A current is kept to the nearest nA.
+- A current must be positive. Cuts and buses are sized from it, so a zero current is refused like a zero width. A current is kept to the nearest nA, and a message quotes it as given.
 - A call with several required options missing names all of them in one message.
 - Every message begins with the procedure's name and the option (for example `switch_array: -w of 0.4176 um is below the minimum of 0.42 um for nfet_01v8`), and the error code is `SUSTIM` followed by the options named.
 
@@ -148,7 +148,7 @@ It returns nothing, and fails if the port was not made (another label under -box
 
 ## device_rows
 
-Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL-presence detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type, and a row whose devices sit on two bodies (a 5 V PMOS on VDDL among those on VDDH) gets a ring for each, 5 um apart. The devices of each body must follow one another in the file. Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first.
+Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL-presence detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type, and a row whose devices sit on two bodies (a 5 V PMOS on VDDL among those on VDDH) gets a ring for each, 5 um apart. The devices of each body must follow one another in the file. A device line may give only W, L, m and fingers after its model. Any other word is refused with its line number, because the layout would not follow it (the kit's nf, for example, would be drawn as one gate of the whole width). Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first.
 
 | option | unit | default | meaning |
 |---|---|---|---|
@@ -183,7 +183,7 @@ Draws a common-centroid pair of 5 V devices A and B for a differential input. Ev
 | -l | um | required | gate length, at least 0.5 |
 | -units | | required | fingers per device, a multiple of 4 for both patterns |
 | -pattern | | row | row or cross |
-| -dummies | | 1 | dummy fingers at each end of each row, 0 allowed |
+| -dummies | | 1 | dummy fingers at each end of each row, 0 allowed (100 at most) |
 | -x, -y | um | required | lower left corner of the first row's diffusion |
 | -current | mA | 0.2 | current of each device, which sizes the cuts and the source bus |
 
@@ -219,10 +219,10 @@ Draws a current mirror of unit fingers with a common gate and a common source, a
 |---|---|---|---|
 | -type | | required | nfet_g5v0d10v5 or pfet_g5v0d10v5 |
 | -w, -l | um | required | unit finger size, at least 0.42 by 0.5 |
-| -ratio | | required | one whole number per branch, two branches or more |
-| -units | | 1 | pairs of fingers per ratio step |
+| -ratio | | required | one whole number per branch, from 1 to 1000, two branches or more |
+| -units | | 1 | pairs of fingers per ratio step, so the row has the sum of -ratio x -units pairs (5000 at most) |
 | -diode | | 0 | the branch whose drain is tied to the gate, or {} for none |
-| -dummies | | 1 | dummy fingers at each end, 0 allowed |
+| -dummies | | 1 | dummy fingers at each end, 0 allowed (100 at most) |
 | -x, -y | um | required | lower left corner of the diffusion |
 | -current | mA | 0.2 | current per ratio step |
 
