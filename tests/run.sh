@@ -38,8 +38,10 @@ run_suite powerup bash tests/test_powerup.sh
 run_suite leakage bash tests/test_leakage.sh
 run_suite deadtime bash tests/test_deadtime.sh
 run_suite detector bash tests/test_detector.sh
+run_suite brownout bash tests/test_brownout.sh
 run_suite offset bash tests/test_offset.sh
 run_suite comparator_long bash tests/test_comparator_long.sh
+run_suite shifter_long bash tests/test_shifter_long.sh
 
 # SUMMARY
 for line in "${broken[@]}"; do
