@@ -364,7 +364,7 @@ proc sustim::matched_draw {plan} {
 
 proc sustim::dummy_count {command value} {
     if {![string is integer -strict $value] || $value < 0 || $value > 100} {
-        fail $command -dummies "must be a whole number from 0 up, got \"$value\""
+        fail $command -dummies "must be a whole number from 0 to 100, got \"$value\""
     }
     return [expr {int($value)}]
 }
@@ -486,7 +486,7 @@ proc sustim::mirror_check {parameters} {
     }
     foreach step $ratio {
         if {![string is integer -strict $step] || $step < 1 || $step > 1000} {
-            fail $command -ratio "must hold whole numbers from 1 up, got \"$step\" in \"$ratio\""
+            fail $command -ratio "must hold whole numbers from 1 to 1000, got \"$step\" in \"$ratio\""
         }
     }
     set units [whole $command -units $units]

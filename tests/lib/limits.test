@@ -76,6 +76,19 @@ test limits-current-given-at "switch_array takes 2 mA on four fingers of w=2" -b
     dict get [sustim::switch_array -type nfet_g5v0d10v5 -w 2 -l 0.5 -fingers 4 -x 0 -y 0 -current 2] cuts strip
 } -result {licon 5 mcon 5 via1 5}
 
+# RANGE LIMITS
+foreach {name script message} {
+    dummies {sustim::cc_pair -type nfet_g5v0d10v5 -w 2 -l 0.5 -units 4 -x 0 -y 0 -dummies 101}
+        {cc_pair: -dummies must be a whole number from 0 to 100, got "101"}
+    ratio {sustim::mirror -type nfet_g5v0d10v5 -w 2 -l 1 -ratio {1 1001} -units 2 -x 0 -y 0}
+        {mirror: -ratio must hold whole numbers from 1 to 1000, got "1001" in "1 1001"}
+} {
+    fresh_cell limit_range_$name
+    test limits-range-$name "a value past its range is refused with the range" -body {
+        uplevel #0 $script
+    } -returnCodes error -result $message
+}
+
 # VIA STACK CURRENT
 # A 0.32 x 0.9 um box holds three via1 cuts in a column.
 test limits-stack-current-at "via_stack takes exactly three cuts of current" -body {
