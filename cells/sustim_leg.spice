@@ -2,33 +2,36 @@
 * The layout places the devices of each voltage in the order listed here.
 
 * DECODE
-XMPOLBN POLB POL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 m=1
-XMPOLBP POLB POL VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=1
+* The PMOS are 0.25 um long. Their threshold sets the lowest VDDL at which
+* the shifters follow POL, about 1 V at -40 C at 0.5 um, and at 0.25 um
+* they still leak under 0.1 nA/um at 125 C (0.21 uA/um at 0.15 um).
+XMPOLBN POLB POL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
+XMPOLBP POLB POL VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=4 m=1 fingers=2
 
 XMHSBN1 HSB EN HSBSTACK VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
 XMHSBN2 HSBSTACK POL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
-XMHSBP1 HSB EN VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=1
-XMHSBP2 HSB POL VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=1
-XMHSN HS HSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
-XMHSP HS HSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=4 m=1
+XMHSBP1 HSB EN VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1 fingers=2
+XMHSBP2 HSB POL VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1 fingers=2
+XMHSN HS HSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 m=1
+XMHSP HS HSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=8 m=1 fingers=2
 
 XMLSBN1 LSB EN LSBSTACK VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
 XMLSBN2 LSBSTACK POLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
-XMLSBP1 LSB EN VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=1
-XMLSBP2 LSB POLB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=2 m=1
-XMLSN LS LSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
-XMLSP LS LSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.5 W=4 m=1
+XMLSBP1 LSB EN VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1 fingers=2
+XMLSBP2 LSB POLB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1 fingers=2
+XMLSN LS LSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 m=1
+XMLSP LS LSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=8 m=1 fingers=2
 
 * LEVEL SHIFTERS
 XMHSHIFTN1 HS5B HS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
 XMHSHIFTN2 HS5 HSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
-XMHSHIFTP1 HS5B HS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
-XMHSHIFTP2 HS5 HS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
+XMHSHIFTP1 HS5B HS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
+XMHSHIFTP2 HS5 HS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
 
 XMLSHIFTN1 LS5B LS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
 XMLSHIFTN2 LS5 LSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
-XMLSHIFTP1 LS5B LS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
-XMLSHIFTP2 LS5 LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
+XMLSHIFTP1 LS5B LS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
+XMLSHIFTP2 LS5 LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
 
 * HOLD sets both shifters to the state that turns their switches off
 * while VDDL is absent, since their inputs are then both off.
