@@ -16,9 +16,9 @@ signoff sim signoff/sustim.toml switching --corner ss_cold --at temp=125
 signoff sim signoff/sustim.toml switching --corner ff_hot --at temp=-40
 
 # The corners that the locked ones leave out, from signoff/crossings.toml.
-for crossing in ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot ss_cold_rc_low ff_hot_rc_high; do
+for crossing in ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot ff_cold ss_cold_rc_low ff_hot_rc_high; do
     nice signoff sim -j 4 signoff/crossings.toml efficiency switching powerup leakage detector \
-        --corner "$crossing" --out "build/crossings/$crossing"
+        brownout brownout_hold --corner "$crossing" --out "build/crossings/$crossing"
 done
 
 # No one supply is the worst for every figure at sf and fs, so those corners
@@ -35,6 +35,15 @@ skewed() {
 for crossing in sf_cold sf_hot fs_cold fs_hot; do
     skewed "$crossing" 4.5 1.62
     skewed "$crossing" 5.5 1.98
+done
+
+# SHIFTERS
+# The lowest VDDL at which each shifter of the leg follows POL, within the
+# 50 ns that the brown-out bench allows and within 1 us, at every corner.
+for crossing in tt ss_cold ff_hot ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot ff_cold; do
+    nice signoff sim -j 4 signoff/crossings.toml shifter --corner "$crossing" --out "build/long/shifter_$crossing"
+    nice signoff sim -j 4 signoff/crossings.toml shifter --corner "$crossing" --at allowed=1e-6 \
+        --out "build/long/shifter_1us_$crossing"
 done
 
 # COMPARATOR
