@@ -40,7 +40,8 @@ done
 # COMPARATOR
 # The offset bench at tstep 10 ns against 1 ns, on the layout at tt without
 # mismatch. Then the row's 40 samples against 300 at each locked corner, 40
-# at every crossing, and the operating point and decision sweep everywhere.
+# at every crossing, and the operating point and decision sweeps everywhere.
+# The fine sweep runs again at tstep 1 ns at the locked corners.
 signoff sim signoff/crossings.toml offset --corner tt --samples 0 --out build/long/offset_step_10n
 signoff sim signoff/crossings.toml offset --corner tt --samples 0 --at tstep=1n --out build/long/offset_step_1n
 for corner in tt ss_cold ff_hot; do
@@ -49,6 +50,10 @@ for corner in tt ss_cold ff_hot; do
 done
 for crossing in tt ss_cold ff_hot ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot; do
     nice signoff sim signoff/crossings.toml comparator --corner "$crossing" --out "build/long/comparator_$crossing"
+done
+for corner in tt ss_cold ff_hot; do
+    nice signoff sim signoff/crossings.toml comparator --corner "$corner" --at tstep=1n \
+        --out "build/long/comparator_step_1n_$corner"
 done
 for crossing in ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot ss_cold_rc_low ff_hot_rc_high; do
     nice signoff sim signoff/crossings.toml offset --corner "$crossing" --samples 40 \

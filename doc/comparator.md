@@ -69,6 +69,20 @@ At the crossings, 40 samples each (`--samples 40`, also in make characterise), t
 
 The bench runs at a 10 ns tran step. At tt without mismatch it gave +1.709 mV at 10 ns and at 1 ns alike, in 3.8 s against 21.4 s.
 
+The search assumes that the decision changes once, and at the 10 ns step that does not hold at ss_cold. The fine sweep of benches/long/comparator.sp repeats the offset bench's search on its load 2, sequence and step, and then tries 51 differences 0.02 mV apart, from 0.5 mV below the search's figure to 0.5 mV above it. It counts the changes of decision (`signoff sim signoff/crossings.toml comparator --corner X` for 10 ns and the same with `--at tstep=1n` for 1 ns, both in make characterise). Its search gave the offset bench's own figure at each corner and step (`signoff sim signoff/crossings.toml offset --corner X --samples 0`, with and without `--at tstep=1n`).
+
+| corner | figure, 10 ns | changes, 10 ns | where, 10 ns | figure, 1 ns | changes, 1 ns | where, 1 ns |
+|---|---|---|---|---|---|---|
+| tt | +1.709 | 1 | 1.469 to 1.489 | +1.709 | 1 | 1.489 to 1.509 |
+| ss_cold | +0.732 | 3 | 0.872 to 0.892, 0 at 1.152 | +1.221 | 1 | 1.061 to 1.081 |
+| ff_hot | +2.197 | 1 | 2.037 to 2.057 | +2.197 | 1 | 2.177 to 2.197 |
+
+These are in mV, without mismatch. "Where" gives the two points between which the decision turned from 0 to 1, and the point that said 0 among points that said 1.
+
+We list this as a miss of the offset bench at its 10 ns step. At ss_cold the decision turns at about 0.88 mV and again at 1.152 mV alone, while at 1 ns it turns once at about 1.07 mV, so the 10 ns figure is one search step (0.49 mV) below the 1 ns figure. At tt and ff_hot the 10 ns step moves the change down by 0.02 and 0.14 mV and leaves the figure as it is. A count of 1 does not rule out a band narrower than the sweep's step. At tt the offset bench's circuit gave 0 at 1.56 mV among 1 at 1.48 to 1.62 mV in 0.02 mV steps, between the fine sweep's points at 1.549 and 1.569 mV (a design probe with the search replaced by those trials, signoff sim at tt, not kept). An error of one search step is small against the 5 mV or more that the row's figures leave to its limit, so the latch and the offset bench are left as they are.
+
+The fine sweep took 32 to 35 s at 10 ns and 184 to 254 s at 1 ns in these runs, with two runs sharing the machine. tests/test_comparator_long.sh runs it on a stand-in that decides once, which must give 1, and on one with a band of 0 above its threshold, which must give 3.
+
 The mean is +1.0 to +2.0 mV, while the same bench on the schematic without mismatch gave -0.73 mV at each corner in the design probes. The difference comes with the extracted wiring, and it has not been traced to one capacitance.
 
 Each run of the bench is one mismatch sample and takes about 4 s in signoff run, with the corners' runs sharing this machine's eight cores. The row's 120 runs and the same again under the planted fault took signoff run from 45 s to about 240 s (make test in the working tree with the first tail mirror of 1:1).
@@ -103,6 +117,6 @@ INP and INN are labelled on metal3 at the top edge, the logic ports on metal3 at
 | fs, -40 C | 22.6 | 101.3 | 0.39 | 1 |
 | fs, 125 C | 14.7 | 88.4 | 2.1 | 1 |
 
-These come from benches/long/comparator.sp on the extracted layout with ideal inputs, `signoff sim signoff/crossings.toml comparator --corner X`, which make characterise runs. The enabled current is taken from VDDH 10 ns before the strobe, and half of it is the tail's (5.0 to 11.3 uA), and the disabled current from VDDH and VDDL together with CMP_EN and CMP_STROBE low. The binary search of the offset bench assumes exactly one change of decision over its range, from 0 below the threshold to 1 above it, and the sweep found that at every corner. Its points include every trial of the search's first three halvings.
+These come from benches/long/comparator.sp on the extracted layout with ideal inputs, `signoff sim signoff/crossings.toml comparator --corner X`, which make characterise runs. The enabled current is taken from VDDH 10 ns before the strobe, and half of it is the tail's (5.0 to 11.3 uA), and the disabled current from VDDH and VDDL together with CMP_EN and CMP_STROBE low. The binary search of the offset bench assumes exactly one change of decision over its range, from 0 below the threshold to 1 above it, and the sweep found that at every corner. Its points include every trial of the search's first three halvings. They are too far apart to see a change near the threshold, which the fine sweep under Offset counts.
 
 The disabled current is over the 10 nA that the architecture's idle table gives the comparator at ff_hot (19.7 nA) and at sf, 125 C (32.5 nA). The two shifters' input NMOS, 10 um each, stand off VDDH while disabled. On the schematic at ff_hot, making them ten times narrower took the disabled VDDH current from 18.0 to 7.5 nA (a design probe with plain ngspice, not kept). They are the legs' size, which the own shifter rows hold at -40 C, 5.5 V and 1.62 V, and were not made narrower without such a row for the comparator. The idle row itself allows 1 uA for the whole stimulator.
