@@ -1,7 +1,7 @@
 Design review
 =============
 
-The release 1 plan was reviewed before design work by reviewers who had only the statement of work, the plan, the specification table and the sign-off documentation. Each finding below was worked as a concrete failing case, and the plan was changed before design began. No limit was changed. A second review read the plan and the specification without simulating, and its cases are S1 to S5. A third review of the changed plan found T1 to T3.
+The release 1 plan was reviewed before design work by reviewers who had only the statement of work, the plan, the specification table and the sign-off documentation. Each finding below was worked as a concrete failing case, and the plan was changed before design began. No limit was changed. A second review read the plan and the specification without simulating, and its cases are S1 to S5. A third review of the changed plan found T1 to T3. Probes of the extracted channel and comparator after the comparator was built found U1 to U3.
 
 The last column names the test or run that covers a finding, or the later step of release 1 that will.
 
@@ -48,12 +48,12 @@ The last column names the test or run that covers a finding, or the later step o
      - A 4:1 input pair moved the trip point beyond a search range sized for 10 mV, which voids the run instead of failing the row.
      - low
      - The offset search covers plus and minus 1 V in 12 steps, and a search that ends at a limit prints that limit.
-     - the planted fault input_pair_mismatch, which signoff's faults check catches with the row at 56.4 to 83.7 mV, inside the search range; tests/test_offset.sh, whose stand-ins at +5, -5 and +300 mV read back within 0.5 mV with their sign and whose stand-ins at plus and minus 1.2 V print the limits; the decision sweep of benches/long/comparator.sp, which finds one change of decision over plus and minus 1 V at every corner and crossing (Comparator note, Current)
+     - the planted fault input_pair_mismatch, which signoff's faults check catches with the row at 56.4 to 83.7 mV, inside the search range; tests/test_offset.sh, whose stand-ins at +5, -5 and +300 mV read back within 0.5 mV with their sign and whose stand-ins at plus and minus 1.2 V print the limits; the decision sweep of benches/long/comparator.sp, which finds one change of decision at its points over plus and minus 1 V at every corner and crossing (Comparator note, Current), and its fine sweep near the threshold (U3)
    * - R8
      - The 48 um low-side NMOS leaks 0.65 nA/um at 125 C and 5.5 V, so the leakage stretch row (10 nA) misses at ff_hot.
      - low
      - None. It is a stretch row, measured, printed and listed as unmet. The 96 um NMOS of T2 roughly doubles the NMOS part of that leakage.
-     - benches/leakage.sp in signoff run: 70.7 nA at ff_hot, 56 nA of it in the NMOS at E = VDDH (35 nA with the 48 um NMOS); signoff prints it as a missed stretch row, since a stretch row cannot stand in signoff/pending; the crossings found 121.8 nA at sf, 125 C, which no locked corner covers (doc/channel.md, Crossings)
+     - benches/leakage.sp in signoff run: 70.7 nA at ff_hot, 56 nA of it in the NMOS at E = VDDH (35 nA with the 48 um NMOS); signoff prints it as a missed stretch row, and signoff/pending lists it as stretch:leakage with its best figure; the crossings found 121.8 nA at sf, 125 C, which no locked corner covers (doc/channel.md, Crossings)
    * - R9
      - At load 3 the two switches in series (82 to 112 Ohm) are as large as Rs, so E0 reaches 3.8 V and the efficiency is near 48%.
      - low
@@ -98,4 +98,19 @@ The last column names the test or run that covers a finding, or the later step o
      - The offset row ran at tt only, while every row binds at tt and two extreme corners, and the loop's margin is thinnest at ff_hot.
      - medium
      - The locked row offset now runs 40 samples at each of tt, ss_cold and ff_hot, and the budget counts them.
-     - the row offset of the copied limits file (corners tt, ss_cold, ff_hot); pending row sustim:spec:offset until the comparator is built (step 3)
+     - row offset in signoff run, met at each of tt, ss_cold and ff_hot with 40 samples: mean minus and plus 3 sigma from -2.18 to +5.00 mV (Comparator note, Offset)
+   * - U1
+     - A VDDL sag does not hold the bridge. With VDDL at 0.7 V for 50 us at tt, HOLD stayed low and one leg followed broken logic, and at ss_cold a sag to 1.0 V left a switch on for more than 50 ns after its input turned it off. The detector asserts HOLD only at 0.36 to 0.82 V of falling VDDL, while the shifters need 0.81 to 1.18 V to follow POL within 50 ns.
+     - high
+     - Partly fixed. The decode PMOS are 0.25 um long and wider and the shifter loads 2 um long, which lowers the level at which the shifters follow within 50 ns by 0.10 to 0.17 V. ff_hot now meets the row at every sag level. The detector was not changed, because its falling threshold cannot be raised to the shifters' level at every corner with a current of 100 nA or less without a reference current (Leg and channel note, VDDL brown-out).
+     - own rows brownout_wrong_drive and brownout_supply (benches/brownout.sp and benches/brownout_hold.sp) in signoff run at tt, ss_cold and ff_hot, and at every crossing in make characterise; brownout_wrong_drive stays in signoff/pending, missed at tt (sags 0.7 and 0.4 V) and ss_cold (1.0, 0.7 and 0.4 V); the shifters' lowest following VDDL from benches/long/shifter.sp; tests/test_brownout.sh and tests/test_shifter_long.sh
+   * - U2
+     - device_rows accepted nf=2 on a device line and drew one gate of the full width, so extraction did not match the schematic.
+     - medium
+     - device_rows refuses any word on a device line other than W, L, m and fingers, naming the word and its line.
+     - tcltest cases parameter-nf and parameter-unknown in tests/lib/rows.test
+   * - U3
+     - The offset search assumes one change of decision, but at the bench's 10 ns step the decision changed three times within 0.2 mV of the threshold.
+     - low
+     - Counted by a fine sweep of 0.02 mV steps around the threshold in the comparator's long bench. The latch and the offset bench are unchanged, because one search step (0.49 mV) is small against the row's margin.
+     - fine sweep in benches/long/comparator.sp (make characterise): 1, 3 and 1 changes at tt, ss_cold and ff_hot at the 10 ns step, 1 at each at 1 ns, listed as a miss in the Comparator note (Offset); tests/test_comparator_long.sh

@@ -12,8 +12,8 @@ A leg drives one electrode through a 120 um PMOS to VDDH and a 96 um NMOS to VSS
 | VDDH, VDDL, VSS | | supplies |
 
 The signal path of a leg is as follows:
-- decode at VDDL on 1.8 V devices, all at L = 0.5 um to keep their leakage at ff, 125 C negligible;
-- two cross-coupled 1.8-to-5 V level shifters, one for each switch, each with a 0.42 um NMOS that pulls its output low while HOLD is high, which is the state that turns its switch off;
+- decode at VDDL on 1.8 V devices, the NMOS at L = 0.5 um and the PMOS at L = 0.25 um in two fingers, which keeps their leakage at ff, 125 C negligible (see VDDL brown-out for the PMOS length);
+- two cross-coupled 1.8-to-5 V level shifters with 10 um inputs and 0.42/2 um loads, one for each switch, each with a 0.42 um NMOS that pulls its output low while HOLD is high, which is the state that turns its switch off;
 - the interlock, two skewed inverters that sense the switch gates (GN and GP). A NAND lets GP fall only once GN is below the NMOS threshold, and a NOR lets GN rise only once GP is near VDDH;
 - two inverters after each gate, tapered towards the switch.
 
@@ -49,7 +49,7 @@ The keeper sets the release threshold. At L = 2 um it reached 1.375 V at fs, -40
 
 The figures are from `signoff run signoff/sustim.toml` on the extracted detector (benches/detector.sp). The thresholds come from a transient ramp of VDDL, 0 to 2 V in 200 us and back in 1 ms. A DC sweep would be shorter, but under the HSPICE compatibility that signoff runs ngspice in, the sweep loses the latch's state between points. It gave 0.54 V rising and 0.98 V falling at tt, where plain ngspice gave 1.15 V and 0.38 V on the same netlist. The falling threshold trails the ramp by the time the diodes need to charge ABSENT, so it reads low by a few tens of mV.
 
-The hysteresis is wide. A VDDL that sags to between 0.6 and 1 V after power-up does not assert HOLD, and the shifters then keep whatever state they had.
+The hysteresis is wide. A VDDL that sags to between 0.6 and 1 V after power-up does not assert HOLD, and the shifters then keep whatever state they had or follow POL late. VDDL brown-out below gives the figures.
 
 ## Layout
 
@@ -67,34 +67,34 @@ The logic rows of the leg and of the detector are drawn by sustim::device_rows (
 
 ## Results
 
-Unless noted, every figure is from `signoff run signoff/sustim.toml` on the extracted layouts, as committed with this note.
+Unless noted, every figure is from `signoff run signoff/sustim.toml` on the extracted layouts, as committed with this note (the decode of VDDL brown-out included).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| efficiency, load 1, duty 0.2 | 94.94% | 95.43% | 94.50% | at least 80% |
-| charge through load 1 at power-up | 4.5e-8 nC | 5.9e-8 nC | 1.1e-7 nC | at most 1 nC |
-| VDDH current at the end of power-up | 0.011 uA | 0.006 uA | 0.087 uA | at most 10 uA |
+| efficiency, load 1, duty 0.2 | 95.34% | 95.73% | 94.52% | at least 80% |
+| charge through load 1 at power-up | 3.0e-8 nC | 2.8e-7 nC | 1.2e-7 nC | at most 1 nC |
+| VDDH current at the end of power-up | 0.011 uA | 0.002 uA | 0.087 uA | at most 10 uA |
 | largest switch gate drive after the power-up ramp | 2 uV | 4 uV | 3 uV | at most 0.6 V (own row) |
 | leakage into an electrode, both switches off | 0.38 nA | 0.07 nA | 70.7 nA | at most 10 nA (stretch row, missed) |
-| dead time, NMOS off to PMOS on | 10.0 ns | 10.5 ns | 9.8 ns | 5 to 30 ns (own row) |
-| dead time, PMOS off to NMOS on | 9.9 ns | 9.0 ns | 11.0 ns | 5 to 30 ns (own row) |
-| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.7 ns | 12.8 ns | 9.8 ns | at most 50 ns (own row) |
-| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 10.0 ns | 11.2 ns | 9.0 ns | at most 50 ns (own row) |
+| dead time, NMOS off to PMOS on | 9.1 ns | 9.1 ns | 9.4 ns | 5 to 30 ns (own row) |
+| dead time, PMOS off to NMOS on | 9.8 ns | 8.9 ns | 11.1 ns | 5 to 30 ns (own row) |
+| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 9.7 ns | 12.1 ns | 9.3 ns | at most 50 ns (own row) |
+| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 8.5 ns | 9.5 ns | 7.6 ns | at most 50 ns (own row) |
 
 The dead time is measured between the gate drive of one switch falling below 0.6 V and that of the other rising above it. 0.6 V is below the threshold of either switch at every corner, so the figure is the interval in which neither switch can conduct.
 
-The leakage is almost all in the 96 um low-side NMOS with its electrode at VDDH, 56 of the 71 nA at ff_hot, about 0.59 nA/um. With the 48 um NMOS of the first layout the same bench gave 35 nA. It is a stretch row and stays missed in release 1 (design review R8). signoff keeps no pending row for a stretch row, so it is recorded here.
+The leakage is almost all in the 96 um low-side NMOS with its electrode at VDDH, 56 of the 71 nA at ff_hot, about 0.59 nA/um. With the 48 um NMOS of the first layout the same bench gave 35 nA. It is a stretch row and stays missed in release 1 (design review R8), listed in signoff/pending as stretch:leakage with this figure, as is the area as stretch:area.
 
 | figure | value | run |
 |---|---|---|
-| area of sustim_leg | 8598 um2 | signoff run (lvs) |
+| area of sustim_leg | 8746 um2 | signoff run (lvs) |
 | area of sustim_detector | 1192 um2 | signoff run (lvs) |
-| area of sustim_channel | 28716 um2, against the stretch row's 5000 um2 | signoff run (lvs) |
+| area of sustim_channel | 29205 um2, against the stretch row's 5000 um2 | signoff run (lvs) |
 | shortest dead time | 5.68 ns at ff, -40 C (PMOS off to NMOS on) | own row deadtime_fall_temperature in signoff run |
-| longest dead time | 17.20 ns at ss, 125 C (PMOS off to NMOS on) | own row deadtime_fall_temperature |
-| simulation time per PWM period, extracted channel | 0.29 to 0.30 s (0.26 to 0.27 s for the layout before the detector) | the deck that signoff run wrote for efficiency at tt, run twice for each layout, alternately, alone with `ngspice -b` pinned to one core |
+| longest dead time | 17.12 ns at ss, 125 C (PMOS off to NMOS on) | own row deadtime_fall_temperature |
+| simulation time per PWM period, extracted channel | 0.52 s, against 0.46 to 0.47 s for the layout before the decode change | the deck that signoff run wrote for efficiency at tt, run twice for each layout, alternately, alone with `ngspice -b` pinned to one core |
 
-The detector and the four hold devices add 13 devices to the extracted channel (173 against 160), and they cost about 11% in time per PWM period, although none of them switches in the efficiency run. The architecture's Time budget assumes 0.28 to 0.29 s.
+The detector and the four hold devices added 13 devices to the extracted channel (173 against 160) and about 11% in time per PWM period, although none of them switches in the efficiency run. The decode PMOS in two fingers add 14 more (187), and 11 to 13% more time per period. Both layouts ran slower in this session than the 0.29 to 0.30 s that the earlier run measured for the layout with the detector, so only their ratio is compared here. The architecture's Time budget assumes 0.28 to 0.29 s, and the calibration bench must be timed again on this layout (design review T1).
 
 The longest dead time, 17.2 ns at ss, 125 C and 4.5 V, is above the 15 ns that the plan aims for at load 3 (design review R4), although inside the 5 to 30 ns of the own rows. Shortening it further would take the fast cold corner below 5 ns.
 
@@ -130,6 +130,9 @@ The eight more devices are the driver's extra units (XMGNN, XMGNP and XMGNDRIVEP
 | powerup | electrode_nc, supply_ua, drive_v | VDDH ramped from 0 in 10 us with VDDL and the inputs at 0, load 1, then 100 us |
 | leakage | leakage_na and each electrode's current at 0, VDDH/2 and VDDH | operating points with EN0 and EN1 low, both electrodes driven |
 | detector (on sustim_detector) | absent_na, present_na, release_v, renew_v | operating points with VDDL at 0 and at the corner's level, then VDDL ramped to 2 V and back |
+| brownout | wrong_drive_v, load_nc, supply_peak_ua, hold_v | phase 1 at duty 0.2 on load 1 while VDDL sags from its corner level to sag (10 us down, 50 us at sag, 10 us up), at each sag of 1.4, 1.2, 1.0, 0.7 and 0.4 V |
+| brownout_hold | supply_ua, supply_peak_ua, drive_v, hold_v | every input low, VDDL brought down in 10 us to level and held 50 us, at each level of 1.2, 0.9, 0.6 and 0.3 V |
+| long/shifter (long form, on sustim_leg) | high_side_v, low_side_v | a binary search in 10 steps for the lowest VDDL at which each shifter follows POL within allowed (50 ns) |
 | long/deadtime (long form, schematic) | lowest_mv, highest_mv, junction_pc | phase 1 of 40 periods at duty 0.8 on load 3, the gap, then 44 periods of phase 2 at duty 0.2 |
 
 N2 = 12 leaves +7.6 to +12.8 mV in Cdl after phase 2 at the three corners (+13 to +23 mV with the 48 um NMOS, which left -29 mV for 13). The energy integral runs until Vcdl has settled in the rest, so the remainder is dissipated in Rs and counted.
@@ -159,22 +162,23 @@ No row limits these figures. The injected charge is collected by the double ring
 
 ## Crossings
 
-The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector --corner NAME` on the extracted layouts. The table is from those runs on this layout.
+The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector brownout brownout_hold --corner NAME` on the extracted layouts. The table is from those runs on this layout (with the shifter bench added), except the two rows with the passives opposite to the transistors, which are the ss_cold and ff_hot figures of signoff run. Those two crossings gave exactly the locked corners' figures on the earlier layout (see below) and were not run again.
 
 | crossing | efficiency | dead time rise / fall | load charge at power-up | VDDH current after power-up | switch drive after power-up | leakage | detector release / renew | detector current, VDDL present |
 |---|---|---|---|---|---|---|---|---|
-| ss, 125 C, 4.5 V | 94.18% | 15.69 / 17.20 ns | 7.2e-8 nC | 0.011 uA | 1 uV | 10.5 nA | 1.00 / 0.47 V | 2.0 nA |
-| ff, 125 C, 4.5 V | 94.29% | 12.72 / 13.39 ns | 4.6e-8 nC | 0.057 uA | 3 uV | 48.1 nA | 0.91 / 0.41 V | 6.7 nA |
-| sf, -40 C, 5.0 V | 95.12% | 7.57 / 7.04 ns | 1.7e-8 nC | 0.365 uA | 4 uV | 0.20 nA | 1.01 / 0.53 V | 0.03 nA |
-| sf, 125 C, 5.0 V | 94.47% | 11.65 / 13.86 ns | 3.0e-8 nC | 0.128 uA | 4 uV | 121.8 nA | 0.87 / 0.36 V | 7.2 nA |
-| fs, -40 C, 5.0 V | 96.24% | 7.47 / 6.83 ns | 4.4e-8 nC | 0.002 uA | 2 uV | 0.20 nA | 1.26 / 0.81 V | 0.2 nA |
-| fs, 125 C, 5.0 V | 93.88% | 12.67 / 13.21 ns | 4.3e-8 nC | 0.017 uA | 2 uV | 5.9 nA | 1.12 / 0.62 V | 19.1 nA |
-| ss, -40 C, 4.5 V, passives low | 95.43% | 10.50 / 8.96 ns | 5.9e-8 nC | 0.006 uA | 4 uV | 0.07 nA | 1.15 / 0.55 V | 0.02 nA |
-| ff, 125 C, 5.5 V, passives high | 94.50% | 9.83 / 11.00 ns | 1.1e-7 nC | 0.087 uA | 3 uV | 70.7 nA | 0.99 / 0.49 V | 32.5 nA |
+| ss, 125 C, 4.5 V | 94.40% | 15.44 / 17.12 ns | 1.3e-7 nC | 0.011 uA | 1 uV | 10.5 nA | 1.00 / 0.47 V | 2.0 nA |
+| ff, 125 C, 4.5 V | 94.40% | 12.36 / 13.27 ns | 5.9e-8 nC | 0.057 uA | 3 uV | 48.1 nA | 0.91 / 0.41 V | 6.7 nA |
+| sf, -40 C, 5.0 V | 95.86% | 7.25 / 7.13 ns | 1.7e-8 nC | 0.177 uA | 4 uV | 0.20 nA | 1.01 / 0.53 V | 0.03 nA |
+| sf, 125 C, 5.0 V | 94.55% | 11.37 / 13.89 ns | 3.7e-8 nC | 0.128 uA | 4 uV | 121.8 nA | 0.87 / 0.36 V | 7.2 nA |
+| fs, -40 C, 5.0 V | 95.69% | 7.88 / 6.85 ns | 1.3e-6 nC | 0.001 uA | 2 uV | 0.20 nA | 1.26 / 0.81 V | 0.2 nA |
+| fs, 125 C, 5.0 V | 94.46% | 12.35 / 13.22 ns | 5.5e-8 nC | 0.017 uA | 2 uV | 5.9 nA | 1.12 / 0.62 V | 19.1 nA |
+| ff, -40 C, 5.5 V | 96.23% | 6.23 / 5.68 ns | 6.6e-8 nC | 0.018 uA | 2 uV | 0.99 nA | 1.12 / 0.70 V | 0.6 nA |
+| ss, -40 C, 4.5 V, passives low | 95.73% | 9.11 / 8.87 ns | 2.8e-7 nC | 0.002 uA | 4 uV | 0.07 nA | 1.15 / 0.56 V | 0.02 nA |
+| ff, 125 C, 5.5 V, passives high | 94.52% | 9.44 / 11.06 ns | 1.2e-7 nC | 0.087 uA | 3 uV | 70.7 nA | 0.99 / 0.49 V | 32.5 nA |
 
-Every binding row and every own row is met at every crossing. The least efficiency is 93.88% (fs, 125 C) against 80%. The dead times stay between 6.83 and 17.20 ns.
+Every binding row and every own row is met at every crossing, except brownout_wrong_drive (VDDL brown-out). The least efficiency is 94.40% (ss and ff at 125 C and 4.5 V) against 80%. The dead times stay between 5.68 ns (ff, -40 C, 5.5 V, the new crossing) and 17.12 ns.
 
-Each sf and fs corner was also run at both ends of the supply range (`--at vdd=4.5 --at vddl=1.62` and `--at vdd=5.5 --at vddl=1.98`, in build/crossings/supply). On the layout with the detector's first sizes (the bridge is the same) the efficiency stayed between 93.93 and 96.02%, and the dead times between 6.36 ns (fs, -40 C, 5.5 V) and 15.45 ns. On this layout the detector's release came to 1.29 V at fs, -40 C, 5.5 V, 0.11 V inside its own row and 0.33 V below the lowest VDDL, and to 0.83 V at sf, 125 C, 4.5 V, 0.03 V inside its row.
+Each sf and fs corner was also run at both ends of the supply range (`--at vdd=4.5 --at vddl=1.62` and `--at vdd=5.5 --at vddl=1.98`, in build/crossings/supply). On the layout with the detector's first sizes (the bridge is the same) the efficiency stayed between 93.93 and 96.02%, and the dead times between 6.36 ns (fs, -40 C, 5.5 V) and 15.45 ns. These supply runs were not repeated after the decode change. On the layout before it the detector's release came to 1.29 V at fs, -40 C, 5.5 V, 0.11 V inside its own row and 0.33 V below the lowest VDDL, and to 0.83 V at sf, 125 C, 4.5 V, 0.03 V inside its row.
 
 The leakage stretch row misses at four crossings, worst at sf, 125 C: 121.8 nA at 5.0 V and 150.9 nA at 5.5 V. In the kit's models sf makes the 5 V NMOS fast and shifts its threshold further than ff does, so the off low-side switch leaks about twice as much as at ff_hot. No locked corner covers this. It is the stretch row of design review R8, which stays missed in release 1.
 
@@ -183,3 +187,73 @@ The two crossings with the passives opposite to the transistors give the same fi
 ## Level shifters
 
 The worst case for a cross-coupled shifter is VDDH high with VDDL low and cold, which no locked corner covers (design review S2). On the schematic at ss and sf, -40 C and VDDH = 5.5 V, the shifters still flip down to VDDL = 0.9 V (80 to 240 ns there), and take 0.5 ns at 1.62 V. These runs were made with one-off probe decks that are not kept. The own rows shifter_high_vddh_low_vddl_rise and _fall hold the extracted channel at this point at every corner's process.
+
+## VDDL brown-out
+
+VDDL can sag while VDDH stays up. A shifter holds its state with its inputs weak, so a sag with the inputs at rest drives nothing wrong, but a shifter that is asked to flip with VDDL low flips late or not at all. The bridge then follows old logic, for example the low-side switch stays on through whole on-times, or the high-side switch stays on after POL has turned it off. The detector must assert HOLD before that happens.
+
+### Benches and rows
+
+The brown-out bench runs phase 1 at duty 0.2 on load 1 and lets VDDL fall to the sag level in 10 us, stay 50 us and come back in 10 us. EN0, EN1 and POL0 are driven at VDDL, as the controller on VDDL would drive them. The own row brownout_wrong_drive takes the largest gate drive of a switch whose inputs have turned it off for more than 50 ns, over the whole run, and it must stay below the 0.6 V at which the switching bench counts a switch as off. The 50 ns is the delay from POL to the electrode that the own rows shifter_high_vddh_low_vddl_rise and _fall allow. The judged switches are leg 0's PMOS while POL0 is low, leg 0's NMOS while POL0 is high and leg 1's PMOS throughout. A second bench holds VDDL at each level with every input low, and the own row brownout_supply takes the VDDH current 50 us into the level against the 10 uA of powerup_supply.
+
+The 10 us ramps pass each VDDL between the sag levels at one instant, so whether an input edge falls at that instant depends on the timing. The levels themselves are covered by ten PWM periods each.
+
+tests/test_brownout.sh checks both measures on ideal stand-ins: each judged switch as the largest drive in turn, just under and just over 0.6 V, a drive inside the 50 ns and one 4 ns after it, a drive on a switch that is on, the load charge and the held current against hand values within 0.5%, and copies of both decks with one planted mistake each. tests/test_shifter_long.sh checks the shifter search on a stand-in leg with known levels and delays.
+
+### Where the shifters stop following
+
+The shifter bench searches, on the extracted leg with HOLD low, for the lowest VDDL at which each shifter has crossed to within a tenth of VDDH of its new rail 50 ns after each POL edge, and again with 1 us allowed. VDDL comes down from its corner level before each trial. The high and low sides agree within 11 mV, and the table gives the higher. "Before" is the leg with every decode device at L = 0.5 um and shifter loads of 0.42/1 um, "after" is this leg. The detector's thresholds are those of the detector bench (its transient ramp of VDDL, 2 mV/us down), and the detector was not changed.
+
+| corner | 50 ns, before | 50 ns, after | 1 us, before | 1 us, after | detector release / renew |
+|---|---|---|---|---|---|
+| tt | 1.00 V | 0.85 V | 0.83 V | 0.79 V | 1.07 / 0.59 V |
+| ss_cold | 1.16 V | 1.02 V | 1.00 V | 0.95 V | 1.15 / 0.56 V |
+| ff_hot | 0.82 V | 0.67 V | 0.63 V | 0.59 V | 0.99 / 0.49 V |
+| ss, 125 C, 4.5 V | 0.87 V | 0.77 V | 0.75 V | 0.71 V | 1.00 / 0.47 V |
+| ff, 125 C, 4.5 V | 0.81 V | 0.67 V | 0.64 V | 0.59 V | 0.91 / 0.41 V |
+| sf, -40 C, 5.0 V | 1.19 V | 1.05 V | 1.03 V | 0.89 V | 1.01 / 0.53 V |
+| sf, 125 C, 5.0 V | 0.88 V | 0.70 V | 0.65 V | 0.54 V | 0.87 / 0.36 V |
+| fs, -40 C, 5.0 V | 1.10 V | 1.03 V | 1.04 V | 1.01 V | 1.26 / 0.81 V |
+| fs, 125 C, 5.0 V | 0.87 V | 0.82 V | 0.80 V | 0.76 V | 1.12 / 0.62 V |
+| ff, -40 C, 5.5 V | 1.12 V | 0.96 V | 0.96 V | 0.84 V | 1.12 / 0.70 V |
+
+The figures are from `signoff sim signoff/crossings.toml shifter detector --corner X`, and the same with `--at allowed=1e-6`, on the layout of commit 649b2b1 (before) and on this layout (after). At ss, -40 C and 5.5 V the leg before the change needed 1.16 V, as at 4.5 V.
+
+The 50 ns level is not set by the shifters' own fight. On the schematic, loads of 4 um instead of 1 um moved it by less than 10 mV and inputs twice as wide raised it by 20 to 40 mV, because the decode then drives more gate. Tracing the stages at sf, -40 C and VDDL = 1.10 V, with decode PMOS three times as wide at 0.5 um, put 20 ns into HS rising and 56 ns into LSB rising, both pulled up by 1.8 V PMOS with VDDL on their gates. The kit's pfet_01v8 has a threshold of 1.05 to 1.09 V at ss and sf, -40 C at L = 0.5 um (100 nA per square), 0.97 to 1.02 V at 0.25 um, and 0.87 to 0.90 V at 0.15 um. At 0.15 um it leaks 210 nA/um at ff, 125 C and 1.98 V, against 0.08 nA/um or less at 0.25 um. The decode PMOS are therefore 0.25 um long and 2 to 3 times as wide, the decode NMOS twice as wide, and the shifter loads 2 um long. At fs, -40 C the 5 V NMOS inputs (threshold 0.94 V) set the level, and the longer loads took 30 mV off it. These were design probes on the schematic with plain ngspice and the kit's combined models, and are not kept. Each 0.25 um PMOS is drawn as two fingers, because device_rows cannot fit a gate column and a drain column beside one gate of that length.
+
+### Brown-out figures
+
+Sag levels at which brownout_wrong_drive is missed, with the largest drive among them, before and after the decode change:
+
+| corner | before | after |
+|---|---|---|
+| tt | 0.7 and 0.4 V (5.0 V) | 0.7 and 0.4 V (5.0 V) |
+| ss_cold | 1.0, 0.7 and 0.4 V (4.5 V) | 1.0, 0.7 and 0.4 V (4.5 V) |
+| ff_hot | 0.7 V (5.5 V) | none (3.3 mV at most) |
+| ss, 125 C, 4.5 V | 0.7 and 0.4 V (4.5 V) | 0.7 V (4.5 V) |
+| ff, 125 C, 4.5 V | 0.7 and 0.4 V (4.5 V) | none (1.1 mV at most) |
+| sf, -40 C, 5.0 V | 1.0, 0.7 and 0.4 V (5.0 V) | 1.0, 0.7 and 0.4 V (5.0 V) |
+| sf, 125 C, 5.0 V | 0.7 and 0.4 V (5.0 V) | 0.4 V (5.0 V) |
+| fs, -40 C, 5.0 V | 1.0, 0.7 and 0.4 V (5.0 V) | 1.0 and 0.4 V (5.0 V) |
+| fs, 125 C, 5.0 V | 0.7 and 0.4 V (5.0 V) | 0.7 V (5.0 V) |
+| ff, -40 C, 5.5 V | 1.0, 0.7 and 0.4 V (5.5 V) | 0.7 and 0.4 V (5.5 V) |
+
+Every sag of 1.2 and 1.4 V is met at every corner, with less than 1 mV of drive. The locked corners after the change are from `signoff run signoff/sustim.toml`, and every other figure from `signoff sim signoff/crossings.toml brownout brownout_hold --corner X` on the layout in question. In all, 15 of the 50 points miss after the change, against 23 before.
+
+A miss below the 50 ns level and above the detector's renew is a switch left in its old state. At ss_cold with a 0.7 V sag the load took 106 nC in the 75 us window before the change, against 41 nC without a sag, so a switch stayed on beyond its on-times. After the change it takes 15 nC, so the pulses stop, and the row still counts the switch that is left on. At 1.0 V (ss_cold, sf and fs at -40 C) the shifters still follow, but later than 50 ns.
+
+The held levels draw at most 2.65 uA from VDDH (ss_cold, 0.6 V) and 1.54 uA at tt, where the detector's ABSENT node sits near its threshold. The other corners draw 0.42 uA or less, and the row brownout_supply is met everywhere. These figures are the same before and after the decode change. The peak VDDH current while VDDL falls through the detector's threshold, which the review saw at 274 uA, is printed as supply_peak_ua (up to 247 uA at ff_hot going to 0.3 V).
+
+### Why the detector was not changed
+
+For the row to hold at every sag, HOLD must assert while VDDL is still above the 50 ns level, and release above it too, since the rise passes the same band. The release must stay at 1.4 V or less (own row detector_release). After the change the 50 ns level lies between 0.67 and 1.05 V, so the falling threshold must sit less than about 0.35 V above a level that moves by 0.38 V over the corners. That level follows the 1.8 V PMOS threshold at ss and sf, -40 C and the 5 V NMOS threshold at fs, -40 C. The detector's falling threshold is where XMSENSE, a 5 V NMOS on VDDL, loses against what the two long diodes pass into XMABSENT. That is nanoamperes at 125 C and picoamperes at -40 C, so the threshold lands 0.36 to 0.81 V at the corners.
+
+A threshold that follows both devices needs a PMOS and an NMOS on VDDL compared against a current of tens of nanoamperes that does not itself follow their thresholds. A comparison of the two devices against each other from VDDL draws the strong-inversion current of the weaker one at the highest VDDL, several microamperes for a 0.42/20 um device, against the 100 nA of detector_present.
+
+We made three attempts, and the third is in this layout:
+1. Sizes of the present detector. 20 sets of the diodes (one or two, L of 2 to 16 um), XMABSENT, XMSENSE and the keeper were run on the schematic at every corner and crossing. The best set that kept the release between 0.8 and 1.4 V and the currents under 90 nA left the falling threshold 0.43 V below an estimate of the 50 ns level after the change (its schematic figure plus 30 mV) at the worst corner, against 0.55 V for the committed sizes, so no sag point would have changed.
+2. A reference current. A self-biased loop of 5 V NMOS in weak inversion with a triode NMOS as its resistor, a PMOS mirror and a start-up inverter was to bias a PMOS and an NMOS sense on VDDL. In our probes the loop either ran at 0.8 to 2.8 uA, set by its start-up device, or did not start (0.1 nA). It was not carried further.
+3. The decode and shifter change above, which lowered the 50 ns level by 0.05 to 0.18 V and meets the row at ff_hot and at ff, 125 C, 4.5 V.
+
+The first two were design probes on the schematic that are not kept. brownout_wrong_drive stays in signoff/pending with these figures. A brown-out detector with its own reference current changes the architecture, and it needs the review that the plan asks for such changes.
+
