@@ -173,8 +173,8 @@ head -c "$(($(wc -c < "$deck") / 2))" "$deck" > "$work/hold_garbled.sp"
 deck=$work/hold_garbled.sp expect_fail hold_garbled_deck 5 1.8 0.9 1e6 0
 
 # STEP CHECK
-# Run once outside CI with --step: the extracted channel at tt with a sag to
-# 0.7 V, tstep 100 ns against 10 ns. The step may move wrong_drive_v by no
+# Run once outside CI with --step: the extracted channel at ff_hot with a sag
+# to 0.7 V, where the row is met, tstep 100 ns against 10 ns. The step may move wrong_drive_v by no
 # more than a tenth of its distance from the 0.6 V row, on either side, and
 # load_nc by 1%.
 if [ "${1:-}" = --step ]; then
@@ -184,8 +184,8 @@ if [ "${1:-}" = --step ]; then
 
     # The extracted netlist joins an inner net's path with underscores.
     sed 's/xdut\.x\([01]\)\.g\([np]\)/xdut.x\1_g\2/g' "$deck" > "$work/extracted_names.sp"
-    corner=".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    setting=(".temp 37" ".param vdd=5 vddl=1.8 sag=0.7")
+    corner=".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff"
+    setting=(".temp 125" ".param vdd=5.5 vddl=1.98 sag=0.7")
     netlist=$root/build/extracted/sustim_channel.spice
     coarse=$(simulate step_100n "$work/extracted_names.sp" "$netlist" "$corner" "${setting[@]}") || coarse=
     fine=$(simulate step_10n "$work/extracted_names.sp" "$netlist" "$corner" "${setting[@]}" ".param tstep=10n") || fine=

@@ -198,7 +198,7 @@ The brown-out bench runs phase 1 at duty 0.2 on load 1 and lets VDDL fall to the
 
 The 10 us ramps pass each VDDL between the sag levels at one instant, so whether an input edge falls at that instant depends on the timing. The levels themselves are covered by ten PWM periods each.
 
-tests/test_brownout.sh checks both measures on ideal stand-ins: each judged switch as the largest drive in turn, just under and just over 0.6 V, a drive inside the 50 ns and one 4 ns after it, a drive on a switch that is on, the load charge and the held current against hand values within 0.5%, and copies of both decks with one planted mistake each. tests/test_shifter_long.sh checks the shifter search on a stand-in leg with known levels and delays.
+tests/test_brownout.sh checks both measures on ideal stand-ins: each judged switch as the largest drive in turn, just under and just over 0.6 V, a drive inside the 50 ns and one 4 ns after it, a drive on a switch that is on, the load charge and the held current against hand values within 0.5%, and copies of both decks with one planted mistake each. tests/test_shifter_long.sh checks the shifter search on a stand-in leg with known levels and delays. The brown-out bench's 100 ns step was compared once with 10 ns on the extracted channel at ff_hot with a 0.7 V sag, where the row is met (`bash tests/test_brownout.sh --step`, outside CI): the wrong drive came to 0.36 mV against 0.31 mV and the load charge to 50.072 nC against 50.067 nC.
 
 ### Where the shifters stop following
 
