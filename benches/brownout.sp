@@ -22,7 +22,7 @@ BPOL0 POL0 0 V = v(VDDL) * v(POL0LOGIC)
 BEN1 EN1 0 V = v(VDDL)
 VPOL1 POL1 0 0
 
-XDUT EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL 0 sustim_channel
+XDUT EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL 0 sustim_channel
 
 * LOAD 1
 RS E0 TISSUE 2k
@@ -38,7 +38,7 @@ VP0OFF P0OFF 0 PULSE(1 0 {start} {edge} {edge} {ontime+grace} {period} {periods}
 VN0OFF N0OFF 0 PULSE(0 1 {start+edge+grace} {edge} {edge} {ontime-2*edge-grace} {period} {periods})
 
 .control
-save vddh#branch @rs[i] vddh vddl p0off n0off xdut.hold
+save vddh#branch @rs[i] vddh vddl p0off n0off hold
 + xdut.x0.gp xdut.x0.gn xdut.x1.gp
 
 * ngspice keeps its run time in no vector, so the wall clock is read around the run.
@@ -63,7 +63,7 @@ meas tran charge integ rs_abs from=$&window_start to=$&window_stop
 * SUPPLY AND HOLD
 let drawn = -i(vddh)
 meas tran drawn_peak max drawn from=$&window_start to=$&window_stop
-meas tran hold_max max v(xdut.hold) from=$&window_start to=$&window_stop
+meas tran hold_max max v(hold) from=$&window_start to=$&window_stop
 
 if length(wrong) = length(time) & length(rs_abs) = length(time) & charge >= 0
   let wrong_drive_v = wrong_max

@@ -19,7 +19,7 @@ VPOL0 POL0 0 0
 VEN1 EN1 0 0
 VPOL1 POL1 0 0
 
-XDUT EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL 0 sustim_channel
+XDUT EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL 0 sustim_channel
 
 * LOAD 1
 RS E0 TISSUE 2k
@@ -28,7 +28,7 @@ CEL0 E0 0 10p
 CEL1 E1 0 10p
 
 .control
-save vddh#branch vddh xdut.hold xdut.x0.gp xdut.x0.gn xdut.x1.gp xdut.x1.gn
+save vddh#branch vddh hold xdut.x0.gp xdut.x0.gn xdut.x1.gp xdut.x1.gn
 
 let clock_start = `cut -d' ' -f1 /proc/uptime`
 tran $&step $&stop
@@ -45,7 +45,7 @@ let drive_n = (v(xdut.x0.gn) + v(xdut.x1.gn) + abs(v(xdut.x0.gn) - v(xdut.x1.gn)
 let drive_p = v(vddh) - (v(xdut.x0.gp) + v(xdut.x1.gp) - abs(v(xdut.x0.gp) - v(xdut.x1.gp))) / 2
 let drive = (drive_n + drive_p + abs(drive_n - drive_p)) / 2
 meas tran drive_max max drive from=$&fall_start to=$&stop
-meas tran hold_end find v(xdut.hold) at=$&stop
+meas tran hold_end find v(hold) at=$&stop
 
 * A current that flows back into VDDH at the end means a wrong sign or a
 * source inside the cell, so the run stops instead of printing its magnitude.

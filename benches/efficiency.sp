@@ -17,7 +17,7 @@ VEN1 EN1 0 {vddl}
 VPOL0 POL0 0 PULSE(0 {vddl} {start} {edge} {edge} {ontime-edge} {period} {phase1})
 VPOL1 POL1 0 PULSE(0 {vddl} {start+(phase1+1)*period} {edge} {edge} {ontime-edge} {period} {phase2})
 
-XDUT EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL 0 sustim_channel
+XDUT EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL 0 sustim_channel
 
 * LOAD 1
 RS E0 TISSUE 2k

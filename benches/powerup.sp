@@ -19,7 +19,7 @@ VPOL0 POL0 0 0
 VEN1 EN1 0 0
 VPOL1 POL1 0 0
 
-XDUT EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL 0 sustim_channel
+XDUT EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL 0 sustim_channel
 
 * LOAD 1
 RS E0 TISSUE 2k

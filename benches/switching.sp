@@ -16,7 +16,7 @@ VEN1 EN1 0 {vddl}
 VPOL0 POL0 0 PULSE(0 {vddl} {start} {edge} {edge} {ontime-edge} {period} 1)
 VPOL1 POL1 0 0
 
-XDUT EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL 0 sustim_channel
+XDUT EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL 0 sustim_channel
 
 * LOAD 1
 RS E0 TISSUE 2k

@@ -77,7 +77,8 @@ proc channel::draw {} {
 
     # HOLD
     # A metal4 trunk above the channel carries HOLD from the detector's
-    # right end to the HOLD pins at the two legs' outer ends.
+    # right end to the HOLD pins at the two legs' outer ends. HOLD is also
+    # a port, for the comparator's shifters in the stimulator.
     lassign [flip_box [lindex [dict get $detector HOLD] 1] $detector_x $detector_y] hx1 hy1 hx2 hy2
     set hold_y [expr {($hy1 + $hy2) / 2}]
     sustim::paint_box metal3 [list $hx1 $hy1 [expr {$hx2 + 0.7}] $hy2]
@@ -131,6 +132,9 @@ proc channel::draw {} {
         sustim::paint_box $layer $box
         sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
     }
+    set middle [expr {([lindex $ends 0] + [lindex $ends end]) / 2}]
+    set box [list [expr {$middle - 1.0}] [expr {$trunk - 0.3}] [expr {$middle + 1.0}] [expr {$trunk + 0.3}]]
+    sustim::label -layer metal4 -name HOLD -port [incr index] -box [lmap value $box {sustim::snap $value}]
     foreach name {VDDH VDDL VSS} {
         set bar [dict get $bars $name]
         lassign $bar x1 y1 x2 y2

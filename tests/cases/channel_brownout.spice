@@ -3,7 +3,7 @@
 .param load_current=20u load_time=10u load_start=30u return_current=20u return_start=50u
 .param supply_ohms=1meg sag_vddl=1
 
-.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL VSS
+.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL VSS
 * LOAD
 * E0 takes the load current for the load time and, if asked, gives it back later.
 IOUT VSS E0 PWL(0 0 {load_start} 0 {load_start+0.1u} {load_current}

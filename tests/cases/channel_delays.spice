@@ -5,7 +5,7 @@
 * bench's 10 pF adds 0.1 ns.
 .param low_side_hold=12n
 
-.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL VSS
+.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL VSS
 X0 POL0 E0 VDDH VSS timed_leg
 RE1 E1 VSS 1k
 .ends sustim_channel

@@ -19,7 +19,7 @@
 .param dead_current=2m off_current=10u rise_current=1m
 .param leak_current=10u
 
-.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL VSS
+.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL VSS
 X0 POL0 E0 VDDH VDDL VSS held_leg
 X1 POL1 E1 VDDH VDDL VSS driven_leg
 .ends sustim_channel

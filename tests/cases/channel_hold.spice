@@ -1,7 +1,7 @@
 .param supply_ohms=1meg late_current=20u late_start=30u late_end=38u back_current=0
 .param drive0n=0 drive0p=0 drive1n=0 drive1p=0 early_drive=0 sag_vddl=1
 
-.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL VSS
+.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL VSS
 RE0 E0 VSS 1
 RE1 E1 VSS 1
 

@@ -1,6 +1,6 @@
 .param ideal_ron=50
 
-.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL VSS
+.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL VSS
 X0 EN0 POL0 E0 VDDH VSS ideal_leg
 X1 EN1 POL1 E1 VDDH VSS ideal_leg
 .ends sustim_channel

@@ -1,7 +1,7 @@
 .param pulse_current=5u pulse_time=40u supply_ohms=1meg late_current=20u back_current=0
 .param drive0n=0 drive0p=0 drive1n=0 drive1p=0 drive_early=0
 
-.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 VDDH VDDL VSS
+.subckt sustim_channel EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL VSS
 * E0 takes the pulse current during the ramp and gives it back after it, so
 * the load passes twice the pulse charge while its net charge is zero.
 IOUT VSS E0 PWL(0 0 2u 0 2.1u {pulse_current} {2u+pulse_time} {pulse_current} {2.1u+pulse_time} 0)
