@@ -1,6 +1,6 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS = sustim_detector sustim_leg sustim_channel sustim_comparator
+CELLS = sustim_detector sustim_leg sustim_channel sustim_comparator sustim_stimulator
 LIBRARY = $(wildcard lib/sustim/*.tcl)
 
 .PHONY: all layouts test own-tests check-guard signoff characterise clean
@@ -20,6 +20,7 @@ build/gds/sustim_detector.gds: cells/sustim_detector.spice
 build/gds/sustim_leg.gds: cells/sustim_leg.spice
 build/gds/sustim_comparator.gds: cells/sustim_comparator.spice
 build/gds/sustim_channel.gds: build/gds/sustim_leg.gds build/gds/sustim_detector.gds
+build/gds/sustim_stimulator.gds: build/gds/sustim_channel.gds build/gds/sustim_comparator.gds
 
 # TESTS
 test: own-tests check-guard signoff
@@ -28,11 +29,14 @@ own-tests: all
 	bash tests/run.sh
 
 # Every cell is checked before the target fails, so one run lists all misses.
+# The comparator must also lie 20 um or more from the bridge switches.
 check-guard: layouts
 	@mkdir -p build/guard
 	@status=0; for cell in $(CELLS); do \
 	  klayout -b -r rules/guard_ring.py -rd input=build/gds/$$cell.gds -rd report=build/guard/$$cell.lyrdb || status=1; \
-	done; exit $$status
+	done; \
+	klayout -b -r rules/spacing.py -rd input=build/gds/sustim_stimulator.gds || status=1; \
+	exit $$status
 
 signoff: all
 	@start=$$(date +%s); signoff run signoff/sustim.toml; status=$$?; \

@@ -36,6 +36,8 @@ run_suite switching bash tests/test_switching.sh
 run_suite guard_ring bash tests/test_guard_ring.sh
 run_suite powerup bash tests/test_powerup.sh
 run_suite leakage bash tests/test_leakage.sh
+run_suite idle bash tests/test_idle.sh
+run_suite spacing bash tests/test_spacing.sh
 run_suite deadtime bash tests/test_deadtime.sh
 run_suite detector bash tests/test_detector.sh
 run_suite brownout bash tests/test_brownout.sh

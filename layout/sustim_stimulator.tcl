@@ -1,0 +1,137 @@
+lappend auto_path [file normalize [file join [file dirname [info script]] .. lib]]
+package require sustim
+
+namespace eval stimulator {
+    variable spacing 6.1         ;# channel's lower edge to the comparator's upper edge
+    variable gap_track 3.2       ;# input jogs, below the channel's VSS bar
+    variable left_hold 2.8       ;# HOLD riser, left of the channel's HOLD drop
+    variable left_vddl 5.8       ;# VDDL riser, left of the channel's HOLD drop
+    variable supply_width 1.0
+}
+
+proc stimulator::draw {} {
+    variable spacing
+    variable gap_track
+    variable left_hold
+    variable left_vddl
+    variable supply_width
+
+    set channel [sustim::cell_ports sustim_channel.mag {EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL VSS}]
+    set comparator [sustim::cell_ports sustim_comparator.mag {INP INN CMP_EN CMP_STROBE CMP_OUT HOLD VDDH VDDL VSS}]
+    set leg [sustim::cell_ports sustim_leg.mag {HOLD}]
+    sustim::new_cell sustim_stimulator
+
+    # CHANNEL
+    box values 0um 0um 0um 0um
+    getcell sustim_channel child 0 0 parent 0 0
+    identify XCHANNEL
+    lassign [lindex [dict get $channel VSS] 1] - bar_bottom
+
+    # COMPARATOR
+    # The comparator sits below the channel's VSS bar, its lowest shape,
+    # with its inputs centred between the two electrode straps. The bar
+    # hangs 19 um below the switches' collector rings, so the comparator is
+    # 25 um from them.
+    lassign [lindex [dict get $channel E0] 1] e0x1 - e0x2
+    lassign [lindex [dict get $channel E1] 1] e1x1 - e1x2
+    lassign [lindex [dict get $comparator INP] 1] px1 - px2 ptop
+    lassign [lindex [dict get $comparator INN] 1] nx1 - nx2
+    set centre [expr {($e0x2 + $e1x1) / 2}]
+    set x [sustim::snap [expr {$centre - ($px1 + $nx2) / 2}]]
+    set y [sustim::snap [expr {$bar_bottom - $spacing - $ptop}]]
+    box values 0um 0um 0um 0um
+    getcell sustim_comparator child 0 0 parent ${x}um ${y}um
+    identify XCOMPARATOR
+    set place [list $x $y]
+
+    # INPUTS
+    # E0 and E1 drop on metal4 from the middle of their straps and jog on
+    # metal3 below the VSS bar to the comparator's input risers.
+    set track [expr {$bar_bottom - $gap_track}]
+    foreach {strap pin} {E0 INP E1 INN} {
+        lassign [lindex [dict get $channel $strap] 1] sx1 sy1 sx2 sy2
+        set column [expr {($sx1 + $sx2) / 2}]
+        set middle [expr {($sy1 + $sy2) / 2}]
+        sustim::via_at metal3 metal4 $column $middle 1.0 1.0
+        sustim::vertical metal4 $column $middle $track 1.0
+        sustim::via_at metal3 metal4 $column $track 1.0 1.0
+        lassign [sustim::shift_box [lindex [dict get $comparator $pin] 1] {*}$place] rx1 ry1 rx2 ry2
+        set riser [expr {($rx1 + $rx2) / 2}]
+        sustim::horizontal metal3 $track $column [expr {$riser + ($strap eq "E0" ? 0.3 : -0.3)}] 0.6
+        sustim::paint_box metal3 [list $rx1 $ry1 $rx2 [expr {$track + 0.3}]]
+    }
+
+    # VDDH AND VSS
+    # Each runs on a metal4 column from its bar in the channel to the
+    # comparator's rail, VSS across the comparator, which has no metal4.
+    lassign [lindex [dict get $channel VDDH] 1] - hy1 - hy2
+    lassign [sustim::shift_box [lindex [dict get $comparator VDDH] 1] {*}$place] - ry1 - ry2
+    set column [expr {$e0x2 + 0.6}]
+    set top [expr {($hy1 + $hy2) / 2}]
+    set bottom [expr {($ry1 + $ry2) / 2}]
+    sustim::via_at metal3 metal4 $column $top $supply_width $supply_width
+    sustim::vertical metal4 $column $top $bottom $supply_width
+    sustim::via_at metal2 metal4 $column $bottom $supply_width $supply_width
+
+    lassign [lindex [dict get $channel VSS] 1] - sy1 - sy2
+    lassign [sustim::shift_box [lindex [dict get $comparator VSS] 1] {*}$place] - ry1 - ry2
+    set column [expr {$e1x1 - 0.6}]
+    set top [expr {($sy1 + $sy2) / 2}]
+    set bottom [expr {($ry1 + $ry2) / 2}]
+    sustim::via_at metal3 metal4 $column $top $supply_width $supply_width
+    sustim::vertical metal4 $column $top $bottom $supply_width
+    sustim::via_at metal2 metal4 $column $bottom $supply_width $supply_width
+
+    # HOLD
+    # From the comparator's HOLD pin on metal3 to a metal4 riser left of the
+    # channel, which meets the foot of the channel's own HOLD drop.
+    lassign [sustim::shift_box [lindex [dict get $comparator HOLD] 1] {*}$place] hx1 hy1 hx2 hy2
+    set pin_y [expr {($hy1 + $hy2) / 2}]
+    # The channel drops HOLD on metal4 1 um left of leg 0's HOLD pin.
+    lassign [lindex [dict get $leg HOLD] 1] fx1 fy1 - fy2
+    set foot [expr {$fx1 - 1.0}]
+    set foot_y [expr {($fy1 + $fy2) / 2}]
+    set riser [expr {$foot - $left_hold}]
+    sustim::horizontal metal3 $pin_y $riser $hx2 0.34
+    sustim::via_at metal3 metal4 $riser $pin_y 0.6 0.6
+    sustim::vertical metal4 $riser $pin_y $foot_y 0.6
+    sustim::horizontal metal4 $foot_y [expr {$riser - 0.3}] [expr {$foot + 0.3}] 0.6
+
+    # VDDL
+    # From the left end of the channel's VDDL strap down a metal4 riser to
+    # the comparator's VDDL rail.
+    lassign [lindex [dict get $channel VDDL] 1] - vy1 - vy2
+    set strap_y [expr {($vy1 + $vy2) / 2}]
+    set column [expr {$foot - $left_vddl}]
+    sustim::horizontal metal3 $strap_y $column 1.0 1.0
+    sustim::via_at metal3 metal4 $column $strap_y $supply_width $supply_width
+    lassign [sustim::shift_box [lindex [dict get $comparator VDDL] 1] {*}$place] lx1 ly1 lx2 ly2
+    set rail_y [expr {($ly1 + $ly2) / 2}]
+    sustim::vertical metal4 $column $strap_y $rail_y $supply_width
+    sustim::via_at metal3 metal4 $column $rail_y $supply_width $supply_width
+    set joint [expr {$lx1 + 2.0}]
+    sustim::horizontal metal3 $rail_y $column $joint $supply_width
+    sustim::via_at metal2 metal3 $joint $rail_y $supply_width $supply_width
+
+    # PORTS
+    set index 0
+    foreach name {EN0 POL0 EN1 POL1} {
+        lassign [dict get $channel $name] layer box
+        sustim::paint_box $layer $box
+        sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
+    }
+    foreach name {CMP_EN CMP_STROBE CMP_OUT} {
+        lassign [dict get $comparator $name] layer box
+        set box [sustim::shift_box $box {*}$place]
+        sustim::paint_box $layer $box
+        sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
+    }
+    foreach name {E0 E1 VDDH VDDL VSS} {
+        lassign [dict get $channel $name] layer box
+        sustim::paint_box $layer $box
+        sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
+    }
+}
+
+# BUILD
+sustim::write_cell sustim_stimulator stimulator::draw ../gds/sustim_stimulator.gds
