@@ -103,5 +103,26 @@ standin=$work/absent/channel_powerup.spice expect_fail missing_standin "$deck" 5
 head -c "$(($(wc -c < "$deck") / 2))" "$deck" > "$work/garbled.sp"
 expect_fail garbled_deck "$work/garbled.sp" 5 5e-6 40e-6 1e6
 
+# STIMULATOR
+# The same bench on the whole stimulator, run on the channel's stand-in
+# inside a stimulator stand-in whose comparator inputs load E0 if driven.
+deck=$root/benches/stimulator_powerup.sp
+standin=$work/stimulator_standin.spice
+cat "$root/tests/cases/channel_powerup.spice" "$root/tests/cases/stimulator_powerup.spice" > "$standin"
+expect_pass stimulator_known "$deck" 5 5e-6 40e-6 1e6
+expect_pass stimulator_charge_over "$deck" 5 12.75e-6 40e-6 1e6
+expect_pass stimulator_supply_over "$deck" 5 5e-6 40e-6 490.2e3
+expect_drive stimulator_drive_leg1_p 0.61 ".param drive0n=0.59 drive0p=0.2 drive1n=0.3 drive1p=0.61"
+expect_drive stimulator_drive_leg0_n 0.61 ".param drive0n=0.61 drive0p=0.2 drive1n=0.3 drive1p=0.59"
+
+# The comparator's inputs stay at 0 V like the legs', since nothing drives them yet.
+sed 's/^VCMPEN CMP_EN 0 0/VCMPEN CMP_EN 0 {vddl}/' "$deck" > "$work/stimulator_enabled.sp"
+expect_fail stimulator_enabled "$work/stimulator_enabled.sp" 5 5e-6 40e-6 1e6
+
+standin=$root/tests/cases/stimulator_powerup.spice expect_fail stimulator_missing_channel "$deck" 5 5e-6 40e-6 1e6
+
+head -c "$(($(wc -c < "$deck") / 2))" "$deck" > "$work/stimulator_garbled.sp"
+expect_fail stimulator_garbled_deck "$work/stimulator_garbled.sp" 5 5e-6 40e-6 1e6
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -18,7 +18,7 @@ signoff sim signoff/sustim.toml switching --corner ff_hot --at temp=-40
 # The corners that the locked ones leave out, from signoff/crossings.toml.
 for crossing in ss_hot ff_hot_low_vdd sf_cold sf_hot fs_cold fs_hot ff_cold ss_cold_rc_low ff_hot_rc_high; do
     nice signoff sim -j 4 signoff/crossings.toml efficiency switching powerup leakage detector \
-        brownout brownout_hold --corner "$crossing" --out "build/crossings/$crossing"
+        brownout brownout_hold idle stimulator_powerup --corner "$crossing" --out "build/crossings/$crossing"
 done
 
 # No one supply is the worst for every figure at sf and fs, so those corners
