@@ -3,9 +3,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS = sustim_detector sustim_leg sustim_channel sustim_comparator
 LIBRARY = $(wildcard lib/sustim/*.tcl)
 
-.PHONY: all layouts test own-tests check-guard signoff characterise clean
+.PHONY: all layouts model test own-tests check-guard signoff characterise clean
 
-all: layouts
+all: layouts model
 
 # LAYOUTS
 layouts: $(CELLS:%=build/gds/%.gds)
@@ -20,6 +20,17 @@ build/gds/sustim_detector.gds: cells/sustim_detector.spice
 build/gds/sustim_leg.gds: cells/sustim_leg.spice
 build/gds/sustim_comparator.gds: cells/sustim_comparator.spice
 build/gds/sustim_channel.gds: build/gds/sustim_leg.gds build/gds/sustim_detector.gds
+
+# MODEL
+model: build/model/stim_ctrl.so
+
+# vlnggen refuses a folder that holds an inputs.h, and ngspice exits 0
+# when it gives up, so the folder is emptied first and the library checked.
+build/model/stim_ctrl.so: rtl/stim_ctrl.v
+	rm -rf build/model
+	@mkdir -p build/model
+	cd build/model && nice ngspice vlnggen -- --build-jobs 1 ../../rtl/stim_ctrl.v >vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; tail -n 30 build/model/vlnggen.log; exit 1; }
 
 # TESTS
 test: own-tests check-guard signoff
