@@ -42,6 +42,8 @@ run_suite brownout bash tests/test_brownout.sh
 run_suite offset bash tests/test_offset.sh
 run_suite comparator_long bash tests/test_comparator_long.sh
 run_suite shifter_long bash tests/test_shifter_long.sh
+run_suite stim_ctrl bash tests/test_stim_ctrl.sh
+run_suite loop bash tests/test_loop.sh
 
 # SUMMARY
 for line in "${broken[@]}"; do

@@ -111,7 +111,7 @@ PY
 # compare ICARUS LOG CYCLES passes when both list CYCLES cycles and every
 # number of one lies within 0.01 of the other's
 compare() {
-    python3 - "$1" "$2" "$3" <<'PY'
+    python3 - "$1" "$2" "$3" 2>&1 <<'PY'
 import sys
 
 def cycles(path):

@@ -13,6 +13,7 @@ A channel drives two electrodes (E0 and E1) across the tissue. In the first phas
 | sustim_channel | two legs sharing VDDH, VDDL and VSS, electrodes E0 and E1, and the detector | laid out |
 | sustim_comparator | residual-voltage comparator: level shifters, a preamplifier on a common-centroid PMOS pair, a StrongARM latch and a 5 V-to-1.8 V output | laid out, see doc/comparator.md |
 | sustim_stimulator | channel, comparator and controller | not built yet |
+| stim_ctrl | controller and N2 calibration, Verilog run through d_cosim | model only, see doc/stimulator.md |
 
 The open items are listed in signoff/pending.
 
@@ -22,7 +23,7 @@ lib/sustim is loaded in Magic with `package require sustim`. It draws 5 V (and 1
 
 ## Set-up and test
 
-The project needs the sky130A PDK under PDK_ROOT, Magic, netgen, ngspice, KLayout and `signoff`, the project's sign-off tool. Two commands do the rest on a fresh machine:
+The project needs the sky130A PDK under PDK_ROOT, Magic, netgen, ngspice, KLayout and `signoff`, the project's sign-off tool, and Icarus Verilog, Verilator and g++ for the controller. Two commands do the rest on a fresh machine:
 
     make          # every layout, netlist and model, from source
     make test     # our own tests, then signoff run signoff/sustim.toml
@@ -34,6 +35,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make check-g
 | lib/sustim/ | the Magic Tcl library |
 | layout/ | one Magic Tcl script per cell |
 | cells/ | hand-written SPICE schematics |
+| rtl/ | stim_ctrl.v, its Icarus testbench and its d_cosim wrapper for the benches |
 | benches/ | ngspice decks in their short form, and benches/long/ |
 | rules/ | guard_ring.py, our KLayout rule script for guard rings |
 | signoff/ | sustim.toml, the copied limits file, pending, and crossings.toml for the corners outside CI |

@@ -1,0 +1,113 @@
+# Stimulator
+
+## Controller
+
+stim_ctrl runs the stimulation cycle of one channel and the calibration of N2, the number of phase-2 PWM periods. It is a synchronous state machine on a 1 MHz clock, so one tick is 1 us and a PWM period is 5 ticks. Every output is a flip-flop loaded from the next state, because the outputs drive the bridge's decode and a decode glitch could turn a switch on. In release 1 it exists only as Verilog (rtl/stim_ctrl.v), compiled by Verilator through ngspice's vlnggen and run in the benches through d_cosim.
+
+### Ports
+
+| port | width | direction | function |
+|---|---|---|---|
+| CLK | 1 | in | 1 MHz clock, rising edge active |
+| RESET | 1 | in | active high, asserts asynchronously |
+| DUTY1 | 3 | in | phase-1 on time in ticks |
+| DUTY2 | 3 | in | phase-2 on time in ticks |
+| REST | 16 | in | rest length in ticks |
+| CMP_OUT | 1 | in | comparator result, 1 when E0 is above E1 |
+| EN0, POL0 | 1 each | out | leg 0 (E0), as in the Leg table of sustim architecture |
+| EN1, POL1 | 1 each | out | leg 1 (E1) |
+| CMP_EN | 1 | out | comparator enable |
+| CMP_STROBE | 1 | out | comparator latch strobe |
+| N2 | 6 | out | phase-2 period count, for observation |
+
+### Registers
+
+| register | width | reset | loaded |
+|---|---|---|---|
+| DUTY1 | 3 | 1 | at the edge that starts phase 1, clamped to 1 to 4 |
+| DUTY2 | 3 | 1 | at the edge that starts phase 1, clamped to 1 to 4 |
+| REST | 16 | 0 | at the edge that starts phase 1 |
+| N2 | 6 | 32 | at the edge that ends the update tick, and set to 32 when DUTY1 changes |
+| step | 5 | 16 | halved at the edge that ends the update tick, down to 1, and set to 16 when DUTY1 changes |
+
+A DUTY value of 0 is taken as 1 and values of 5 to 7 as 4.
+
+### Cycle
+
+| step | ticks | EN0 POL0 | EN1 POL1 | CMP_EN CMP_STROBE |
+|---|---|---|---|---|
+| phase 1 | 200 (40 periods) | 1 1 for the first DUTY1 ticks of each period, then 1 0 | 1 0 | 0 0 |
+| gap | 5 | 1 0 | 1 0 | 0 0 |
+| phase 2 | 5 x N2 | 1 0 | 1 1 for the first DUTY2 ticks of each period, then 1 0 | 0 0 |
+| measure | 3 | 0 0 | 1 0 | 1 0 |
+| update | 1 | 0 0 | 1 0 | 1 1 |
+| rest | REST, none when 0 | 1 0 | 1 0 | 0 0 |
+
+The next cycle starts with phase 1. Phase 2 runs for the N2 held when it starts, and N2 changes only at the end of the update tick or at the start of a cycle, so it is constant through phase 2.
+
+CMP_OUT is sampled at the edge that ends the update tick, 1 us after the strobe rose. When it is 1, N2 becomes min(N2 + step, 63), otherwise max(N2 - step, 1), and then step becomes max(step / 2, 1). A comparator that always answers 1 gives 48, 56, 60, 62, 63, 63 and one that always answers 0 gives 16, 8, 4, 2, 1, 1.
+
+### Reset and duty change
+
+RESET puts both legs low (EN = 1, POL = 0), clears CMP_EN and CMP_STROBE, and sets N2 to 32 and step to 16, without waiting for the clock. The first rising edge after RESET falls starts phase 1 of a new cycle and loads the registers.
+
+When the clamped DUTY1 loaded at the start of a cycle differs from the previous cycle's, N2 is set to 32 and step to 16 for that cycle, so the search starts again. A change between 5 and 7, which all clamp to 4, is no change. DUTY2 and REST never restart the search.
+
+### Instantiation in benches
+
+A deck includes the wrapper and defines the d_cosim model itself:
+
+```
+.param vddl=1.8
+.include $ROOT/rtl/stim_ctrl.spice
+.model stim_ctrl_model d_cosim simulation="$ROOT/build/model/stim_ctrl.so"
+XCONTROLLER EN0 POL0 EN1 POL1 CMP_EN CMP_STROBE CMP_OUT N2 stim_ctrl duty1=1 duty2=1 rest=20
+```
+
+signoff replaces $ROOT with the project root, and our tests do the same with sed. make builds build/model/stim_ctrl.so from rtl/stim_ctrl.v (make model builds it alone).
+
+| wrapper node | kind | function |
+|---|---|---|
+| EN0, POL0, EN1, POL1, CMP_EN, CMP_STROBE | analog out | 0 or vddl through dac_bridge, with edges of edge |
+| CMP_OUT | analog in | read against vddl / 2 through adc_bridge |
+| N2 | analog out | the count in volts (32 V for N2 = 32) |
+
+| parameter | default | function |
+|---|---|---|
+| duty1 | 1 | DUTY1, 1 to 4 ticks |
+| duty2 | 1 | DUTY2, 1 to 4 ticks |
+| rest | 20 | REST in ticks, 0 to 65535 |
+| start | 0.5u | time at which RESET falls |
+| edge | 1n | rise and fall time of the output bridges, and of RESET |
+
+Inside the wrapper the clock is a d_osc event source with rising edges at every whole microsecond, so it adds no analog time points. With the default start the first cycle begins at the edge at 1 us. The register inputs are DC sources through one adc_bridge.
+
+Note the following when changing the wrapper or the module:
+- d_cosim evaluates the model only after an input event, so RESET rises at time edge and the outputs reach their idle values within a few nanoseconds. Before that every output is 0, both legs float.
+- Verilator lists the ports that fit in 8 bits before the 16-bit REST, so the wrapper's input vector is CLK, RESET, DUTY1, DUTY2, CMP_OUT, REST, which is not the module's port order. Each vector is MSB first. The comparison with Icarus (below) fails when this order is wrong.
+- Internal node names must differ from the port names by more than case.
+
+### Tests
+
+bash tests/test_stim_ctrl.sh runs the Icarus testbench (rtl/stim_ctrl_tb.v), which judges each cycle from the output waveforms sampled once per tick: the length of every step, the pulse count, period and width of both phases, and N2 after each update. It has 26 cases, covering the cycle timing with rests of 0, 1, 20 and 1000 ticks, DUTY1 from 1 to 4, DUTY2 at 4, the clamps of both duties, comparators that always answer 1, always 0 and alternate, both limits held for four cycles, a reset in phase 2, the first edge after reset, a change of DUTY1 (and a rewrite and a DUTY2 change that must not restart), and outputs that move only at rising edges. Twelve copies of the RTL with one planted mistake each must fail in the testbench, and all do.
+
+The same script then runs the model in ngspice against a scripted comparator (tests/cases/stim_ctrl_cosim.sp) and measures every cycle's N2 and step lengths with meas on the bridged outputs. The testbench prints the same lines in script mode (+script=1,0,... +cycles=N +duty1=D +duty2=D +rest=R), and every number must agree within 0.01 tick.
+
+| run | answers | duty1, duty2, rest | N2 after each update (both) | result |
+|---|---|---|---|---|
+| upper limit | 1,1,1,1,1,1,0,0,1,0,1,0 | 1, 1, 20 | 48 56 60 62 63 63 62 61 62 61 62 61 | agree |
+| lower limit | 0,0,0,0,0,0,1,1,0,1,1,0 | 3, 2, 37 | 16 8 4 2 1 1 2 3 2 3 4 3 | agree |
+| no rest | 1,0,1,0 | 4, 4, 0 | 48 40 44 42 | agree |
+
+Planted copies of the Icarus lines (one tick of phase 2, one tick of rest, one count of N2, a missing cycle), a missing model library, a garbled or short script, a truncated deck, and wrappers with DUTY1's bits reversed or with the inputs in the module's order all fail as they must. The suite gives 51 passed, 0 failed in 23 s, of which the three ngspice runs take 1.5, 1.2 and 0.5 s.
+
+bash tests/test_loop.sh closes the loop through the wrapper and an ideal stimulator (tests/cases/stimulator_ideal.spice, 50 Ohm switches and a comparator latched on the strobe) at load 1, VDDH 5 V, VDDL 1.8 V, duty 1 and 2 of one tick, a 20 tick rest and a 100 ns time step, 12 cycles from reset (tests/cases/loop_standin.sp). tests/loop_hand.py computes the same circuit with exact exponentials per tick, leaving out Cel. V_rest is Vcdl 100 ns before the strobe rises.
+
+| case | source | N2, cycles 8 to 12 | V_rest, cycles 8 to 12, mV | n2_final | vrest_mv |
+|---|---|---|---|---|---|
+| sign 1 | deck | 12 13 12 13 12 | -22.764 21.082 -22.742 21.084 -22.741 | 12 | 22.764 |
+| sign 1 | hand | 12 13 12 13 12 | -22.778 21.076 -22.755 21.078 -22.755 | 12 | 22.778 |
+| sign -1 | deck | 63 | -897.651 in every cycle | 63 | 897.652 |
+| sign -1 | hand | 63 | -897.805 in every cycle | 63 | 897.805 |
+
+The test requires the final N2 within one count of the hand calculation and abs(V_rest) of each of cycles 8 to 12 within 1 mV. The two differ by 0.015 mV, against about 44 mV that one phase-2 pulse moves V_rest, so a factor of 2 or a sign error cannot pass. With the comparator's sign flipped, N2 must end at 1 or 63 and abs(V_rest) exceed 300 mV in each of cycles 8 to 12. Planted copies just inside and just past each of these limits, missing and garbled logs, a missing model library, a missing hand script and a truncated deck are judged as they must be. The suite gives 20 passed, 0 failed in 17 s, with 5.5 s for each deck run.
