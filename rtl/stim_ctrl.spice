@@ -1,7 +1,7 @@
-* The deck defines vddl and the d_cosim model stim_ctrl_model, whose library
-* path holds the project root.
 .subckt stim_ctrl EN0 POL0 EN1 POL1 CMP_EN CMP_STROBE CMP_OUT N2
 + params: duty1=1 duty2=1 rest=20 start=0.5u edge=1n
+* The deck must define vddl and the d_cosim model stim_ctrl_model, since the
+* model's library path holds the project root.
 
 * CLOCK
 * The 1 MHz clock stays an event source, so the solver sees no clock edge.

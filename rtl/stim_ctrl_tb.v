@@ -305,7 +305,7 @@ module stim_ctrl_tb;
         end
     endtask
 
-    // check_lengths compares every step of cycle INDEX with the table.
+    // check_lengths compares every step of CYCLE with the table.
     task check_lengths;
         input integer cycle;
         input integer periods2;

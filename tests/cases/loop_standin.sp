@@ -8,6 +8,7 @@ stim_ctrl in a loop with the ideal stimulator, load 1
 
 * Twelve cycles at N2 = 63 and the first tick fit before the stop.
 .csparam cycles={cycles}
+.csparam half={vddl/2}
 .csparam step={tstep}
 .csparam stop={1u + cycles * (200 + 5 + 5 * 63 + 4 + rest) * 1u + 2u}
 
@@ -39,8 +40,8 @@ let vcdl = v(tissue) - v(e1)
 let vrest_mv = 0
 let k = 1
 while k <= cycles
-  meas tran strobe_rise when v(cmp_strobe)=0.9 rise=$&k
-  meas tran strobe_fall when v(cmp_strobe)=0.9 fall=$&k
+  meas tran strobe_rise when v(cmp_strobe)=$&half rise=$&k
+  meas tran strobe_fall when v(cmp_strobe)=$&half fall=$&k
   let read_time = strobe_rise - 100n
   let count_time = strobe_fall + 0.5u
   meas tran vrest find vcdl at=$&read_time
