@@ -12,7 +12,7 @@ A channel drives two electrodes (E0 and E1) across the tissue. In the first phas
 | sustim_detector | VDDL-presence detector, which holds every level shifter off while VDDL is absent | laid out, see doc/channel.md |
 | sustim_channel | two legs sharing VDDH, VDDL and VSS, electrodes E0 and E1, and the detector | laid out |
 | sustim_comparator | residual-voltage comparator: level shifters, a preamplifier on a common-centroid PMOS pair, a StrongARM latch and a 5 V-to-1.8 V output | laid out, see doc/comparator.md |
-| sustim_stimulator | channel, comparator and controller | not built yet |
+| sustim_stimulator | channel and comparator, the release 1 top, with the comparator 40 um from the bridge switches | laid out, see doc/stimulator.md |
 | stim_ctrl | controller and N2 calibration, Verilog run through d_cosim | model only, see doc/stimulator.md |
 
 The open items are listed in signoff/pending.
@@ -28,7 +28,7 @@ The project needs the sky130A PDK under PDK_ROOT, Magic, netgen, ngspice, KLayou
     make          # every layout, netlist and model, from source
     make test     # our own tests, then signoff run signoff/sustim.toml
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make check-guard` runs our guard-ring rule script on every built layout, and `make test` includes it. `make characterise` runs the long forms of the benches and the crossings outside CI.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make check-guard` runs our guard-ring rule script on every built layout and the spacing script on the stimulator, and `make test` includes both. `make characterise` runs the long forms of the benches and the crossings outside CI.
 
 | path | contents |
 |---|---|
@@ -37,7 +37,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make check-g
 | cells/ | hand-written SPICE schematics |
 | rtl/ | stim_ctrl.v, its Icarus testbench and its d_cosim wrapper for the benches |
 | benches/ | ngspice decks in their short form, and benches/long/ |
-| rules/ | guard_ring.py, our KLayout rule script for guard rings |
+| rules/ | guard_ring.py and spacing.py, our KLayout rule scripts for guard rings and the comparator's distance from the bridge switches |
 | signoff/ | sustim.toml, the copied limits file, pending, and crossings.toml for the corners outside CI |
 | tests/ | our own tests, tests/cases/ (our inputs), tests/fixtures/ (inputs from elsewhere), tests/faults/ (planted faults) |
 | doc/ | design notes and the design review table |
