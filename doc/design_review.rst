@@ -72,8 +72,8 @@ The last column names the test or run that covers a finding, or the later step o
    * - S3
      - The comparator's own level shifters for enable and strobe are not held by the VDDL-presence detector, so with VDDL absent they can draw tens of microamperes and enable the preamplifier.
      - medium
-     - The comparator's enable and strobe shifters each have a hold NMOS on the comparator's HOLD port, which pulls them to the disabled and reset state. The stimulator must join the detector's HOLD to that port, and the powerup bench must run on sustim_stimulator as well.
-     - sustim_comparator (Comparator note, Design); the reason of the pending row unbuilt:cell:sustim_stimulator
+     - The comparator's enable and strobe shifters each have a hold NMOS on the comparator's HOLD port, which pulls them to the disabled and reset state. The channel has HOLD as a port, the stimulator joins it to the comparator's, and the powerup bench runs on sustim_stimulator as well.
+     - sustim_comparator (Comparator note, Design); sustim_stimulator, which joins the channel's HOLD port to the comparator's, matched by lvs in signoff run; own rows stimulator_powerup_charge and stimulator_powerup_supply (benches/stimulator_powerup.sp) at tt, ss_cold and ff_hot in signoff run, 0.011, 0.0023 and 0.105 uA against 10 uA, and at every crossing in make characterise (Stimulator note, Power-up); stand-in cases in tests/test_powerup.sh
    * - S4
      - The bridge straps were sized for the average current at duty 0.2 (6 mA at load 3). At duty 0.8 and 5.5 V the shared VDDH strap carries about 15 mA averaged over a 400 us cycle, so 30 cuts would each carry 0.5 mA.
      - medium

@@ -1,5 +1,55 @@
 # Stimulator
 
+## Design
+
+sustim_stimulator is the release 1 top. It contains one channel (two legs, E0 and E1, and the VDDL-presence detector) and the residual-voltage comparator, whose inputs are joined to E0 and E1. The detector's HOLD output drives the hold NMOS of all six level shifters, the four of the legs and the two of the comparator, so with VDDL absent every switch is off and the comparator is disabled and in reset. The controller (stim_ctrl, below) is not part of the cell in release 1. It runs in the benches as a Verilog model through d_cosim and drives the six VDDL inputs.
+
+| port | domain | function |
+|---|---|---|
+| EN0, POL0, EN1, POL1 | VDDL | leg inputs, see the leg table in doc/channel.md |
+| CMP_EN, CMP_STROBE | VDDL | comparator enable and latch strobe |
+| CMP_OUT | VDDL | 1 when E0 was above E1 at the strobe |
+| E0, E1 | VDDH | electrodes |
+| VDDH, VDDL, VSS | | supplies |
+
+The channel has HOLD as a port for this. The schematic (cells/sustim_stimulator.spice) is the two instances XCHANNEL and XCOMPARATOR, so inner nets are probed as v(xdut.xchannel.x0.gp) or v(xdut.xcomparator.en5).
+
+## Layout
+
+The comparator sits below the channel, 6.1 um under the channel's VSS bar, with its input risers centred between the two electrode straps. The nearest comparator transistor, in the input pair, lies 40.2 um from the nearest bridge switch, against the 20 um that the architecture asks for. rules/spacing.py measures this on the GDS and `make check-guard` runs it. The layout script reads every port from the saved .mag files of the channel, the comparator and the leg, so a change in either cell is followed.
+
+The connections between the two cells are drawn in the stimulator's own cell:
+- E0 and E1 drop on metal4 from the middle of their straps, jog on metal3 below the VSS bar and meet the comparator's INP and INN risers;
+- VDDH runs on a 1 um metal4 column from the channel's VDDH bar, between the electrode straps, to the comparator's VDDH rail, and VSS on a second column from the VSS bar across the comparator to its VSS rail. Neither cell has any other metal4 there;
+- HOLD leaves the comparator on metal3 to a metal4 riser left of the channel, which meets the foot of the channel's own HOLD drop beside leg 0;
+- VDDL runs from the left end of the channel's VDDL strap down a metal4 riser to the comparator's VDDL rail.
+
+The stimulator measures 47616 um2 (signoff run). drc, lvs and pex pass, and the extracted netlist has 285 transistors (187 of the channel and 98 of the comparator).
+
+## Idle current
+
+In the idle state both legs are low (EN = 1, POL = 0, both electrodes held at VSS by their NMOS switches), the comparator is disabled and the strobe is low. benches/idle.sp takes the operating point and prints idle_ua, the current from VDDH, VDDL and the two high inputs together. The high inputs are counted because a VDDL driver supplies them.
+
+| corner | idle_ua | of which VDDH | row idle |
+|---|---|---|---|
+| tt | 0.0025 | 0.0025 | at most 1 uA, met |
+| ss_cold | 0.0007 | 0.0007 | met |
+| ff_hot | 0.140 | 0.137 | met |
+
+The figures are from `signoff sim signoff/sustim.toml idle --corner C` on the extracted stimulator. The ff_hot figure is below the 0.2 uA that the idle table of the architecture expected, and VDDH carries almost all of it. Over the crossings (`signoff sim signoff/crossings.toml idle stimulator_powerup --corner X`) the highest is 0.171 uA at sf, 125 C. tests/test_idle.sh checks the bench on a stand-in with a known resistor on each supply and input (14 cases, including each supply just inside and just past 1 uA, a flipped VDDL term and a bench that leaves the inputs out).
+
+## Power-up
+
+benches/stimulator_powerup.sp is the channel's power-up bench on the whole stimulator: VDDH ramps from 0 in 10 us with VDDL and every input at 0, and a load 1 tissue model sits across E0 and E1 (design review S3). The own rows stimulator_powerup_charge and stimulator_powerup_supply hold it to the channel's limits of 1 nC and 10 uA.
+
+| corner | electrode_nc | supply_ua | largest switch gate drive |
+|---|---|---|---|
+| tt | 4.4e-5 | 0.011 | 2.0 uV |
+| ss_cold | 4.8e-5 | 0.0023 | 4.8 uV |
+| ff_hot | 4.1e-5 | 0.105 | 3.2 uV |
+
+The figures are from `signoff sim signoff/sustim.toml stimulator_powerup --corner C` on the extracted stimulator. Over the crossings the highest supply current is 0.177 uA at sf, -40 C. tests/test_powerup.sh runs the bench on the channel's power-up stand-in inside a stimulator stand-in whose comparator inputs would load E0 if they were driven, with cases past each limit, a comparator enabled by mistake, a missing channel and a garbled deck.
+
 ## Controller
 
 stim_ctrl runs the stimulation cycle of one channel and the calibration of N2, the number of phase-2 PWM periods. It is a synchronous state machine on a 1 MHz clock, so one tick is 1 us and a PWM period is 5 ticks. Every output is a flip-flop loaded from the next state, because the outputs drive the bridge's decode and a decode glitch could turn a switch on. In release 1 it exists only as Verilog (rtl/stim_ctrl.v), compiled by Verilator through ngspice's vlnggen and run in the benches through d_cosim.
