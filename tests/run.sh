@@ -46,6 +46,7 @@ run_suite comparator_long bash tests/test_comparator_long.sh
 run_suite shifter_long bash tests/test_shifter_long.sh
 run_suite stim_ctrl bash tests/test_stim_ctrl.sh
 run_suite loop bash tests/test_loop.sh
+run_suite cycles bash tests/test_cycles.sh
 
 # SUMMARY
 for line in "${broken[@]}"; do

@@ -87,3 +87,8 @@ deadtime tt tt 37 5 1.8
 deadtime ss_cold ss -40 4.5 1.62
 deadtime ff_hot ff 125 5.5 1.98
 deadtime ss_hot ss 125 4.5 1.62
+
+# STIMULATOR TIMING
+# Twelve cycles on the extracted stimulator with the controller's N2 driven
+# to 63, the length of a run under the flipped-sign fault, alone on one core.
+taskset -c 0 signoff sim signoff/crossings.toml cycles --corner ss_cold --out build/long/cycles_ss_cold
