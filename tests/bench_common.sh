@@ -22,6 +22,25 @@ run_deck() {
     ! grep -qiE '^ *(error|fatal)|failed!' "$folder/run.log"
 }
 
+# run_cosim FOLDER DECK [LINE ...] runs DECK, which instantiates the
+# controller model, with $ROOT replaced by the project and the model library
+# taken from library, and LINE added before .end; it fails on any ngspice
+# error, failed measure or time-out
+run_cosim() {
+    local folder=$1 source=$2
+    shift 2
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    printf 'set num_threads=1\n' > "$folder/.spiceinit"
+    {
+        sed -e "s|\$ROOT/build/model/stim_ctrl.so|$library|" -e "s|\$ROOT|$root|g" "$source" | grep -iv '^\.end *$'
+        printf '%s\n' "$@"
+        echo ".end"
+    } > "$folder/run.sp"
+    (cd "$folder" && timeout 600 nice ngspice -b run.sp > run.log 2>&1) || return 1
+    ! grep -qiE '^ *(error|fatal)|failed!|cannot' "$folder/run.log"
+}
+
 # simulate CASE DECK CHANNEL [LINE ...] runs DECK in the test's own folder
 # for CASE and prints the figures listed in names, or fails
 simulate() {

@@ -12,22 +12,11 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # cycles NAME [LINE ...] runs the timing bench on the ideal stimulator with
-# LINE added before .end, and fails on any ngspice error or failed measure
+# LINE added before .end
 cycles() {
-    local folder=$work/$1 source=${source:-$deck}
+    local name=$1
     shift
-    mkdir -p "$folder"
-    printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$folder/.spiceinit"
-    {
-        echo "* cycles test $(basename "$folder")"
-        echo ".include $standin"
-        tail -n +2 "$source" | sed -e "s|\$ROOT/build/model/stim_ctrl.so|$library|" -e "s|\$ROOT|$root|g" \
-            | grep -iv '^\.end *$'
-        printf '%s\n' "$@"
-        echo ".end"
-    } > "$folder/run.sp"
-    (cd "$folder" && timeout 600 nice ngspice -b run.sp > run.log 2>&1) || return 1
-    ! grep -qiE '^ *(error|fatal)|failed!|cannot' "$folder/run.log"
+    run_cosim "$work/$name" "${source:-$deck}" ".include $standin" "$@"
 }
 
 # check NAME PERIODS [LINE ...] passes when the bench counts PERIODS active

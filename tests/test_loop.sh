@@ -11,21 +11,11 @@ source "$root/tests/bench_common.sh"
 rm -rf "$work"
 mkdir -p "$work"
 
-# loop FOLDER [LINE ...] runs the deck with LINE added before .end and fails
-# on any ngspice error, failed measure or time-out
+# loop FOLDER [LINE ...] runs the deck with LINE added before .end
 loop() {
     local folder=$1
     shift
-    rm -rf "$folder"
-    mkdir -p "$folder"
-    printf 'set num_threads=1\n' > "$folder/.spiceinit"
-    {
-        sed -e "s|\$ROOT/build/model/stim_ctrl.so|$library|" -e "s|\$ROOT|$root|g" "$deck" | grep -iv '^\.end *$'
-        printf '%s\n' "$@"
-        echo ".end"
-    } > "$folder/run.sp"
-    (cd "$folder" && timeout 600 nice ngspice -b run.sp > run.log 2>&1) || return 1
-    ! grep -qiE '^ *(error|fatal)|failed!|cannot' "$folder/run.log"
+    run_cosim "$folder" "$deck" "$@"
 }
 
 # HAND COMPARISON

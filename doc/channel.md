@@ -2,7 +2,7 @@
 
 ## Design
 
-A leg drives one electrode through a 120 um PMOS to VDDH and a 96 um NMOS to VSS, both pfet_g5v0d10v5 and nfet_g5v0d10v5 at L = 0.5 um. The NMOS was 48 um in the first layout. It was doubled because at load 3 and phase-1 duty 0.8 the off-time current enters E1 from VSS through its NMOS, and the drop across that switch sets how far E1 goes below VSS (design review T2). The channel is two legs that share VDDH, VDDL and VSS, with the electrodes E0 and E1.
+A leg drives one electrode through a 120 um PMOS to VDDH and a 96 um NMOS to VSS, both pfet_g5v0d10v5 and nfet_g5v0d10v5 at L = 0.5 um. The NMOS was 48 um in the first layout. It was doubled because at load 3 and phase-1 duty 0.8 the off-time current enters E1 from VSS through its NMOS, and the drop across that switch sets how far E1 goes below VSS (design review T2). The channel is two legs that share VDDH, VDDL and VSS, with the electrodes E0 and E1. It also brings the detector's output out as the port HOLD, on its metal4 trunk, so that the stimulator can hold the comparator's shifters with it.
 
 | port | domain | function |
 |---|---|---|
