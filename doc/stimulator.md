@@ -48,7 +48,11 @@ benches/stimulator_powerup.sp is the channel's power-up bench on the whole stimu
 | ss_cold | 4.8e-5 | 0.0023 | 4.8 uV |
 | ff_hot | 4.1e-5 | 0.105 | 3.2 uV |
 
-The figures are from `signoff sim signoff/sustim.toml stimulator_powerup --corner C` on the extracted stimulator. Over the crossings the highest supply current is 0.177 uA at sf, -40 C. tests/test_powerup.sh runs the bench on the channel's power-up stand-in inside a stimulator stand-in whose comparator inputs would load E0 if they were driven, with cases past each limit, a comparator enabled by mistake, a missing channel and a garbled deck.
+The figures are from `signoff sim signoff/sustim.toml stimulator_powerup --corner C` on the extracted stimulator. Over the crossings the highest supply current is 0.177 uA at sf, -40 C.
+
+The opposite order was probed once: VDDL at the corner's level first, then the same VDDH ramp, with both EN inputs at 0 (electrodes floating) or at VDDL (both legs low). At tt, ss_cold and ff_hot the load took at most 4.4e-5 nC and VDDH drew at most 0.137 uA at the end of the run. The probe was a copy of the bench run with signoff sim on the extracted stimulator, and it is not kept.
+
+tests/test_powerup.sh runs the bench on the channel's power-up stand-in inside a stimulator stand-in whose comparator inputs would load E0 if they were driven, with cases past each limit, a comparator enabled by mistake, a missing channel and a garbled deck.
 
 ## Controller
 
