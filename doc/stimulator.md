@@ -170,16 +170,18 @@ The test requires the final N2 within one count of the hand calculation and abs(
 
 The calibration bench of the next step runs 12 cycles on the extracted stimulator with the controller in the loop. Its longest form is a run under the flipped-sign fault, where N2 reaches 63 within five cycles. benches/long/cycles.sp runs exactly that length: the controller's CMP_OUT input is held high, so N2 takes the values 32, 48, 56, 60, 62 and then 63, which is 492 phase-1 and gap periods and 699 phase-2 periods (1191 active periods), about 6.2 ms of simulated time. The stimulator's own comparator is enabled and strobed as in a real run, and its output is only loaded.
 
-| run | wall time | per active period | accepted time points |
-|---|---|---|---|
-| ss_cold, load 3, trtol kept at 7 | 24.4 min | 1.23 s | 182932 |
+| run | wall time | per active period |
+|---|---|---|
+| ss_cold, load 3, trtol kept at 7, beside one other simulation | 24.4 min | 1.23 s |
+| the same, while a CI run loaded the other six cores | 31.0 min | 1.56 s |
+| ss_cold, load 3, trtol at 1, beside the first | 54.2 min | 2.73 s |
 
-The run was `taskset -c 4 signoff sim signoff/crossings.toml cycles --corner ss_cold`, single-threaded, with no other simulation on its core (other runs shared the machine). The wall time is that of the ngspice process, from 05:22:33 to 05:46:59.
+Each run was single-threaded on a core of its own (`taskset -c 4 signoff sim signoff/crossings.toml cycles --corner ss_cold`, the third a copy of the same deck without `set xtrtol=7`, run with plain ngspice on core 3). The second run printed run_seconds = 1860.5. The first and third are the wall times of their ngspice processes (05:22:33 to 05:46:59 and 05:22:46 to 06:16:56), because they ran an earlier version of the deck whose last measure read N2 at the stop time, which lies outside the simulated interval, so they printed no figures after simulating all 12 cycles (the twelfth strobe fell at 6.224 ms in both). The deck now reads N2 0.5 us after the last strobe. The first run took 182932 time points.
 
-This is four times the 6 minutes that the Time budget of the architecture expected. Two things cost it:
+This is four to five times the 6 minutes that the Time budget of the architecture expected. Two things cost it:
 - ngspice lowers the transient's trtol from 7 to 1 in any circuit with XSPICE devices, such as the controller's bridges. On one cycle at tt and load 1 (73 active periods) this gave 24274 accepted and 8116 rejected points in 193 s, against 11064 and 2541 points in 94 s with `set xtrtol=7`, which keeps the 7 that every other bench runs with. The controller's digital clock costs nothing further: the same cycle driven by plain voltage sources took 97 s. The timing bench therefore sets xtrtol to 7. Whether V_rest moves with it is for the calibration bench's own comparison.
 - The comparator doubles the cost of each time point. The same cycle on the extracted channel alone took 48 s for the same number of points. The comparator adds 98 transistors to the channel's 187, so per transistor it costs about twice as much. Moving the 32 input-pair fingers' gates off E0 and E1 in a copy of the netlist did not make it faster, so the cause is not known.
 
 These one-cycle figures were plain ngspice runs of copies of the bench's deck, pinned to one core while other runs shared the machine. Runs of the same deck differed by up to 16% from one another.
 
-At 1.23 s per active period the calibration row would take about 410 minutes of one core: nine runs at duty 0.2 of about 660 active periods each (14 min), three at duty 0.8 on load 3 of about 1100 (23 min) and nine under the fault of 1191 (24 min). On eight cores that is more than 50 minutes for the calibration runs alone, over the 45 minutes at which the Time budget reopens the architecture, and about 3.5 hours on two cores.
+At 1.23 s per active period, the best of these, the calibration row would take about 410 minutes of one core: nine runs at duty 0.2 of about 660 active periods each (14 min), three at duty 0.8 on load 3 of about 1100 (23 min) and nine under the fault of 1191 (24 min). On eight cores that is more than 50 minutes for the calibration runs alone, over the 45 minutes at which the Time budget reopens the architecture, and about 3.5 hours on two cores.
