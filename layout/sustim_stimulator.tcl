@@ -4,8 +4,8 @@ package require sustim
 namespace eval stimulator {
     variable spacing 6.1         ;# channel's lower edge to the comparator's upper edge
     variable gap_track 3.2       ;# input jogs, below the channel's VSS bar
-    variable left_hold 2.8       ;# HOLD riser, left of the channel's HOLD drop
-    variable left_vddl 5.8       ;# VDDL riser, left of the channel's HOLD drop
+    variable left_hold 3.8       ;# HOLD riser, left of the channel's input pins
+    variable left_vddl 6.8       ;# VDDL riser, left of the channel's input pins
     variable supply_width 1.0
 }
 
@@ -18,7 +18,6 @@ proc stimulator::draw {} {
 
     set channel [sustim::cell_ports sustim_channel.mag {EN0 POL0 EN1 POL1 E0 E1 HOLD VDDH VDDL VSS}]
     set comparator [sustim::cell_ports sustim_comparator.mag {INP INN CMP_EN CMP_STROBE CMP_OUT HOLD VDDH VDDL VSS}]
-    set leg [sustim::cell_ports sustim_leg.mag {HOLD}]
     sustim::new_cell sustim_stimulator
 
     # CHANNEL
@@ -64,45 +63,37 @@ proc stimulator::draw {} {
     # VDDH AND VSS
     # Each runs on a metal4 column from its bar in the channel to the
     # comparator's rail, VSS across the comparator, which has no metal4.
-    lassign [lindex [dict get $channel VDDH] 1] - hy1 - hy2
-    lassign [sustim::shift_box [lindex [dict get $comparator VDDH] 1] {*}$place] - ry1 - ry2
-    set column [expr {$e0x2 + 0.6}]
-    set top [expr {($hy1 + $hy2) / 2}]
-    set bottom [expr {($ry1 + $ry2) / 2}]
-    sustim::via_at metal3 metal4 $column $top $supply_width $supply_width
-    sustim::vertical metal4 $column $top $bottom $supply_width
-    sustim::via_at metal2 metal4 $column $bottom $supply_width $supply_width
-
-    lassign [lindex [dict get $channel VSS] 1] - sy1 - sy2
-    lassign [sustim::shift_box [lindex [dict get $comparator VSS] 1] {*}$place] - ry1 - ry2
-    set column [expr {$e1x1 - 0.6}]
-    set top [expr {($sy1 + $sy2) / 2}]
-    set bottom [expr {($ry1 + $ry2) / 2}]
-    sustim::via_at metal3 metal4 $column $top $supply_width $supply_width
-    sustim::vertical metal4 $column $top $bottom $supply_width
-    sustim::via_at metal2 metal4 $column $bottom $supply_width $supply_width
+    foreach {name column} [list VDDH [expr {$e0x2 + 0.6}] VSS [expr {$e1x1 - 0.6}]] {
+        lassign [lindex [dict get $channel $name] 1] - by1 - by2
+        lassign [sustim::shift_box [lindex [dict get $comparator $name] 1] {*}$place] - ry1 - ry2
+        set top [expr {($by1 + $by2) / 2}]
+        set bottom [expr {($ry1 + $ry2) / 2}]
+        sustim::via_at metal3 metal4 $column $top $supply_width $supply_width
+        sustim::vertical metal4 $column $top $bottom $supply_width
+        sustim::via_at metal2 metal4 $column $bottom $supply_width $supply_width
+    }
 
     # HOLD
     # From the comparator's HOLD pin on metal3 to a metal4 riser left of the
-    # channel, which meets the foot of the channel's own HOLD drop.
-    lassign [sustim::shift_box [lindex [dict get $comparator HOLD] 1] {*}$place] hx1 hy1 hx2 hy2
+    # channel, which runs up to the channel's HOLD trunk and along it to the
+    # channel's HOLD port.
+    lassign [sustim::shift_box [lindex [dict get $comparator HOLD] 1] {*}$place] - hy1 hx2 hy2
+    lassign [lindex [dict get $channel HOLD] 1] tx1 ty1 - ty2
+    lassign [lindex [dict get $channel EN0] 1] edge
     set pin_y [expr {($hy1 + $hy2) / 2}]
-    # The channel drops HOLD on metal4 1 um left of leg 0's HOLD pin.
-    lassign [lindex [dict get $leg HOLD] 1] fx1 fy1 - fy2
-    set foot [expr {$fx1 - 1.0}]
-    set foot_y [expr {($fy1 + $fy2) / 2}]
-    set riser [expr {$foot - $left_hold}]
+    set trunk_y [expr {($ty1 + $ty2) / 2}]
+    set riser [expr {$edge - $left_hold}]
     sustim::horizontal metal3 $pin_y $riser $hx2 0.34
     sustim::via_at metal3 metal4 $riser $pin_y 0.6 0.6
-    sustim::vertical metal4 $riser $pin_y $foot_y 0.6
-    sustim::horizontal metal4 $foot_y [expr {$riser - 0.3}] [expr {$foot + 0.3}] 0.6
+    sustim::vertical metal4 $riser $pin_y $trunk_y 0.6
+    sustim::horizontal metal4 $trunk_y [expr {$riser - 0.3}] [expr {$tx1 + 0.3}] [expr {$ty2 - $ty1}]
 
     # VDDL
     # From the left end of the channel's VDDL strap down a metal4 riser to
     # the comparator's VDDL rail.
     lassign [lindex [dict get $channel VDDL] 1] - vy1 - vy2
     set strap_y [expr {($vy1 + $vy2) / 2}]
-    set column [expr {$foot - $left_vddl}]
+    set column [expr {$edge - $left_vddl}]
     sustim::horizontal metal3 $strap_y $column 1.0 1.0
     sustim::via_at metal3 metal4 $column $strap_y $supply_width $supply_width
     lassign [sustim::shift_box [lindex [dict get $comparator VDDL] 1] {*}$place] lx1 ly1 lx2 ly2
@@ -115,21 +106,14 @@ proc stimulator::draw {} {
 
     # PORTS
     set index 0
-    foreach name {EN0 POL0 EN1 POL1} {
-        lassign [dict get $channel $name] layer box
-        sustim::paint_box $layer $box
-        sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
-    }
-    foreach name {CMP_EN CMP_STROBE CMP_OUT} {
-        lassign [dict get $comparator $name] layer box
-        set box [sustim::shift_box $box {*}$place]
-        sustim::paint_box $layer $box
-        sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
-    }
-    foreach name {E0 E1 VDDH VDDL VSS} {
-        lassign [dict get $channel $name] layer box
-        sustim::paint_box $layer $box
-        sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
+    foreach {names ports offset} [list {EN0 POL0 EN1 POL1} $channel {0 0} \
+            {CMP_EN CMP_STROBE CMP_OUT} $comparator $place {E0 E1 VDDH VDDL VSS} $channel {0 0}] {
+        foreach name $names {
+            lassign [dict get $ports $name] layer box
+            set box [lmap value [sustim::shift_box $box {*}$offset] {sustim::snap $value}]
+            sustim::paint_box $layer $box
+            sustim::label -layer $layer -name $name -port [incr index] -box $box
+        }
     }
 }
 

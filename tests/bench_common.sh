@@ -23,22 +23,24 @@ run_deck() {
 }
 
 # run_cosim FOLDER DECK [LINE ...] runs DECK, which instantiates the
-# controller model, with $ROOT replaced by the project and the model library
-# taken from library, and LINE added before .end; it fails on any ngspice
-# error, failed measure or time-out
+# controller model, with $ROOT replaced by the project, the model library
+# taken from library and the wrapper from wrapper where the test sets it,
+# and LINE added before .end; it fails on any ngspice error, failed measure
+# or time-out. The caller empties FOLDER, which may hold the deck's inputs.
 run_cosim() {
     local folder=$1 source=$2
     shift 2
-    rm -rf "$folder"
     mkdir -p "$folder"
     printf 'set num_threads=1\n' > "$folder/.spiceinit"
     {
-        sed -e "s|\$ROOT/build/model/stim_ctrl.so|$library|" -e "s|\$ROOT|$root|g" "$source" | grep -iv '^\.end *$'
+        sed -e "s|\$ROOT/build/model/stim_ctrl.so|$library|" \
+            -e "s|\$ROOT/rtl/stim_ctrl.spice|${wrapper:-\$ROOT/rtl/stim_ctrl.spice}|" \
+            -e "s|\$ROOT|$root|g" "$source" | grep -iv '^\.end *$'
         printf '%s\n' "$@"
         echo ".end"
     } > "$folder/run.sp"
     (cd "$folder" && timeout 600 nice ngspice -b run.sp > run.log 2>&1) || return 1
-    ! grep -qiE '^ *(error|fatal)|failed!|cannot' "$folder/run.log"
+    ! grep -qiE '^ *(error|fatal)|failed!|cannot|could not|not found' "$folder/run.log"
 }
 
 # simulate CASE DECK CHANNEL [LINE ...] runs DECK in the test's own folder

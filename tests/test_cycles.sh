@@ -16,6 +16,7 @@ mkdir -p "$work"
 cycles() {
     local name=$1
     shift
+    rm -rf "${work:?}/$name"
     run_cosim "$work/$name" "${source:-$deck}" ".include $standin" "$@"
 }
 

@@ -15,6 +15,7 @@ mkdir -p "$work"
 loop() {
     local folder=$1
     shift
+    rm -rf "$folder"
     run_cosim "$folder" "$deck" "$@"
 }
 

@@ -101,11 +101,7 @@ print("\n".join("+ " + point for point in points) + " )")
 print(f".csparam cycles={cycles} stop={start + 10e-6:.9e}")
 PY
 
-    printf 'set num_threads=1\n' > "$folder/.spiceinit"
-    sed -e "s|\$ROOT/build/model/stim_ctrl.so|$library|" -e "s|\$ROOT/rtl/stim_ctrl.spice|$wrapper|" \
-        -e "s|\$ROOT|$root|g" "$deck" > "$folder/run.sp"
-    (cd "$folder" && timeout 300 nice ngspice -b run.sp > run.log 2>&1) || return 1
-    ! grep -qiE '^ *(error|fatal)|failed!|cannot|could not|not found' "$folder/run.log"
+    run_cosim "$folder" "$deck"
 }
 
 # compare ICARUS LOG CYCLES passes when both list CYCLES cycles and every

@@ -21,7 +21,7 @@ The comparator sits below the channel, 6.1 um under the channel's VSS bar, with 
 The connections between the two cells are drawn in the stimulator's own cell:
 - E0 and E1 drop on metal4 from the middle of their straps, jog on metal3 below the VSS bar and meet the comparator's INP and INN risers;
 - VDDH runs on a 1 um metal4 column from the channel's VDDH bar, between the electrode straps, to the comparator's VDDH rail, and VSS on a second column from the VSS bar across the comparator to its VSS rail. Neither cell has any other metal4 there;
-- HOLD leaves the comparator on metal3 to a metal4 riser left of the channel, which meets the foot of the channel's own HOLD drop beside leg 0;
+- HOLD leaves the comparator on metal3 to a metal4 riser left of the channel, which runs up to the channel's metal4 HOLD trunk and along it to the channel's HOLD port;
 - VDDL runs from the left end of the channel's VDDL strap down a metal4 riser to the comparator's VDDL rail.
 
 The stimulator measures 47616 um2 (signoff run). drc, lvs and pex pass, and the extracted netlist has 285 transistors (187 of the channel and 98 of the comparator).
