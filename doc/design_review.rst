@@ -18,7 +18,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The calibration bench did not fit the CI time. One 500 us cycle of an unextracted channel took 20 to 34 s on one core at a 5 ns tran step, and 18 calibration runs came to 90 to 130 min.
      - high
      - Long benches use a tran step of 100 ns or more, each compared once with a ten times smaller step. The controller clock is digital only, no vectors are saved and extraction is capacitance only. The seconds per PWM period of the extracted channel are measured before the calibration bench is written.
-     - efficiency bench prints seconds_per_period (0.27 to 0.28 s alone on one core with the 96 um NMOS, over the 0.25 s first assumed, see doc/channel.md); step comparison in tests/test_efficiency.sh --step; 12 cycles on the extracted stimulator in benches/long/cycles.sp, 1.23 to 1.56 s per active period at ss_cold with trtol kept at 7 (Stimulator note, Timing); the calibration bench's own step comparison (step 4)
+     - efficiency bench prints seconds_per_period (0.27 to 0.28 s alone on one core with the 96 um NMOS, over the 0.25 s first assumed, see doc/channel.md); step comparison in tests/test_efficiency.sh --step; 12 cycles on the extracted stimulator in benches/long/cycles.sp, 1.23 to 1.56 s per active period at ss_cold with trtol kept at 7 (Stimulator note, Timing); benches/calibration.sp at a 1 us step, 5 ns controller edges and reltol 2e-3, whose 12 cycles at ss_cold and load 3 moved by at most 0.075 mV at a 100 ns step and 0.55 mV at 100 ns, 1 ns and 1e-3, with every N2 kept (Stimulator note, Calibration, Settings; make characterise)
    * - R2
      - The offset budget took one device's mismatch as the pair's. With the first sizes 3 sigma came to 6.6 to 8.7 mV, over 10 mV for about 15% of 40-sample seeds.
      - high
@@ -28,7 +28,7 @@ The last column names the test or run that covers a finding, or the later step o
      - A bare StrongARM kicked the released E0 by about 100 mV and moved the trip point by +14 to +16 mV at loads 1 and 2, so the loop could miss row vrest with a comparator that met row offset.
      - high
      - A preamplifier ahead of the latch, and an offset bench that drives the inputs through the electrode networks, so kickback is part of the offset row. V_rest is read 100 ns before the strobe.
-     - row offset, whose bench drives E0 through 10 kOhm, 10 nF and Cel and E1 through 50 Ohm and Cel, so kickback is in its figure (tests/test_offset.sh checks the network with a deck that moves it onto E1, and the Cdl level within 2 uV); a preamplifier of gain 88 to 108 ahead of a latch sized small and slow for the kick on the preamplifier's output (Comparator note, Design); row vrest with the calibration bench (step 4)
+     - row offset, whose bench drives E0 through 10 kOhm, 10 nF and Cel and E1 through 50 Ohm and Cel, so kickback is in its figure (tests/test_offset.sh checks the network with a deck that moves it onto E1, and the Cdl level within 2 uV); a preamplifier of gain 88 to 108 ahead of a latch sized small and slow for the kick on the preamplifier's output (Comparator note, Design); row vrest on the extracted stimulator with the loop closed through the controller model, V_rest read 100 ns before the strobe, 14.1 to 57.8 mV at loads 1 to 3 and tt, ss_cold and ff_hot (Stimulator note, Calibration); tests/test_calibration.sh, in which a read at the strobe edge fails
    * - R4
      - Dead times pull an electrode below VSS. At phase-2 edges E1 reached -0.5 to -0.66 V, with milliamperes through the drain junction for the dead time.
      - medium
@@ -62,8 +62,8 @@ The last column names the test or run that covers a finding, or the later step o
    * - S1
      - The row vrest names no duty, and the step per PWM pulse grows with the duty. At duty 0.4 and 5.5 V one pulse moves Vcdl by about 110 mV, so a loop that dithers by one pulse cannot hold 75 mV, and a bench run only at duty 0.2 would not show it.
      - high
-     - Not built yet. The calibration step must give phase 2 its own duty, held at 0.2, and run the calibration bench at the highest duty as well.
-     - the reason of the pending row sustim:spec:vrest; the own row vrest_duty_high (duty 0.8 on load 3) is added with the calibration bench (step 4)
+     - The controller gives phase 2 its own duty, held at 0.2, and the calibration bench also runs at phase-1 duty 0.8.
+     - own row vrest_duty_high (benches/calibration.sp at duty 0.8 on load 3, every corner) in signoff run: 17.4 to 30.2 mV, with N2 ending at 42 to 44 (Stimulator note, Calibration)
    * - S2
      - The locked corners move VDDH and VDDL together, so a cross-coupled shifter is never run at 5.5 V with 1.62 V, where its PMOS loads are strongest against its weakest inputs.
      - medium
@@ -82,8 +82,8 @@ The last column names the test or run that covers a finding, or the later step o
    * - S5
      - The short calibration bench judged cycles 8 to 10 while the locked row vrest covers cycles 8 to 12.
      - medium
-     - Not built yet. The calibration bench must run 12 cycles and take the largest abs(V_rest) over cycles 8 to 12.
-     - the reason of the pending row sustim:spec:vrest
+     - The calibration bench runs 12 cycles and takes the largest abs(V_rest) over cycles 8 to 12, and a run of fewer cycles fails.
+     - benches/calibration.sp for rows vrest and vrest_duty_high; tests/test_calibration.sh, where 76 mV at cycle 8, 11 or 12 is reported, 90 mV at cycle 7 is not, a copy that judges cycles 7 to 11 fails and a run of 11 cycles fails
    * - T1
      - The time budget left out the flipped-sign fault. Under that fault N2 runs to 63 within five cycles, so each fault run is about 6 minutes, and the fault runs all nine items of the calibration row. The budget came to 126 to 150 minutes on one core, over 60 minutes on two cores.
      - high

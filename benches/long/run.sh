@@ -92,3 +92,12 @@ deadtime ss_hot ss 125 4.5 1.62
 # Twelve cycles on the extracted stimulator with the controller's N2 driven
 # to 63, the length of a run under the flipped-sign fault, alone on one core.
 taskset -c 0 signoff sim signoff/crossings.toml cycles --corner ss_cold --out build/long/cycles_ss_cold
+
+# CALIBRATION STEP CHECK
+# The calibration bench at ss_cold, load 3, against a 100 ns step, and against
+# 100 ns with 1 ns controller edges and reltol 1e-3, all 12 cycles.
+signoff sim signoff/crossings.toml calibration --corner ss_cold --at load=3 --out build/long/calibration_step_1u
+signoff sim signoff/crossings.toml calibration --corner ss_cold --at load=3 --at tstep=1e-7 \
+    --out build/long/calibration_step_100n
+signoff sim signoff/crossings.toml calibration --corner ss_cold --at load=3 --at tstep=1e-7 --at edge=1e-9 \
+    --at reltol=1e-3 --out build/long/calibration_step_default

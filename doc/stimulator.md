@@ -166,6 +166,60 @@ bash tests/test_loop.sh closes the loop through the wrapper and an ideal stimula
 
 The test requires the final N2 within one count of the hand calculation and abs(V_rest) of each of cycles 8 to 12 within 1 mV. The two differ by 0.015 mV, against about 44 mV that one phase-2 pulse moves V_rest, so a factor of 2 or a sign error cannot pass. With the comparator's sign flipped, N2 must end at 1 or 63 and abs(V_rest) exceed 300 mV in each of cycles 8 to 12. Planted copies just inside and just past each of these limits, missing and garbled logs, a missing model library, a missing hand script and a truncated deck are judged as they must be. The suite gives 20 passed, 0 failed in 17 s, with 5.5 s for each deck run.
 
+## Calibration
+
+benches/calibration.sp closes the loop on the extracted stimulator. The controller model runs through d_cosim on its digital 1 MHz clock, phase 1 has the duty of the parameter duty (0.2 by default, 0.8 for vrest_duty_high), phase 2 is held at 0.2, the rest is 20 ticks, and 12 cycles run from reset. The load is the architecture's load 1, 2 or 3 (parameter load) with Cel = 10 pF on each electrode.
+
+V_rest of each cycle is Vcdl, v(TISSUE) - v(E1), read 100 ns before that cycle's strobe rises, and N2 is read 0.5 us after the strobe falls. The bench prints each cycle's V_rest and N2, then vrest_mv (the largest abs(V_rest) over cycles 8 to 12), n2_final and its own run_seconds. No vectors are written. The stop time allows N2 = 63 in every cycle, but the run halts at each strobe (`stop when` and `resume`) and ends 1.5 us after the twelfth, so it never simulates a thirteenth cycle. A cycle that ends the run without reaching its strobe, a measure that fails, a strobe shorter than 0.5 us or longer than 1.5 us, and fewer than 12 cycles each end the run with an error.
+
+### Settings
+
+The bench runs with a 1 us tran step, 5 ns controller edges, reltol 2e-3 and xtrtol 7. Against a 100 ns step alone, and against 100 ns, 1 ns edges and reltol 1e-3 together, every cycle kept its N2 and V_rest moved by far less than the 2.7 mV allowed (a tenth of the margin):
+
+| run, ss_cold, load 3 | V_rest, cycles 1 and 2, mV | largest move, cycles 1 to 12 | largest move, cycles 8 to 12 | vrest_mv |
+|---|---|---|---|---|
+| bench settings | -316.141, -46.778 | | | 14.865 |
+| tstep 100 ns | -316.113, -46.791 | 0.075 mV | 0.057 mV | 14.890 |
+| tstep 100 ns, edges 1 ns, reltol 1e-3 | -315.817, -46.876 | 0.546 mV | 0.150 mV | 14.739 |
+| bench settings, duty 0.8 | | | | 18.340 |
+| the same at tstep 100 ns | | 0.224 mV | 0.219 mV | 18.559 |
+
+These are `signoff sim signoff/sustim.toml calibration --corner ss_cold --at load=3` with `--at tstep=1e-7` and with `--at tstep=1e-7 --at edge=1e-9 --at reltol=1e-3`, run side by side with the whole run below. The same three runs, at load 3 only, are in make characterise. On one cycle at tt and load 1 (73 active periods) the three settings cut the Newton iterations from 55665 to 29893 and the time points from 13479 to 6302. Looser settings were tried and not kept: reltol 3e-3 (24872 iterations), chgtol 1e-13 (23605 iterations, but V_rest of cycle 1 moved by 3.2 mV), trtol 14 (no gain beside reltol 2e-3), KLU (no gain), gear integration (slower), and xmu 0.4, which removes the trapezoidal ringing of E0 after each falling edge but not the cost.
+
+### Results
+
+From one signoff run of the working tree (07:34 to 08:08 for the checks, on eight cores shared with the step runs above), in which the bench set reltol with `.options` rather than the `option` command of the committed deck. The committed deck gave exactly the same figures at ss_cold, load 3, at both duties (the first row of the table above).
+
+| corner | load | phase-1 duty | V_rest, cycles 8 to 12, mV | N2 in cycles 7 to 12 | n2_final | vrest_mv | run_seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.2 | -36.0 8.2 -36.0 8.2 -36.0 | 12, 13 | 12 | 36.0 | 693 |
+| tt | 2 | 0.2 | 53.0 5.9 -44.6 0.2 53.0 | 11 to 13 | 12 | 53.0 | 698 |
+| tt | 3 | 0.2 | -26.8 -4.0 26.3 2.7 -26.9 | 15 to 17 | 16 | 26.9 | 632 |
+| ss_cold | 1 | 0.2 | -33.9 6.0 -33.9 6.0 -33.9 | 12, 13 | 12 | 33.9 | 581 |
+| ss_cold | 2 | 0.2 | 47.2 4.8 -40.5 -0.3 47.2 | 11 to 13 | 12 | 47.2 | 605 |
+| ss_cold | 3 | 0.2 | 14.9 -8.0 14.8 -8.0 14.7 | 15, 16 | 16 | 14.9 | 696 |
+| ff_hot | 1 | 0.2 | -38.2 10.3 -38.1 10.3 -38.1 | 12, 13 | 12 | 38.2 | 706 |
+| ff_hot | 2 | 0.2 | 57.8 6.1 -49.3 -0.1 57.8 | 11 to 13 | 12 | 57.8 | 650 |
+| ff_hot | 3 | 0.2 | -12.8 11.0 -14.1 10.9 -14.1 | 16, 17 | 16 | 14.1 | 617 |
+| tt | 3 | 0.8 | 0.9 30.2 4.6 -23.8 0.9 | 42 to 44 | 42 | 30.2 | 946 |
+| ss_cold | 3 | 0.8 | -18.3 5.3 -18.3 5.3 -18.3 | 42, 43 | 42 | 18.3 | 923 |
+| ff_hot | 3 | 0.8 | -17.4 9.0 -17.4 9.0 -17.4 | 44, 45 | 44 | 17.4 | 971 |
+
+Every item of vrest and vrest_duty_high is met, at most 57.8 mV against 75 mV, in line with the 46, 48 and 37 mV of the behavioural model. At load 2 the loop settles into a three-count dither (11, 12, 13), because a residual within a millivolt of zero (-0.1 to 0.2 mV in cycles 7 and 11) is decided by the comparator's own offset rather than by its sign. One pulse there moves V_rest by about 50 mV, so the worst cycle lies one pulse from the balance.
+
+Under the flipped-sign fault (tests/faults/calibration_sign.patch) the same run's faults check gave N2 = 63 and vrest_mv of 888 mV at tt, load 1 and 897 mV at tt, load 2, each in 873 to 938 s. How that check is run in CI is under Timing.
+
+### Tests
+
+bash tests/test_calibration.sh runs the bench on the ideal stimulator (tests/cases/stimulator_ideal.spice) with the controller model. Its judge requires 12 cycle lines and both figures, each cycle's signed V_rest within 1 mV and its N2 equal, and n2_final and vrest_mv alike.
+- Against the exact exponentials of tests/loop_hand.py at load 1, at the 100 ns step of the loop test, because the stand-in's switches change state between time points: N2 and every cycle agree, from -593.71 mV against -593.82 mV in cycle 1 to residuals of both signs (-22.79 and 21.07 mV against -22.78 and 21.08 mV) in cycles 8 to 12.
+- With the stand-in comparator's sign flipped, as under the fault: N2 63 and vrest_mv 897.6 mV, over 450 mV as required.
+- With a source across Cdl that sets each cycle's V_rest (tests/calibration_forced.py, which also gives each cycle's N2 from the sign): 30 mV and -30 mV in every cycle, 76 mV at cycle 11, at cycle 8 and at cycle 12, -76 mV at cycle 11 (all report 76 mV), 90 mV at cycle 7 (reported as 10 mV, since cycle 7 is not judged), and -70 and 60 mV in cycles 9 and 10 in both orders (70 mV). The source steps 40 mV away from zero 50 ns before each strobe, so a read at the strobe edge is caught.
+- Copies of the bench with a read at the strobe edge, with Vcdl's sign swapped and with cycles 7 to 11 judged all fail, as do expectations moved by 1.1 mV or with a sign flipped. One moved by 0.9 mV passes.
+- A missing model, a missing stand-in, a garbled deck, a controller whose strobe never rises and a run of 11 cycles all fail.
+
+The suite gives 22 passed, 0 failed in 54 s.
+
 ## Timing
 
 The calibration bench of the next step runs 12 cycles on the extracted stimulator with the controller in the loop. Its longest form is a run under the flipped-sign fault, where N2 reaches 63 within five cycles. benches/long/cycles.sp runs exactly that length: the controller's CMP_OUT input is held high, so N2 takes the values 32, 48, 56, 60, 62 and then 63, which is 492 phase-1 and gap periods and 699 phase-2 periods (1191 active periods), about 6.2 ms of simulated time. The stimulator's own comparator is enabled and strobed as in a real run, and its output is only loaded.
