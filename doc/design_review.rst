@@ -18,7 +18,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The calibration bench did not fit the CI time. One 500 us cycle of an unextracted channel took 20 to 34 s on one core at a 5 ns tran step, and 18 calibration runs came to 90 to 130 min.
      - high
      - Long benches use a tran step of 100 ns or more, each compared once with a ten times smaller step. The controller clock is digital only, no vectors are saved and extraction is capacitance only. The seconds per PWM period of the extracted channel are measured before the calibration bench is written.
-     - efficiency bench prints seconds_per_period (0.27 to 0.28 s alone on one core with the 96 um NMOS, over the 0.25 s first assumed, see doc/channel.md); step comparison in tests/test_efficiency.sh --step; 12 cycles on the extracted stimulator in benches/long/cycles.sp, 1.23 to 1.56 s per active period at ss_cold with trtol kept at 7 (Stimulator note, Timing); benches/calibration.sp at a 1 us step, 5 ns controller edges and reltol 2e-3, whose 12 cycles at ss_cold and load 3 moved by at most 0.075 mV at a 100 ns step and 0.55 mV at 100 ns, 1 ns and 1e-3, with every N2 kept (Stimulator note, Calibration, Settings; make characterise)
+     - efficiency bench prints seconds_per_period (0.27 to 0.28 s alone on one core with the 96 um NMOS, over the 0.25 s first assumed, see doc/channel.md); step comparison in tests/test_efficiency.sh --step; 12 cycles on the extracted stimulator in benches/long/cycles.sp, 1.23 to 1.56 s per active period at ss_cold with trtol kept at 7 (Stimulator note, Timing); benches/calibration.sp at a 1 us step, 5 ns controller edges and reltol 2e-3, whose 12 cycles at ss_cold and load 3, at phase-1 duty 0.2 and 0.8, moved by at most 0.22 mV at a 100 ns step and 0.58 mV at 100 ns, 1 ns and 1e-3, with every N2 kept (Stimulator note, Calibration, Settings; make characterise)
    * - R2
      - The offset budget took one device's mismatch as the pair's. With the first sizes 3 sigma came to 6.6 to 8.7 mV, over 10 mV for about 15% of 40-sample seeds.
      - high
@@ -88,7 +88,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The time budget left out the flipped-sign fault. Under that fault N2 runs to 63 within five cycles, so each fault run is about 6 minutes, and the fault runs all nine items of the calibration row. The budget came to 126 to 150 minutes on one core, over 60 minutes on two cores.
      - high
      - The budget was recomputed (151 minutes on one core, about 30 on this 8-core machine, about 80 on two cores as an open risk). Simulator settings that move the figures are not used. Fewer extracted devices and slower input edges are the levers. One calibration run at N2 = 63 and one CI run held to two cores are timed before the calibration bench is frozen.
-     - benches/long/cycles.sp, 12 cycles on the extracted stimulator with the controller's N2 driven to 63 as under the fault: 24.4 to 31.0 min on one core at ss_cold and load 3, 1.23 to 1.56 s per active period, four to five times the 6 min budgeted, with trtol kept at 7, and 54.2 min with ngspice's trtol of 1 (Stimulator note, Timing); its stand-in cases in tests/test_cycles.sh; the estimate that the calibration row exceeds 45 min on eight cores is in the reason of the pending row sustim:spec:vrest; the CI run held to two cores is timed with the calibration bench (step 4); .ci/run prints the wall time of signoff run
+     - benches/long/cycles.sp, 12 cycles with N2 driven to 63 as under the fault: 24.4 to 31.0 min on one core at ss_cold and load 3 at the 100 ns step, and 54.2 min with ngspice's trtol of 1; benches/calibration.sp at a 1 us step, 5 ns controller edges and reltol 2e-3, which halve the Newton iterations and move V_rest by at most 0.58 mV (Stimulator note, Calibration, Settings); one calibration run at ss_cold and load 3 in 412.7 s on one core; signoff's faults check runs each fault on two cores, so the fault's nine runs did not end within its 60 min time-out, and the fault runs with --release and patience = 2, listed in signoff/pending as release:fault:calibration_sign with the stand-in of tests/test_calibration.sh in CI; the whole .ci/run on this machine and held to two cores (Stimulator note, Timing); .ci/run prints the wall time of signoff run
    * - T2
      - At load 3 and phase-1 duty 0.6 to 0.8, Cdl discharges through both low-side switches in every off-time, so E1 sits below VSS for whole off-times. With the 48 um NMOS a bare bridge at ff, 125 C put E1 at -0.55 V, with 1.2 mA through the drain junction and 31 nC per cycle.
      - medium

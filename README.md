@@ -13,7 +13,7 @@ A channel drives two electrodes (E0 and E1) across the tissue. In the first phas
 | sustim_channel | two legs sharing VDDH, VDDL and VSS, electrodes E0 and E1, and the detector | laid out |
 | sustim_comparator | residual-voltage comparator: level shifters, a preamplifier on a common-centroid PMOS pair, a StrongARM latch and a 5 V-to-1.8 V output | laid out, see doc/comparator.md |
 | sustim_stimulator | channel and comparator, the release 1 top, with the comparator 40 um from the bridge switches | laid out, see doc/stimulator.md |
-| stim_ctrl | controller and N2 calibration, Verilog run through d_cosim | model only, see doc/stimulator.md |
+| stim_ctrl | controller and N2 calibration, Verilog run through d_cosim | model only, closed around the extracted stimulator by benches/calibration.sp, see doc/stimulator.md |
 
 The open items are listed in signoff/pending.
 

@@ -174,7 +174,7 @@ V_rest of each cycle is Vcdl, v(TISSUE) - v(E1), read 100 ns before that cycle's
 
 ### Settings
 
-The bench runs with a 1 us tran step, 5 ns controller edges, reltol 2e-3 and xtrtol 7. Against a 100 ns step alone, and against 100 ns, 1 ns edges and reltol 1e-3 together, every cycle kept its N2 and V_rest moved by far less than the 2.7 mV allowed (a tenth of the margin):
+The bench runs with a 1 us tran step, 5 ns controller edges, reltol 2e-3 and xtrtol 7. Against a 100 ns step alone, and against 100 ns, 1 ns edges and reltol 1e-3 together, every cycle kept its N2 and V_rest moved by at most 0.58 mV, against the 2.7 mV allowed (a tenth of the margin):
 
 | run, ss_cold, load 3 | V_rest, cycles 1 and 2, mV | largest move, cycles 1 to 12 | largest move, cycles 8 to 12 | vrest_mv |
 |---|---|---|---|---|
@@ -183,6 +183,7 @@ The bench runs with a 1 us tran step, 5 ns controller edges, reltol 2e-3 and xtr
 | tstep 100 ns, edges 1 ns, reltol 1e-3 | -315.817, -46.876 | 0.546 mV | 0.150 mV | 14.739 |
 | bench settings, duty 0.8 | | | | 18.340 |
 | the same at tstep 100 ns | | 0.224 mV | 0.219 mV | 18.559 |
+| the same at tstep 100 ns, edges 1 ns, reltol 1e-3 | | 0.577 mV | 0.577 mV | 17.793 |
 
 These are `signoff sim signoff/sustim.toml calibration --corner ss_cold --at load=3` with `--at tstep=1e-7` and with `--at tstep=1e-7 --at edge=1e-9 --at reltol=1e-3`, run side by side with the whole run below. The same three runs, at load 3 only, are in make characterise. On one cycle at tt and load 1 (73 active periods) the three settings cut the Newton iterations from 55665 to 29893 and the time points from 13479 to 6302. Looser settings were tried and not kept: reltol 3e-3 (24872 iterations), chgtol 1e-13 (23605 iterations, but V_rest of cycle 1 moved by 3.2 mV), trtol 14 (no gain beside reltol 2e-3), KLU (no gain), gear integration (slower), and xmu 0.4, which removes the trapezoidal ringing of E0 after each falling edge but not the cost.
 
@@ -207,7 +208,9 @@ From one signoff run of the working tree (07:34 to 08:08 for the checks, on eigh
 
 Every item of vrest and vrest_duty_high is met, at most 57.8 mV against 75 mV, in line with the 46, 48 and 37 mV of the behavioural model. At load 2 the loop settles into a three-count dither (11, 12, 13), because a residual within a millivolt of zero (-0.1 to 0.2 mV in cycles 7 and 11) is decided by the comparator's own offset rather than by its sign. One pulse there moves V_rest by about 50 mV, so the worst cycle lies one pulse from the balance.
 
-Under the flipped-sign fault (tests/faults/calibration_sign.patch) the same run's faults check gave N2 = 63 and vrest_mv of 888 mV at tt, load 1 and 897 mV at tt, load 2, each in 873 to 938 s. How that check is run in CI is under Timing.
+A probe of the middle of the duty range, `signoff sim signoff/crossings.toml calibration --corner ff_hot --at load=1,2 --at duty=0.6`, gave 31.1 mV at load 1 and 46.5 mV at load 2, with N2 ending at 26 in both.
+
+Under the flipped-sign fault (tests/faults/calibration_sign.patch) the same run's faults check ran the nine items of vrest two at a time. Eight ended with N2 = 63 and vrest_mv from 599 mV (ss_cold, load 3) to 981 mV (ff_hot, load 2), each in 622 to 1014 s. The check then stopped at its 60 min time-out with ff_hot, load 3 still running, and failed as unfinished, so this run does not show signoff's own verdict on the fault. How the fault is run now is under Timing.
 
 ### Tests
 
@@ -222,20 +225,15 @@ The suite gives 22 passed, 0 failed in 54 s.
 
 ## Timing
 
-The calibration bench of the next step runs 12 cycles on the extracted stimulator with the controller in the loop. Its longest form is a run under the flipped-sign fault, where N2 reaches 63 within five cycles. benches/long/cycles.sp runs exactly that length: the controller's CMP_OUT input is held high, so N2 takes the values 32, 48, 56, 60, 62 and then 63, which is 492 phase-1 and gap periods and 699 phase-2 periods (1191 active periods), about 6.2 ms of simulated time. The stimulator's own comparator is enabled and strobed as in a real run, and its output is only loaded.
+### One run
 
-| run | wall time | per active period |
-|---|---|---|
-| ss_cold, load 3, trtol kept at 7, beside one other simulation | 24.4 min | 1.23 s |
-| the same, while a CI run loaded the other six cores | 31.0 min | 1.56 s |
-| ss_cold, load 3, trtol at 1, beside the first | 54.2 min | 2.73 s |
+One calibration run at ss_cold, load 3 (12 cycles, 682 active periods) took 412.7 s (run_seconds) alone on core 7, while five other simulations shared cores 2 to 6 (`taskset -c 7 signoff sim -j 1 signoff/crossings.toml calibration --corner ss_cold --at load=3`). In the whole run of the Calibration section, with eight runs side by side, the duty-0.2 runs took 581 to 706 s and the duty-0.8 runs 923 to 971 s. Eight simulations at once ran each about 1.5 times slower than one alone, so the eight cores give about five times the speed of one.
 
-Each run was single-threaded on a core of its own (`taskset -c 4 signoff sim signoff/crossings.toml cycles --corner ss_cold`, the third a copy of the same deck without `set xtrtol=7`, run with plain ngspice on core 3). The second run printed run_seconds = 1860.5. The first and third are the wall times of their ngspice processes (05:22:33 to 05:46:59 and 05:22:46 to 06:16:56), because they ran an earlier version of the deck whose last measure read N2 at the stop time, which lies outside the simulated interval, so they printed no figures after simulating all 12 cycles (the twelfth strobe fell at 6.224 ms in both). The deck now reads N2 0.5 us after the last strobe. The first run took 182932 time points.
+Before the calibration bench, benches/long/cycles.sp timed the longest form, 12 cycles with the controller's decision held at 1 as under the flipped-sign fault: N2 takes the values 32, 48, 56, 60, 62 and then 63, which is 1191 active periods and about 6.2 ms of simulated time. At the 100 ns step and default reltol it took 24.4 to 31.0 min on one core at ss_cold and load 3 (1.23 to 1.56 s per active period) with trtol kept at 7, and 54.2 min with the trtol of 1 that ngspice sets whenever XSPICE devices are present. Every deck with the controller therefore sets `xtrtol=7`. With the calibration bench's settings, the fault's runs took 622 to 938 s each on two cores of the faults check.
 
-This is four to five times the 6 minutes that the Time budget of the architecture expected. Two things cost it:
-- ngspice lowers the transient's trtol from 7 to 1 in any circuit with XSPICE devices, such as the controller's bridges. On one cycle at tt and load 1 (73 active periods) this gave 24274 accepted and 8116 rejected points in 193 s, against 11064 and 2541 points in 94 s with `set xtrtol=7`, which keeps the 7 that every other bench runs with. The controller's digital clock costs nothing further: the same cycle driven by plain voltage sources took 97 s. The timing bench therefore sets xtrtol to 7. Whether V_rest moves with it is for the calibration bench's own comparison.
-- The comparator doubles the cost of each time point. The same cycle on the extracted channel alone took 48 s for the same number of points. The comparator adds 98 transistors to the channel's 187, so per transistor it costs about twice as much. Moving the 32 input-pair fingers' gates off E0 and E1 in a copy of the netlist did not make it faster, so the cause is not known.
+The stimulator costs more per time point than the channel in proportion to its transistors. On one cycle at tt and load 1, with four runs side by side, the extracted channel alone took 56 s and the channel with the extracted comparator 92 s, for the same 55.1k to 55.4k Newton iterations, with 187 and 285 transistors. Fewer, wider fingers were tried and dropped: the bridge switches need 8 or more fingers for the electrode strap's width at 15 mA and at most about 25 um per finger for the latch-up rule LU.3, and a 50 um finger in the input pair failed LU.3 and LVS. The saving left was about 8%.
 
-These one-cycle figures were plain ngspice runs of copies of the bench's deck, pinned to one core while other runs shared the machine. Runs of the same deck differed by up to 16% from one another.
+### Fault runs in CI
 
-At 1.23 s per active period, the best of these, the calibration row would take about 410 minutes of one core: nine runs at duty 0.2 of about 660 active periods each (14 min), three at duty 0.8 on load 3 of about 1100 (23 min) and nine under the fault of 1191 (24 min). On eight cores that is more than 50 minutes for the calibration runs alone, over the 45 minutes at which the Time budget reopens the architecture, and about 3.5 hours on two cores.
+On this eight-core machine, with three faults, signoff's faults check ran each fault with `-j 2` (its run.log.cmd). The flipped-sign fault runs the nine items of vrest, each of about 1191 active periods, so in the whole run above they ran two at a time from 08:08, over the 60 min of CI on their own. Eight of the nine had ended after 60 min, when the check's time-out stopped the fault. The fault is therefore marked `release = true` and runs with `signoff run --release`, and sustim.toml sets `patience = 2`, which doubles every time-out so that the nine runs can end. No --release run was made in this step. signoff/pending lists the fault as release:fault:calibration_sign with a reason starting 'tool:', and in CI the flipped stand-in of tests/test_calibration.sh stands in for it.
+
