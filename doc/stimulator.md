@@ -189,7 +189,7 @@ These are `signoff sim signoff/sustim.toml calibration --corner ss_cold --at loa
 
 ### Results
 
-From one signoff run of the working tree (07:34 to 08:08 for the checks, on eight cores shared with the step runs above), in which the bench set reltol with `.options` rather than the `option` command of the committed deck. The committed deck gave exactly the same figures at ss_cold, load 3, at both duties (the first row of the table above).
+From one signoff run of the working tree (07:34 to 08:08 for the checks, on eight cores shared with the step runs above), in which the bench set reltol with `.options` rather than the `option` command of the committed deck. The committed deck gave exactly the same figures at ss_cold, load 3, at both duties (the first row of the table above), and in all twelve items in the two-core .ci/run under Timing, where each run took 323 to 613 s.
 
 | corner | load | phase-1 duty | V_rest, cycles 8 to 12, mV | N2 in cycles 7 to 12 | n2_final | vrest_mv | run_seconds |
 |---|---|---|---|---|---|---|---|
@@ -236,4 +236,13 @@ The stimulator costs more per time point than the channel in proportion to its t
 ### Fault runs in CI
 
 On this eight-core machine, with three faults, signoff's faults check ran each fault with `-j 2` (its run.log.cmd). The flipped-sign fault runs the nine items of vrest, each of about 1191 active periods, so in the whole run above they ran two at a time from 08:08, over the 60 min of CI on their own. Eight of the nine had ended after 60 min, when the check's time-out stopped the fault. The fault is therefore marked `release = true` and runs with `signoff run --release`, and sustim.toml sets `patience = 2`, which doubles every time-out so that the nine runs can end. No --release run was made in this step. signoff/pending lists the fault as release:fault:calibration_sign with a reason starting 'tool:', and in CI the flipped stand-in of tests/test_calibration.sh stands in for it.
+
+### Whole CI runs
+
+| run | commit | make test | signoff run | spec check | faults check |
+|---|---|---|---|---|---|
+| .ci/run on this machine (eight cores) | 0fdf24f | 2754 s (45.9 min) | 2585 s | 2037 s | 546 s |
+| .ci/run held to two cores (`taskset -c 0,1`) | e8893dd | 4855 s (80.9 min) | 4626 s | 3799 s | 827 s |
+
+Both ran on clean clones with an empty HOME and passed, ending SIGNOFF OPEN with 818 own tests passed. The two commits differ only in notes, the pending reason and `patience = 2`, which changes no run that ends in time. The eight-core run is just over the 45 minutes at which the Time budget of the architecture is to be reopened, and the two-core run is over the 60 minutes of CI, as that budget foresaw for two cores. In the eight-core run the calibration runs set the 34 min of spec: eight of the vrest items ran side by side in 11 to 13 min (669 to 802 s each), the ninth from the 11th to the 21st minute, and the three vrest_duty_high items from the 18th to the 33rd minute (854 to 926 s). In the two-core run, cores 0 and 1 were its own, while cores 2 to 7 ran other simulations of ours for its first 40 min (the end of the earlier whole run, the step comparison, the timed run above and the duty-0.6 probe).
 
