@@ -27,24 +27,11 @@ calibrate() {
 # 1 mV of the expected one and its N2 must equal it, and so must n2_final
 # and vrest_mv. Twelve cycles and both figures must be there.
 judge() {
-    python3 - "$@" 2>&1 <<'PY'
-import re
+    python3 - "$root/tests" "$@" 2>&1 <<'PY'
 import sys
 
-def read(path):
-    rows, figures = {}, {}
-    for line in open(path):
-        words = line.split()
-        if words[:1] == ["cycle"]:
-            if len(words) != 6 or words[2] != "vrest_mv" or words[4] != "n2":
-                sys.exit(f"  unparsed line: {line.strip()}")
-            rows[int(words[1])] = (float(words[3]), float(words[5]))
-        match = re.match(r"^(n2_final|vrest_mv) = *([-+.0-9eE]+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if sorted(rows) != list(range(1, 13)) or sorted(figures) != ["n2_final", "vrest_mv"]:
-        sys.exit(f"  {path} lists cycles {sorted(rows)} and figures {sorted(figures)}")
-    return rows, figures
+sys.path.insert(0, sys.argv.pop(1))
+from cycle_log import read
 
 deck, deck_figures = read(sys.argv[1])
 expected, expected_figures = read(sys.argv[2])

@@ -29,26 +29,13 @@ loop() {
 # In mode flipped N2 must end at 1 or 63 and abs(V_rest) of each of cycles
 # 8 to 12 must exceed 300 mV.
 judge() {
-    python3 - "$@" 2>&1 <<'PY'
-import re
+    python3 - "$root/tests" "$@" 2>&1 <<'PY'
 import sys
 
-mode, deck_path, hand_path = sys.argv[1:4]
+sys.path.insert(0, sys.argv.pop(1))
+from cycle_log import read
 
-def read(path):
-    rows, figures = {}, {}
-    for line in open(path):
-        words = line.split()
-        if words[:1] == ["cycle"]:
-            if len(words) != 6 or words[2] != "vrest_mv" or words[4] != "n2":
-                sys.exit(f"  unparsed line: {line.strip()}")
-            rows[int(words[1])] = (float(words[3]), float(words[5]))
-        match = re.match(r"^(n2_final|vrest_mv) = *([-+.0-9eE]+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if sorted(rows) != list(range(1, 13)) or sorted(figures) != ["n2_final", "vrest_mv"]:
-        sys.exit(f"  {path} lists cycles {sorted(rows)} and figures {sorted(figures)}")
-    return rows, figures
+mode, deck_path, hand_path = sys.argv[1:4]
 
 deck, deck_figures = read(deck_path)
 late = range(8, 13)
