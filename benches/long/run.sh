@@ -95,9 +95,13 @@ taskset -c 0 signoff sim signoff/crossings.toml cycles --corner ss_cold --out bu
 
 # CALIBRATION STEP CHECK
 # The calibration bench at ss_cold, load 3, against a 100 ns step, and against
-# 100 ns with 1 ns controller edges and reltol 1e-3, all 12 cycles.
-signoff sim signoff/crossings.toml calibration --corner ss_cold --at load=3 --out build/long/calibration_step_1u
-signoff sim signoff/crossings.toml calibration --corner ss_cold --at load=3 --at tstep=1e-7 \
-    --out build/long/calibration_step_100n
-signoff sim signoff/crossings.toml calibration --corner ss_cold --at load=3 --at tstep=1e-7 --at edge=1e-9 \
-    --at reltol=1e-3 --out build/long/calibration_step_default
+# 100 ns with 1 ns controller edges and reltol 1e-3, all 12 cycles, at the
+# phase-1 duties of rows vrest and vrest_duty_high.
+for duty in 0.2 0.8; do
+    signoff sim signoff/crossings.toml calibration --corner ss_cold --at load=3 --at duty=$duty \
+        --out build/long/calibration_step_1u_$duty
+    signoff sim signoff/crossings.toml calibration --corner ss_cold --at load=3 --at duty=$duty --at tstep=1e-7 \
+        --out build/long/calibration_step_100n_$duty
+    signoff sim signoff/crossings.toml calibration --corner ss_cold --at load=3 --at duty=$duty --at tstep=1e-7 \
+        --at edge=1e-9 --at reltol=1e-3 --out build/long/calibration_step_default_$duty
+done
