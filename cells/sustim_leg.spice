@@ -23,13 +23,13 @@ XMLSN LS LSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 m=1
 XMLSP LS LSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=8 m=1 fingers=2
 
 * LEVEL SHIFTERS
-XMHSHIFTN1 HS5B HS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
-XMHSHIFTN2 HS5 HSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMHSHIFTN1 HS5B HS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
+XMHSHIFTN2 HS5 HSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
 XMHSHIFTP1 HS5B HS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
 XMHSHIFTP2 HS5 HS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
 
-XMLSHIFTN1 LS5B LS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
-XMLSHIFTN2 LS5 LSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMLSHIFTN1 LS5B LS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
+XMLSHIFTN2 LS5 LSB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
 XMLSHIFTP1 LS5B LS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
 XMLSHIFTP2 LS5 LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
 
@@ -46,28 +46,28 @@ XMGPNANDN2 GPSTACK GNLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2.5 m=1
 XMGPNANDP1 GPNAND HS5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 m=1
 XMGPNANDP2 GPNAND GNLOW VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.5 m=1
 XMGNLOWP GNLOW GN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=12 W=0.42 m=1
-XMGNLOWN GNLOW GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMGNLOWN GNLOW GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
 
 XMGNNORP1 GNSTACK LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 m=1
 XMGNNORP2 GNNOR GPHIGHB GNSTACK VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 m=1
 XMGNNORN1 GNNOR LS5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 m=1
 XMGNNORN2 GNNOR GPHIGHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 m=1
 XMGPHIGHN GPHIGHB GP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=14 W=0.42 m=1
-XMGPHIGHP GPHIGHB GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=3
+XMGPHIGHP GPHIGHB GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=15 m=1
 
 * GATE DRIVERS
 XMGPDRIVEN GPDRIVE GPNAND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 m=1
 XMGPDRIVEP GPDRIVE GPNAND VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 m=1
 XMGPN GP GPDRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=1
-XMGPP GP GPDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=3
+XMGPP GP GPDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=15 m=1
 
 XMGNDRIVEN GNDRIVE GNNOR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 m=1
-XMGNDRIVEP GNDRIVE GNNOR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 m=2
-XMGNN GN GNDRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4.5 m=2
-XMGNP GN GNDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=5 m=4
+XMGNDRIVEP GNDRIVE GNNOR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6 m=1
+XMGNN GN GNDRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=9 m=1
+XMGNP GN GNDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 m=1
 
 * SWITCHES
-XMPSW E GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 m=12
-XMNSW E GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=8 m=12
+XMPSW E GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 m=5
+XMNSW E GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=24 m=4
 
 .ends sustim_leg
