@@ -106,12 +106,16 @@ proc leg::draw {} {
     }
 
     # ELECTRODE
+    # A few tall stripes make narrow arrays, so the strap and both drain
+    # buses run on to the right over the rings until metal2 and metal3
+    # together carry the rail current.
     lassign [dict get $stacks p drain] px1 py1 px2 py2
     lassign [dict get $stacks n drain] nx1 ny1 nx2 ny2
     set ex1 [expr {max($px1, $nx1)}]
-    set ex2 [expr {min($px2, $nx2)}]
-    if {($ex2 - $ex1) * 2 < $rail_current} {
-        error "sustim_leg: the electrode strap is [expr {$ex2 - $ex1}] um wide on metal2 and metal3, too narrow for $rail_current mA"
+    set ex2 [sustim::snap [expr {max(min($px2, $nx2), $ex1 + $rail_current / 2)}]]
+    set outer_right [expr {max([lindex [dict get $stacks p outer bbox] 2], [lindex [dict get $stacks n outer bbox] 2])}]
+    if {$ex2 > $outer_right - 0.5} {
+        error "sustim_leg: the electrode strap would end at $ex2, past the collector rings"
     }
     sustim::paint_box metal2 [list $ex1 $ny1 $ex2 $py2]
     sustim::paint_box metal3 [list $ex1 $ny1 $ex2 $py2]
@@ -131,7 +135,8 @@ proc leg::draw {} {
     }
     set top [expr {max([lindex [dict get $stacks p extent] 3], [lindex [dict get $rings hvp bbox] 3], [lindex [dict get $rings lvp bbox] 3]) + 1.0}]
     set bottom [expr {min([lindex [dict get $stacks n extent] 1], [lindex [dict get $rings hvn bbox] 1], [lindex [dict get $rings lvn bbox] 1]) - 1.0}]
-    set right [expr {[lindex [dict get $stacks p outer bbox] 2] + 1.5}]
+    set riser [sustim::snap [expr {$ex2 + 0.5}]]
+    set right [expr {max([lindex [dict get $stacks p outer bbox] 2], $riser + $collector) + 1.5}]
     set left_hv [lindex [dict get $rings hvp bbox] 0]
     set lvp [dict get $rings lvp bbox]
     set vddh [list $left_hv $top $right [expr {$top + 1.2}]]
@@ -152,12 +157,13 @@ proc leg::draw {} {
     # switch sources to rails, on metal2 and metal3 for the rail current
     # The metal3 stops 0.5 um short of the drain bus, since the electrode
     # strap above that bus is metal3 too (met3.3d).
+    # Both strips are as wide as the electrode strap.
     lassign [dict get $stacks p source] sx1 sy1 sx2 sy2
-    set high [list $sx1 $sy1 $sx2 [expr {$top + 1.2}]]
-    set high_top [list $sx1 [expr {max($sy1, [lindex [dict get $stacks p drain] 3] + 0.5)}] $sx2 [expr {$top + 1.2}]]
+    set high [list $sx1 $sy1 $ex2 [expr {$top + 1.2}]]
+    set high_top [list $sx1 [expr {max($sy1, [lindex [dict get $stacks p drain] 3] + 0.5)}] $ex2 [expr {$top + 1.2}]]
     lassign [dict get $stacks n source] sx1 sy1 sx2 sy2
-    set low [list $sx1 [expr {$bottom - 1.2}] $sx2 $sy2]
-    set low_top [list $sx1 [expr {$bottom - 1.2}] $sx2 [expr {min($sy2, [lindex [dict get $stacks n drain] 1] - 0.5)}]]
+    set low [list $sx1 [expr {$bottom - 1.2}] $ex2 $sy2]
+    set low_top [list $sx1 [expr {$bottom - 1.2}] $ex2 [expr {min($sy2, [lindex [dict get $stacks n drain] 1] - 0.5)}]]
     foreach strip [list $high $low] upper [list $high_top $low_top] {
         if {([lindex $strip 2] - [lindex $strip 0]) * 2 < $rail_current} {
             error "sustim_leg: the supply strip is too narrow for $rail_current mA"
@@ -172,9 +178,12 @@ proc leg::draw {} {
     set tap [list $cx1 [expr {$cy2 - $collector}] $cx2 $cy2]
     sustim::via_stack -from metal1 -to metal2 -box [lmap value $tap {sustim::snap $value}] -current $collector
     sustim::vertical metal2 $column $bottom $cy2 $collector
+    # The NMOS collector rises right of the electrode strap and the supply
+    # strips, from a metal1 jog off the bottom of its ring.
     lassign [dict get $stacks n outer sides right] cx1 cy1 cx2 cy2
-    set column [expr {($cx1 + $cx2) / 2}]
-    set tap [list $cx1 $cy1 $cx2 [expr {$cy1 + $collector}]]
+    set column [expr {$riser + $collector / 2}]
+    set tap [list $riser $cy1 [expr {$riser + $collector}] [expr {$cy1 + $collector}]]
+    sustim::paint_box metal1 [list $cx1 $cy1 [lindex $tap 2] [lindex $tap 3]]
     sustim::via_stack -from metal1 -to metal2 -box [lmap value $tap {sustim::snap $value}] -current $collector
     sustim::vertical metal2 $column $cy1 $top $collector
 

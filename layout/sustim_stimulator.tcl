@@ -4,8 +4,8 @@ package require sustim
 namespace eval stimulator {
     variable spacing 6.1         ;# channel's lower edge to the comparator's upper edge
     variable gap_track 3.2       ;# input jogs, below the channel's VSS bar
-    variable left_hold 3.8       ;# HOLD riser, left of the channel's input pins
-    variable left_vddl 6.8       ;# VDDL riser, left of the channel's input pins
+    variable left_hold 3.8       ;# HOLD riser, left of the channel's input pins and the comparator
+    variable left_vddl 6.8       ;# VDDL riser, left of the channel's input pins and the comparator
     variable supply_width 1.0
 }
 
@@ -75,11 +75,12 @@ proc stimulator::draw {} {
 
     # HOLD
     # From the comparator's HOLD pin on metal3 to a metal4 riser left of the
-    # channel, which runs up to the channel's HOLD trunk and along it to the
+    # channel and the comparator, which runs up to the channel's HOLD trunk and along it to the
     # channel's HOLD port.
     lassign [sustim::shift_box [lindex [dict get $comparator HOLD] 1] {*}$place] - hy1 hx2 hy2
     lassign [lindex [dict get $channel HOLD] 1] tx1 ty1 - ty2
     lassign [lindex [dict get $channel EN0] 1] edge
+    set edge [expr {min($edge, [lindex [sustim::shift_box [dict get $comparator bbox] {*}$place] 0])}]
     set pin_y [expr {($hy1 + $hy2) / 2}]
     set trunk_y [expr {($ty1 + $ty2) / 2}]
     set riser [expr {$edge - $left_hold}]
