@@ -75,8 +75,8 @@ proc stimulator::draw {} {
 
     # HOLD
     # From the comparator's HOLD pin on metal3 to a metal4 riser left of the
-    # channel and the comparator, which runs up to the channel's HOLD trunk and along it to the
-    # channel's HOLD port.
+    # channel and the comparator, which runs up to the channel's HOLD trunk
+    # and along it to the channel's HOLD port.
     lassign [sustim::shift_box [lindex [dict get $comparator HOLD] 1] {*}$place] - hy1 hx2 hy2
     lassign [lindex [dict get $channel HOLD] 1] tx1 ty1 - ty2
     lassign [lindex [dict get $channel EN0] 1] edge
