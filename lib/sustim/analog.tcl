@@ -88,10 +88,19 @@ proc sustim::matched_draw {plan} {
 
     # The second row of a cross sits half a pitch to the right, so its
     # straps pass between the first row's over the buses. They narrow
-    # there, with a pad under each via1.
+    # there to keep 0.14 um from their neighbours (met1.2), and a strap
+    # narrower than a via1 gets a pad under each via1, which must keep the
+    # same space. Contacts moved by two widths bring two straps 0.05 um
+    # closer.
     set shift [expr {$rowcount > 1 ? 5 * ($pitch / 10) : 0}]
     set room [expr {min($shift, $pitch - $shift) - ($mixed ? 50 : 0)}]
-    set narrow [expr {$rowcount > 1 ? min($strap, 10 * (($room - 270) / 5)) : $strap}]
+    set narrow $strap
+    if {$rowcount > 1} {
+        set narrow [expr {min($strap, 10 * (($room - 140) / 10))}]
+        if {$narrow < 260} {
+            set narrow [expr {min($narrow, 10 * (($room - 270) / 5))}]
+        }
+    }
 
     # LEVELS
     # Beyond the diffusion each gate net has its own level, a row of poly
@@ -504,8 +513,9 @@ proc sustim::mirror_check {parameters} {
         fail $command -ratio "$ratio with -units $units gives branches [join $odd {, }] an odd\
             number of pairs, but only one branch can take the middle pair; use an even -units"
     }
-    if {$diode ne "" && (![string is integer -strict $diode] || $diode < 0 || $diode >= $count)} {
-        fail $command -diode "must be a branch from 0 to [expr {$count - 1}] or empty, got \"$diode\""
+    set branches [llength $counts]
+    if {$diode ne "" && (![string is integer -strict $diode] || $diode < 0 || $diode >= $branches)} {
+        fail $command -diode "must be a branch from 0 to [expr {$branches - 1}] or empty, got \"$diode\""
     }
     set dummies [dummy_count $command $dummies]
     set x [on_grid $command -x [number $command -x $x]]

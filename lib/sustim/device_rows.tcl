@@ -81,6 +81,18 @@ proc sustim::read_devices {path subcircuit} {
                 fail $command -schematic "has $name without [string toupper $key]"
             }
         }
+
+        # gates of W / fingers
+        # switch_array would refuse such a gate without naming the device.
+        set fingers [expr {[dict exists $device fingers] ? [dict get $device fingers] : 1}]
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            fail $command -schematic "has $name with fingers=$fingers, which is not a whole number from 1 up"
+        }
+        set gate [expr {double([dict get $device w]) / $fingers}]
+        if {abs($gate * 1000.0 - [nm $gate]) > 0.001} {
+            fail $command -schematic "has $name with W=[dict get $device w] in $fingers fingers,\
+                which gives gates of [format %.4g $gate] um, off the 5 nm grid"
+        }
         dict set devices $name $device
     }
     if {![dict size $devices]} {
@@ -151,13 +163,33 @@ proc sustim::union_boxes {boxes} {
 }
 
 # One schematic device as a switch array, PMOS with the gate pin below.
+# W is the width of all fingers together, and is divided as a real number
+# because a line may give it as a whole number (W=3 fingers=2).
+#
+# A gate strap shorter than a gate column and a drain column need (one
+# gate below about 0.5 um) runs on to the left in metal1, so the gate
+# column lands beside the drain bus rather than under it.
 proc sustim::device_array {device x y} {
+    variable slot
     set fingers 1
     set current 0.2
     dict with device {}
     set gatepin [expr {$polarity eq "p" ? "bottom" : "top"}]
-    return [switch_array -type $type -w [expr {$w / $fingers}] -l $l -fingers $fingers -m $m \
+    set shape [switch_array -type $type -w [expr {double($w) / $fingers}] -l $l -fingers $fingers -m $m \
         -x $x -y $y -gatepin $gatepin -current $current]
+
+    # gate strap extension
+    lassign [dict get $shape gate] gx1 gy1 gx2 gy2
+    lassign [dict get $shape drain] - - rx2
+    set left [snap [expr {min($gx1, $rx2 - $slot - 0.34)}]]
+    if {$gx1 - $left > 0.001} {
+        paint_box metal1 [list $left $gy1 $gx1 $gy2]
+        dict set shape gate [list $left $gy1 $gx2 $gy2]
+        foreach key {bbox core} {
+            dict set shape $key [lreplace [dict get $shape $key] 0 0 [expr {min([lindex [dict get $shape $key] 0], $left)}]]
+        }
+    }
+    return $shape
 }
 
 # Devices are drawn once at the origin in a scratch cell to learn their

@@ -237,6 +237,43 @@ test mirror-extract-diode "a mirror extracts as asked, with its diode branch on 
     summary [extracted_gates]
 } -result {{2.5 10 G {D0 S} B} 4 {2.5 10 G {G S} B} 8 {2.5 10 S {S S} B} 2}
 
+# CROSS STRAPS
+# Straps of the two rows of a cross pass between each other over the
+# buses. At gate pitches over 0.8 um they were drawn too wide, 0.1 um
+# apart in the pair of design review W2 and merged at L = 1 um, which
+# shorted every net and still passed DRC.
+foreach {name arguments expected} {
+    w2 {-type pfet_g5v0d10v5 -w {3.815 9.72} -l 0.85 -units 16 -pattern cross -dummies 2}
+        {{3.815 0.85 GA {DA S} B} 16 {3.815 0.85 S {S S} B} 4 {9.72 0.85 GB {DB S} B} 16 {9.72 0.85 S {S S} B} 4}
+    long {-type nfet_g5v0d10v5 -w 2 -l 1 -units 8 -pattern cross -dummies 2}
+        {{2 1 GA {DA S} B} 8 {2 1 GB {DB S} B} 8 {2 1 S {S S} B} 8}
+} {
+    test cc_pair-cross-extract-$name "the $name cross extracts with its nets apart" -body {
+        fresh_cell analog_cross_extract_$name
+        set pair [sustim::cc_pair {*}$arguments -x 0 -y 0]
+        set ring [sustim::guard_ring -type [expr {[string match p* [lindex $arguments 1]] ? "n" : "p"}] \
+            -voltage hv -box [dict get $pair core]]
+        label_buses $pair {source S drain_a DA drain_b DB gate_a GA gate_b GB}
+        sustim::label -layer metal1 -box [dict get $ring sides left] -name B -port 6
+        summary [extracted_gates]
+    } -result $expected
+}
+
+# MIRROR BRANCHES
+# -diode takes any branch of -ratio (design review W3).
+test mirror-extract-four "a mirror of four branches extracts with branch 2 as its diode" -body {
+    fresh_cell analog_extract_four
+    set mirror [sustim::mirror -type nfet_g5v0d10v5 -w 2 -l 1 -ratio {1 1 1 1} -units 2 -diode 2 -x 0 -y 0]
+    set ring [sustim::guard_ring -type p -voltage hv -box [dict get $mirror core]]
+    label_buses $mirror {source S gate G drain_0 D0 drain_1 D1 drain_3 D3}
+    sustim::label -layer metal1 -box [dict get $ring sides left] -name B -port 6
+    summary [extracted_gates]
+} -result {{2 1 G {D0 S} B} 4 {2 1 G {D1 S} B} 4 {2 1 G {D3 S} B} 4 {2 1 G {G S} B} 4 {2 1 S {S S} B} 2}
+
+test mirror-diode-last "-diode past the last of four branches is refused" -body {
+    sustim::mirror {*}[dict merge $good_mirror {-ratio {1 1 1 1} -diode 4}]
+} -returnCodes error -result {mirror: -diode must be a branch from 0 to 3 or empty, got "4"}
+
 # DRC IN RINGS
 foreach {name command ring} {
     pair-row {cc_pair -type pfet_g5v0d10v5 -w 12.5 -l 2 -units 16 -pattern row -dummies 1} n
@@ -246,6 +283,8 @@ foreach {name command ring} {
     mirror-long {mirror -type nfet_g5v0d10v5 -w 2.5 -l 10 -ratio {1 1} -units 2} p
     mirror-pfet {mirror -type pfet_g5v0d10v5 -w 2 -l 8 -ratio {1 1} -units 2} n
     mirror-three {mirror -type nfet_g5v0d10v5 -w 0.42 -l 0.5 -ratio {1 2 4} -units 1 -diode {}} p
+    mirror-four {mirror -type nfet_g5v0d10v5 -w 2 -l 1 -ratio {1 1 1 1} -units 2 -diode 2} p
+    pair-cross-long {cc_pair -type nfet_g5v0d10v5 -w 2 -l 1 -units 8 -pattern cross -dummies 2} p
 } {
     test analog-drc-$name "Magic's full DRC finds nothing in $name inside its ring" -body {
         fresh_cell analog_drc_$name

@@ -3,6 +3,7 @@ namespace eval example {
         nmos_switch nmos_switch_double pmos_switch pmos_switch_double
         nmos_small nmos_odd pmos_lv nmos_hv_minimum pmos_hv_minimum
         nmos_lv_minimum pmos_lv_minimum nmos_heavy routing
+        pair_cross_mixed
     }
 }
 
@@ -102,4 +103,13 @@ proc example::routing {} {
     sustim::label -layer metal2 -box {0 8 2 16} -name VDDH -port 1
     sustim::label -layer metal1 -box {0 5.5 1 6.5} -name VSS
     return {}
+}
+
+# RANDOM DRAW
+# A cross of two widths whose metal1 straps were too close (design review W2).
+proc example::pair_cross_mixed {} {
+    set pair [sustim::cc_pair -type pfet_g5v0d10v5 -w {3.815 9.72} -l 0.85 -units 16 \
+        -pattern cross -dummies 2 -x 0 -y 0]
+    sustim::guard_ring -type n -voltage hv -box [dict get $pair core]
+    return $pair
 }

@@ -190,4 +190,98 @@ XMP2 Y A MID VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
     llength [lsort -unique $nets]
 } -result 3
 
+# WIDTHS IN FINGERS
+# W is the width of all fingers together. A W written as a whole number
+# was once divided as an integer, so W=3 in two fingers drew two gates
+# of 1 um (design review W1).
+set split [schematic split {.subckt split A Y VDDH VSS
+XMP2 Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.75 fingers=2
+XMN3 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=7 L=0.5 fingers=2
+.ends split}]
+
+test device_rows-split-extracted "whole widths split into fingers of real width" -body {
+    fresh_cell rows_split_extracted
+    rows_with -schematic $split -subcircuit split
+    lsort [lmap device [extracted_devices] {lrange $device 0 2}]
+} -result {{sky130_fd_pr__nfet_g5v0d10v5 3.5 0.5} {sky130_fd_pr__nfet_g5v0d10v5 3.5 0.5} {sky130_fd_pr__pfet_g5v0d10v5 1.5 0.75} {sky130_fd_pr__pfet_g5v0d10v5 1.5 0.75}}
+
+test device_rows-split-drc "the split fingers are clean in Magic's full DRC" -body {
+    fresh_cell rows_split_drc
+    rows_with -schematic $split -subcircuit split
+    drc_errors
+} -result 0
+
+test device_rows-split-off-grid "a W whose fingers fall off the grid is refused" -body {
+    fresh_cell rows_split_off_grid
+    rows_with -schematic [schematic thirds {.subckt inverter A Y VDDH VSS
+XMP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=7 L=0.5 fingers=3
+.ends}]
+} -returnCodes error -result {read_devices: -schematic has XMN with W=7 in 3 fingers, which gives gates of 2.333 um, off the 5 nm grid}
+
+test device_rows-split-fingers "fingers must be a whole number" -body {
+    fresh_cell rows_split_fingers
+    rows_with -schematic [schematic halves {.subckt inverter A Y VDDH VSS
+XMP Y A VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 fingers=1.5
+XMN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
+.ends}]
+} -returnCodes error -result {read_devices: -schematic has XMP with fingers=1.5, which is not a whole number from 1 up}
+
+# SHORT GATES
+# One gate of 0.25 um has a gate strap too short for its gate and drain
+# columns, so the strap runs on to the left. The widths are the leg's
+# decode PMOS.
+set short [schematic short {.subckt short A B C X Y Z VDDL VSS
+XMP4 X A VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=4
+XMP6 Y B VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6
+XMP8 Z C VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=8
+XMN4 X A VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=4
+XMN6 Y B VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=6
+XMN8 Z C VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=8
+.ends short}]
+set short_rows [list -schematic $short -subcircuit short -rails {VDDL VSS} \
+    -exits {A left B left C left X right Y right Z right} -reach 1]
+
+test device_rows-short-extracted "single gates of 0.25 um extract as one device each" -body {
+    fresh_cell rows_short_extracted
+    sustim::device_rows {*}$short_rows
+    set found {}
+    foreach device [extracted_devices] {
+        lassign [lindex $device 3] drain gate source body
+        lappend found [list {*}[lrange $device 0 2] [expr {$drain eq $source}]]
+    }
+    lsort $found
+} -result [lsort [list \
+    {sky130_fd_pr__nfet_01v8 4 0.25 0} {sky130_fd_pr__nfet_01v8 6 0.25 0} {sky130_fd_pr__nfet_01v8 8 0.25 0} \
+    {sky130_fd_pr__pfet_01v8 4 0.25 0} {sky130_fd_pr__pfet_01v8 6 0.25 0} {sky130_fd_pr__pfet_01v8 8 0.25 0}]]
+
+test device_rows-short-nets "each pair of short gates shares its input and output" -body {
+    fresh_cell rows_short_nets
+    sustim::device_rows {*}$short_rows
+    set nets {}
+    foreach device [extracted_devices] {
+        lassign [lindex $device 3] drain gate
+        dict lappend nets [lindex $device 1] [list $drain $gate]
+    }
+    lmap width {4 6 8} {llength [lsort -unique [dict get $nets $width]]}
+} -result {1 1 1}
+
+test device_rows-short-drc "single gates of 0.25 um are clean in Magic's full DRC" -body {
+    fresh_cell rows_short_drc
+    sustim::device_rows {*}$short_rows
+    drc_errors
+} -result 0
+
+test device_rows-short-strap "only a gate strap too short for two columns runs on" -body {
+    fresh_cell rows_short_strap
+    set widths {}
+    foreach length {0.25 0.5} {
+        set shape [sustim::device_array [dict create type pfet_01v8 polarity p w 4 l $length m 1] 0 0]
+        lassign [dict get $shape gate] gx1 - gx2
+        lassign [dict get $shape drain] rx1 - rx2
+        lappend widths [format %.3f [expr {$rx2 - $gx1}]] [format %.3f [expr {$rx1 - $gx1}]]
+    }
+    set widths
+} -result {1.040 0.160 1.380 0.000}
+
 cleanupTests
