@@ -6,21 +6,21 @@
 * the shifters follow POL, about 1 V at -40 C at 0.5 um, and at 0.25 um
 * they still leak under 0.1 nA/um at 125 C (0.21 uA/um at 0.15 um).
 XMPOLBN POLB POL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
-XMPOLBP POLB POL VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=4 m=1 fingers=2
+XMPOLBP POLB POL VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=4 m=1
 
 XMHSBN1 HSB EN HSBSTACK VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
 XMHSBN2 HSBSTACK POL VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
-XMHSBP1 HSB EN VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1 fingers=2
-XMHSBP2 HSB POL VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1 fingers=2
+XMHSBP1 HSB EN VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1
+XMHSBP2 HSB POL VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1
 XMHSN HS HSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 m=1
-XMHSP HS HSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=8 m=1 fingers=2
+XMHSP HS HSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=8 m=1
 
 XMLSBN1 LSB EN LSBSTACK VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
 XMLSBN2 LSBSTACK POLB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 m=1
-XMLSBP1 LSB EN VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1 fingers=2
-XMLSBP2 LSB POLB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1 fingers=2
+XMLSBP1 LSB EN VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1
+XMLSBP2 LSB POLB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=6 m=1
 XMLSN LS LSB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 m=1
-XMLSP LS LSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=8 m=1 fingers=2
+XMLSP LS LSB VDDL VDDL sky130_fd_pr__pfet_01v8 L=0.25 W=8 m=1
 
 * LEVEL SHIFTERS
 XMHSHIFTN1 HS5B HS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
