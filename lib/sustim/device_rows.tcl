@@ -167,7 +167,7 @@ proc sustim::union_boxes {boxes} {
 # because a line may give it as a whole number (W=3 fingers=2).
 #
 # A gate strap shorter than a gate column and a drain column need (one
-# gate below about 0.5 um) runs on to the left in metal1, so the gate
+# gate shorter than 0.33 um) runs on to the left in metal1, so the gate
 # column lands beside the drain bus rather than under it.
 proc sustim::device_array {device x y} {
     variable slot
