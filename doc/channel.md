@@ -12,7 +12,7 @@ A leg drives one electrode through a 120 um PMOS to VDDH and a 96 um NMOS to VSS
 | VDDH, VDDL, VSS | | supplies |
 
 The signal path of a leg is as follows:
-- decode at VDDL on 1.8 V devices, the NMOS at L = 0.5 um and the PMOS at L = 0.25 um in two fingers, which keeps their leakage at ff, 125 C negligible (see VDDL brown-out for the PMOS length);
+- decode at VDDL on 1.8 V devices, the NMOS at L = 0.5 um and the PMOS at L = 0.25 um as single gates, which keeps their leakage at ff, 125 C negligible (see VDDL brown-out for the PMOS length);
 - two cross-coupled 1.8-to-5 V level shifters with 10 um inputs and 0.42/2 um loads, one for each switch, each with a 0.42 um NMOS that pulls its output low while HOLD is high, which is the state that turns its switch off;
 - the interlock, two skewed inverters that sense the switch gates (GN and GP). A NAND lets GP fall only once GN is below the NMOS threshold, and a NOR lets GN rise only once GP is near VDDH;
 - two inverters after each gate, tapered towards the switch.
@@ -87,14 +87,14 @@ The leakage is almost all in the 96 um low-side NMOS with its electrode at VDDH,
 
 | figure | value | run |
 |---|---|---|
-| area of sustim_leg | 8746 um2 | signoff run (lvs) |
+| area of sustim_leg | 8668 um2 | signoff run (lvs) |
 | area of sustim_detector | 1192 um2 | signoff run (lvs) |
-| area of sustim_channel | 29205 um2, against the stretch row's 5000 um2 | signoff run (lvs) |
+| area of sustim_channel | 28947 um2, against the stretch row's 5000 um2 | signoff run (lvs) |
 | shortest dead time | 5.68 ns at ff, -40 C (PMOS off to NMOS on) | own row deadtime_fall_temperature in signoff run |
 | longest dead time | 17.12 ns at ss, 125 C (PMOS off to NMOS on) | own row deadtime_fall_temperature |
 | simulation time per PWM period, extracted channel | 0.52 s, against 0.46 to 0.47 s for the layout before the decode change | the deck that signoff run wrote for efficiency at tt, run twice for each layout, alternately, alone with `ngspice -b` pinned to one core |
 
-The detector and the four hold devices added 13 devices to the extracted channel (173 against 160) and about 11% in time per PWM period, although none of them switches in the efficiency run. The decode PMOS in two fingers add 14 more (187), and 11 to 13% more time per period. Both layouts ran slower in this session than the 0.29 to 0.30 s that the earlier run measured for the layout with the detector, so only their ratio is compared here. The architecture's Time budget assumes 0.28 to 0.29 s, and the calibration bench must be timed again on this layout (design review T1).
+The detector and the four hold devices added 13 devices to the extracted channel (173 against 160) and about 11% in time per PWM period, although none of them switches in the efficiency run. The decode PMOS in two fingers added 14 more (187), and 11 to 13% more time per period, which is the 0.52 s in the table. As single gates they leave the extracted channel at 173 devices, and the time per period has not been measured on that layout. Both layouts ran slower in this session than the 0.29 to 0.30 s that the earlier run measured for the layout with the detector, so only their ratio is compared here. The architecture's Time budget assumes 0.28 to 0.29 s, and the calibration bench must be timed again on this layout (design review T1).
 
 The longest dead time, 17.2 ns at ss, 125 C and 4.5 V, is above the 15 ns that the plan aims for at load 3 (design review R4), although inside the 5 to 30 ns of the own rows. Shortening it further would take the fast cold corner below 5 ns.
 
@@ -219,7 +219,7 @@ The shifter bench searches, on the extracted leg with HOLD low, for the lowest V
 
 The figures are from `signoff sim signoff/crossings.toml shifter detector --corner X`, and the same with `--at allowed=1e-6`, on the layout of commit 649b2b1 (before) and on this layout (after). At ss, -40 C and 5.5 V the leg before the change needed 1.16 V, as at 4.5 V.
 
-The 50 ns level is not set by the shifters' own fight. On the schematic, loads of 4 um instead of 1 um moved it by less than 10 mV and inputs twice as wide raised it by 20 to 40 mV, because the decode then drives more gate. Tracing the stages at sf, -40 C and VDDL = 1.10 V, with decode PMOS three times as wide at 0.5 um, put 20 ns into HS rising and 56 ns into LSB rising, both pulled up by 1.8 V PMOS with VDDL on their gates. The kit's pfet_01v8 has a threshold of 1.05 to 1.09 V at ss and sf, -40 C at L = 0.5 um (100 nA per square), 0.97 to 1.02 V at 0.25 um, and 0.87 to 0.90 V at 0.15 um. At 0.15 um it leaks 210 nA/um at ff, 125 C and 1.98 V, against 0.08 nA/um or less at 0.25 um. The decode PMOS are therefore 0.25 um long and 2 to 3 times as wide, the decode NMOS twice as wide, and the shifter loads 2 um long. At fs, -40 C the 5 V NMOS inputs (threshold 0.94 V) set the level, and the longer loads took 30 mV off it. These were design probes on the schematic with plain ngspice and the kit's combined models, and are not kept. Each 0.25 um PMOS is drawn as two fingers, because device_rows cannot fit a gate column and a drain column beside one gate of that length.
+The 50 ns level is not set by the shifters' own fight. On the schematic, loads of 4 um instead of 1 um moved it by less than 10 mV and inputs twice as wide raised it by 20 to 40 mV, because the decode then drives more gate. Tracing the stages at sf, -40 C and VDDL = 1.10 V, with decode PMOS three times as wide at 0.5 um, put 20 ns into HS rising and 56 ns into LSB rising, both pulled up by 1.8 V PMOS with VDDL on their gates. The kit's pfet_01v8 has a threshold of 1.05 to 1.09 V at ss and sf, -40 C at L = 0.5 um (100 nA per square), 0.97 to 1.02 V at 0.25 um, and 0.87 to 0.90 V at 0.15 um. At 0.15 um it leaks 210 nA/um at ff, 125 C and 1.98 V, against 0.08 nA/um or less at 0.25 um. The decode PMOS are therefore 0.25 um long and 2 to 3 times as wide, the decode NMOS twice as wide, and the shifter loads 2 um long. At fs, -40 C the 5 V NMOS inputs (threshold 0.94 V) set the level, and the longer loads took 30 mV off it. These were design probes on the schematic with plain ngspice and the kit's combined models, and are not kept. Each 0.25 um PMOS is one gate, whose gate strap device_rows runs on in metal1 so that its gate column and drain column fit beside each other.
 
 ### Brown-out figures
 

@@ -148,7 +148,9 @@ It returns nothing, and fails if the port was not made (another label under -box
 
 ## device_rows
 
-Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL-presence detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type, and a row whose devices sit on two bodies (a 5 V PMOS on VDDL among those on VDDH) gets a ring for each, 5 um apart. The devices of each body must follow one another in the file. A device line may give only W, L, m and fingers after its model. Any other word is refused with its line number, because the layout would not follow it (the kit's nf, for example, would be drawn as one gate of the whole width). Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first.
+Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL-presence detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type, and a row whose devices sit on two bodies (a 5 V PMOS on VDDL among those on VDDH) gets a ring for each, 5 um apart. The devices of each body must follow one another in the file. A device line may give only W, L, m and fingers after its model. Any other word is refused with its line number, because the layout would not follow it (the kit's nf, for example, would be drawn as one gate of the whole width). W is the width of all fingers together and is divided as a real number, so W=3 with fingers=2 gives two gates of 1.5 um (design review W1). A split whose gates fall off the 5 nm grid is refused, and so is a fingers that is not a whole number. Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first.
+
+A single gate shorter than 0.33 um has a gate strap too short for its gate column and its drain column side by side. The strap then runs on to the left in metal1 and the gate column drops there, so a 0.25 um gate is drawn as one finger.
 
 | option | unit | default | meaning |
 |---|---|---|---|
@@ -189,7 +191,7 @@ Draws a common-centroid pair of 5 V devices A and B for a differential input. Ev
 
 A multiple of 4 gives each device two pairs for every four pairs of a row, or one pair in each row of a cross. Every strip carries two fingers' share of one device's current, and a current that needs more contact rows than the narrower width holds is refused on -current.
 
-Beyond the diffusion each gate net has a level of poly contacts under a li bar, with the dummies' level closest. A finger runs up to the level of its gate. The dummies' contacts are strapped on metal1 to the source strips beside them, so a dummy has its gate and both strips on S. Above the levels the nets run on metal2 buses from bottom to top: S, DA, DB, GA and GB. Each strip's metal1 strap rises to its bus and drops a via1 on it. The gate li bars reach their buses through a metal1 column at each end. Every bus covers the whole length of the array, so it can be reached from either end. In a cross the second row is the mirror image of the first about the buses, moved half a gate pitch to the right so that the two rows' straps interleave. The second row's source vias sit in the upper half of the S bus.
+Beyond the diffusion each gate net has a level of poly contacts under a li bar, with the dummies' level closest. A finger runs up to the level of its gate. The dummies' contacts are strapped on metal1 to the source strips beside them, so a dummy has its gate and both strips on S. Above the levels the nets run on metal2 buses from bottom to top: S, DA, DB, GA and GB. Each strip's metal1 strap rises to its bus and drops a via1 on it. The gate li bars reach their buses through a metal1 column at each end. Every bus covers the whole length of the array, so it can be reached from either end. In a cross the second row is the mirror image of the first about the buses, moved half a gate pitch to the right so that the two rows' straps interleave. Where they pass each other the straps narrow to keep 0.14 um apart (m1.2), and a strap narrower than a via1 gets a pad under each via1 that keeps the same space (design review W2). The second row's source vias sit in the upper half of the S bus.
 
 Where -w gives two widths, every strip is 0.35 um instead of 0.29 um. The wide diffusion then steps back 0.075 um from a narrow gate (poly.4) and still extends 0.25 um past its own gate (poly.7), and a shared strip is contacted over its whole width. The narrow fingers are centred on the wide ones, so both devices share one centre line. The PMOS n-well encloses the diffusion by 0.33 um. The caller draws the tap ring round the core, and Magic's DRC judges the latch-up reach. A finger taller than about 25 um cannot meet LU.2 or LU.3 from a ring.
 
@@ -221,7 +223,7 @@ Draws a current mirror of unit fingers with a common gate and a common source, a
 | -w, -l | um | required | unit finger size, at least 0.42 by 0.5 |
 | -ratio | | required | one whole number per branch, from 1 to 1000, two branches or more |
 | -units | | 1 | pairs of fingers per ratio step, so the row has the sum of -ratio x -units pairs (5000 at most) |
-| -diode | | 0 | the branch whose drain is tied to the gate, or {} for none |
+| -diode | | 0 | the branch whose drain is tied to the gate, any branch of -ratio counted from 0, or {} for none |
 | -dummies | | 1 | dummy fingers at each end, 0 allowed (100 at most) |
 | -x, -y | um | required | lower left corner of the diffusion |
 | -current | mA | 0.2 | current per ratio step |
