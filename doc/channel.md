@@ -55,7 +55,7 @@ The hysteresis is wide. A VDDL that sags to between 0.6 and 1 V after power-up d
 
 The layout scripts read the device list from the schematic, so a change of size or order in cells/sustim_leg.spice is followed by the layout. The devices of each voltage are placed in two rows in the order of the file. PMOS sit above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type (an n+ ring in n-well for PMOS, a p+ ring for NMOS). Every pin drops to the channel on its own metal2 column, and the nets run on metal3 tracks.
 
-The switches are placed 20 um to the right of the logic (design review R4). Each switch sits in a double ring, its own-type tap ring inside and an opposite-type collector ring outside at the other rail. The collector rings and their metal2 straps to the rails are 2 um wide, for 2 mA of injected current at our rule of 1 mA per um (design review T2). Both switches are rows of 12 gates (10 um gates for the PMOS, 8 um for the NMOS), so both rows are about 10 um long. The NMOS had two fingers of 4 um for each 8 um unit in the first layout. One finger per unit keeps the number of devices in the extracted netlist as it was. The electrode strap between the two drain buses is on metal2 and metal3 together.
+The switches are placed 20 um to the right of the logic (design review R4). Each switch sits in a double ring, its own-type tap ring inside and an opposite-type collector ring outside at the other rail. The collector rings and their metal2 straps to the rails are 2 um wide, for 2 mA of injected current at our rule of 1 mA per um (design review T2). Both switches are rows of 24 um gates, five for the PMOS and four for the NMOS, which is about as tall as a tap ring on either side can reach (LU.2, LU.3). Each gate is one device of the extracted netlist, so the switches went from 24 devices a leg to 9 (rows of 12 gates of 10 and 8 um before). The rows are then only 4.5 and 3.8 um long, too narrow for 15 mA on metal2 and metal3. The electrode strap and both drain buses therefore run on to the right over the rings until the strap is 7.5 um wide, and the source strips to the rails are as wide. The NMOS collector ring rises to VDDH on its metal2 column right of the strap, from a metal1 jog off the bottom of its ring. The gate drivers and the shifters' inputs are single gates too (GNP 20 um, GPP and GPHIGHP 15 um, GNLOWN and the shifter inputs 10 um, GNN 9 um, GNDRIVEP 6 um).
 
 The switches carry 8 mA, so switch_array draws their source buses on metal2 over the rings (doc/library.md), and each source bus runs on to its rail on metal2 and metal3.
 
