@@ -22,14 +22,14 @@ XMDUMMYP OUTLA OUTA VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 m=1
 * LEVEL SHIFTERS
 * HOLD keeps the preamplifier off and the latch in reset while VDDL is
 * absent, as in the legs.
-XMENSHIFTN1 EN5B CMP_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
-XMENSHIFTN2 EN5 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMENSHIFTN1 EN5B CMP_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
+XMENSHIFTN2 EN5 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
 XMENSHIFTP1 EN5B EN5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
 XMENSHIFTP2 EN5 EN5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
 XMENHOLD EN5 HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 
-XMSTSHIFTN1 ST5B CMP_STROBE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
-XMSTSHIFTN2 ST5 STB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMSTSHIFTN1 ST5B CMP_STROBE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
+XMSTSHIFTN2 ST5 STB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
 XMSTSHIFTP1 ST5B ST5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
 XMSTSHIFTP2 ST5 ST5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
 XMSTHOLD ST5 HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
