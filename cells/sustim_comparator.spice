@@ -58,9 +58,9 @@ XMBIASM BIASP BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 m=1
 
 * PREAMPLIFIER
 * Drawn from the mirror and common-centroid pair primitives, dummies included.
-XMTAILREF BIASP BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 m=4
-XMTAIL TAIL BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 m=8
-XMTAILDUMMY VDDH VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 m=2
+XMTAILREF BIASP BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=2
+XMTAIL TAIL BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=4
+XMTAILDUMMY VDDH VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=2
 
 XMINA DIODE INP TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12.5 m=16
 XMINB OUT1 INN TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12.5 m=16

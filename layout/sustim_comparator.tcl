@@ -7,9 +7,10 @@ namespace eval comparator {
     variable rails {VDDH VDDL VSS}
 
     # Input pair and mirrors, in the units of the schematic (16 fingers of
-    # 12.5 um by 2 um per input device, four fingers per mirror branch).
+    # 12.5 um by 2 um per input device, 2 and 4 fingers in the tail mirror,
+    # four per load branch).
     variable input {w 12.5 l 2 units 16}
-    variable tail {w 2 l 4 ratio {1 2} units 2}
+    variable tail {w 4 l 4 ratio {1 2} units 1}
     variable load {w 2.5 l 10 ratio {1 1} units 2}
     variable analog {XMTAILREF XMTAIL XMTAILDUMMY XMINA XMINB XMINDUMMY XMLOADA XMLOADB XMLOADDUMMY}
 
