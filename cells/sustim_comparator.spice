@@ -62,9 +62,12 @@ XMTAILREF BIASP BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=2
 XMTAIL TAIL BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=4
 XMTAILDUMMY VDDH VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=2
 
-XMINA DIODE INP TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12.5 m=16
-XMINB OUT1 INN TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12.5 m=16
-XMINDUMMY TAIL TAIL TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12.5 m=2
+* The input fingers are as tall as the n tap ring's reach allows with a
+* multiple of 4 per side. 8 fingers of 25 um break LU.3, so each side is
+* 12 of 16.665 um, 199.98 um in all against 200 um.
+XMINA DIODE INP TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=16.665 m=12
+XMINB OUT1 INN TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=16.665 m=12
+XMINDUMMY TAIL TAIL TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=16.665 m=2
 
 XMLOADA DIODE DIODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=2.5 m=4
 XMLOADB OUT1 DIODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=2.5 m=4

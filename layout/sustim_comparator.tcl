@@ -6,10 +6,10 @@ namespace eval comparator {
     variable schematic [file join $root cells sustim_comparator.spice]
     variable rails {VDDH VDDL VSS}
 
-    # Input pair and mirrors, in the units of the schematic (16 fingers of
-    # 12.5 um by 2 um per input device, 2 and 4 fingers in the tail mirror,
-    # four per load branch).
-    variable input {w 12.5 l 2 units 16}
+    # Input pair and mirrors, in the units of the schematic (12 fingers of
+    # 16.665 um by 2 um per input device, 2 and 4 fingers in the tail
+    # mirror, four per load branch).
+    variable input {w 16.665 l 2 units 12}
     variable tail {w 4 l 4 ratio {1 2} units 1}
     variable load {w 2.5 l 10 ratio {1 1} units 2}
     variable analog {XMTAILREF XMTAIL XMTAILDUMMY XMINA XMINB XMINDUMMY XMLOADA XMLOADB XMLOADDUMMY}
@@ -143,12 +143,16 @@ proc comparator::draw {} {
     sustim::ring_drop [list [expr {$tail_right - 4.5}] $ry1 [expr {$tail_right - 0.5}] $ry2] $vddh
     sustim::ring_drop [dict get $lower lower sides bottom] $vss
 
-    # collector rings, the upper to VSS down the right edge and the lower
-    # to VDDH up the left edge on metal3, over the channel's metal2 jogs
+    # Collector rings, the upper to VSS down its right edge and the lower to
+    # VDDH up its left edge, both on metal3 over the channel's metal2 jogs.
+    # The load mirror is wider than the upper block, so the VSS column
+    # crosses its metal2 buses and may not be drawn on metal2.
     lassign [dict get $upper upper_collector sides right] cx1 cy1 cx2 cy2
     set tap [list $cx1 [expr {$cy1 + 0.5}] $cx2 [expr {$cy1 + 2.5}]]
-    sustim::via_stack -from metal1 -to metal2 -box [lmap value $tap {sustim::snap $value}]
-    sustim::vertical metal2 [expr {($cx1 + $cx2) / 2}] [lindex $vss 1] [lindex $tap 3] [expr {$cx2 - $cx1}]
+    sustim::via_stack -from metal1 -to metal3 -box [lmap value $tap {sustim::snap $value}]
+    set column [expr {($cx1 + $cx2) / 2}]
+    sustim::vertical metal3 $column [expr {$bottom - 0.6}] [lindex $tap 3] [expr {$cx2 - $cx1}]
+    sustim::via_at metal2 metal3 $column [expr {$bottom - 0.6}] [expr {$cx2 - $cx1}] 0.6
     lassign [dict get $lower lower_collector sides left] cx1 cy1 cx2 cy2
     set tap [list $cx1 [expr {$cy2 - 2.5}] $cx2 [expr {$cy2 - 0.5}]]
     sustim::via_stack -from metal1 -to metal3 -box [lmap value $tap {sustim::snap $value}]
