@@ -58,6 +58,8 @@ XMBIASM BIASP BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 m=1
 
 * PREAMPLIFIER
 * Drawn from the mirror and common-centroid pair primitives, dummies included.
+* The tail mirror keeps one pair of 4 um fingers for each step of its 1:2
+* ratio, so both branches stay unit devices on one centre line.
 XMTAILREF BIASP BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=2
 XMTAIL TAIL BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=4
 XMTAILDUMMY VDDH VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=2
@@ -69,6 +71,9 @@ XMINA DIODE INP TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=16.665 m=12
 XMINB OUT1 INN TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=16.665 m=12
 XMINDUMMY TAIL TAIL TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=16.665 m=2
 
+* The load mirror keeps four 2.5 um fingers a side. The mirror primitive
+* centres a branch only on two pairs of fingers (A B B A), and one pair a
+* side would put the two branches side by side.
 XMLOADA DIODE DIODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=2.5 m=4
 XMLOADB OUT1 DIODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=2.5 m=4
 XMLOADDUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=2.5 m=2

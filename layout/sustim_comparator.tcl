@@ -151,6 +151,7 @@ proc comparator::draw {} {
     set tap [list $cx1 [expr {$cy1 + 0.5}] $cx2 [expr {$cy1 + 2.5}]]
     sustim::via_stack -from metal1 -to metal3 -box [lmap value $tap {sustim::snap $value}]
     set column [expr {($cx1 + $cx2) / 2}]
+    set vss_column [list $column [expr {$cx2 - $cx1}]]
     sustim::vertical metal3 $column [expr {$bottom - 0.6}] [lindex $tap 3] [expr {$cx2 - $cx1}]
     sustim::via_at metal2 metal3 $column [expr {$bottom - 0.6}] [expr {$cx2 - $cx1}] 0.6
     lassign [dict get $lower lower_collector sides left] cx1 cy1 cx2 cy2
@@ -163,8 +164,17 @@ proc comparator::draw {} {
     # tail mirror source to VDDH and load mirror source to VSS
     lassign [bus $tail source] sx1 - sx2
     riser [expr {$sx2 - 0.6}] [middle [bus $tail source]] [expr {$top + 0.6}] [list [bus $tail source] $vddh]
+    # The load mirror's source lands on the VSS column where the column
+    # crosses its bus. A riser of its own there could fall within a via's
+    # spacing of the column when the upper block widens.
     lassign [bus $load source] sx1 - sx2
-    riser [expr {$sx2 - 0.6}] [expr {$bottom - 0.6}] [middle [bus $load source]] [list [bus $load source] $vss]
+    lassign $vss_column column width
+    if {$column - $width / 2 >= $sx1 && $column + $width / 2 <= $sx2} {
+        sustim::via_at metal2 metal3 $column [middle [bus $load source]] $width \
+            [expr {min(0.4, [lindex [bus $load source] 3] - [lindex [bus $load source] 1])}]
+    } else {
+        riser [expr {$sx2 - 0.6}] [expr {$bottom - 0.6}] [middle [bus $load source]] [list [bus $load source] $vss]
+    }
 
     # TAIL
     lassign [bus $pair source] - - px2
