@@ -22,14 +22,14 @@ XMDUMMYP OUTLA OUTA VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 m=1
 * LEVEL SHIFTERS
 * HOLD keeps the preamplifier off and the latch in reset while VDDL is
 * absent, as in the legs.
-XMENSHIFTN1 EN5B CMP_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
-XMENSHIFTN2 EN5 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMENSHIFTN1 EN5B CMP_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
+XMENSHIFTN2 EN5 ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
 XMENSHIFTP1 EN5B EN5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
 XMENSHIFTP2 EN5 EN5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
 XMENHOLD EN5 HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 
-XMSTSHIFTN1 ST5B CMP_STROBE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
-XMSTSHIFTN2 ST5 STB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 m=2
+XMSTSHIFTN1 ST5B CMP_STROBE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
+XMSTSHIFTN2 ST5 STB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
 XMSTSHIFTP1 ST5B ST5 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
 XMSTSHIFTP2 ST5 ST5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 m=1
 XMSTHOLD ST5 HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
@@ -58,14 +58,22 @@ XMBIASM BIASP BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=2 m=1
 
 * PREAMPLIFIER
 * Drawn from the mirror and common-centroid pair primitives, dummies included.
-XMTAILREF BIASP BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 m=4
-XMTAIL TAIL BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 m=8
-XMTAILDUMMY VDDH VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=2 m=2
+* The tail mirror keeps one pair of 4 um fingers for each step of its 1:2
+* ratio, so both branches stay unit devices on one centre line.
+XMTAILREF BIASP BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=2
+XMTAIL TAIL BIASP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=4
+XMTAILDUMMY VDDH VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=4 m=2
 
-XMINA DIODE INP TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12.5 m=16
-XMINB OUT1 INN TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12.5 m=16
-XMINDUMMY TAIL TAIL TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=12.5 m=2
+* The input fingers are as tall as the n tap ring's reach allows with a
+* multiple of 4 per side. 8 fingers of 25 um break LU.3, so each side is
+* 12 of 16.665 um, 199.98 um in all against 200 um.
+XMINA DIODE INP TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=16.665 m=12
+XMINB OUT1 INN TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=16.665 m=12
+XMINDUMMY TAIL TAIL TAIL VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=16.665 m=2
 
+* The load mirror keeps four 2.5 um fingers a side. The mirror primitive
+* centres a branch only on two pairs of fingers (A B B A), and one pair a
+* side would put the two branches side by side.
 XMLOADA DIODE DIODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=2.5 m=4
 XMLOADB OUT1 DIODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=2.5 m=4
 XMLOADDUMMY VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=2.5 m=2
