@@ -1,7 +1,7 @@
 Design review
 =============
 
-The release 1 plan was reviewed before design work by reviewers who had only the statement of work, the plan, the specification table and the sign-off documentation. Each finding below was worked as a concrete failing case, and the plan was changed before design began. No limit was changed. A second review read the plan and the specification without simulating, and its cases are S1 to S5. A third review of the changed plan found T1 to T3. Probes of the extracted channel and comparator after the comparator was built found U1 to U3.
+The release 1 plan was reviewed before design work by reviewers who had only the statement of work, the plan, the specification table and the sign-off documentation. Each finding below was worked as a concrete failing case, and the plan was changed before design began. No limit was changed. A second review read the plan and the specification without simulating, and its cases are S1 to S5. A third review of the changed plan found T1 to T3. Probes of the extracted channel and comparator after the comparator was built found U1 to U3. The review of the reopened Time budget found V1 to V3, of which V2 and V3 are worked here (V1, the brown-out detector, belongs to a later step of release 1), and a random draw of the library at the fourth review found W1 to W3.
 
 The last column names the test or run that covers a finding, or the later step of release 1 that will.
 
@@ -114,3 +114,28 @@ The last column names the test or run that covers a finding, or the later step o
      - low
      - Counted by a fine sweep of 0.02 mV steps around the threshold in the comparator's long bench. The latch and the offset bench are unchanged, because one search step (0.49 mV) is small against the row's margin.
      - fine sweep in benches/long/comparator.sp (make characterise): 1, 3 and 1 changes at tt, ss_cold and ff_hot at the 10 ns step, 1 at each at 1 ns, listed as a miss in the Comparator note (Offset); tests/test_comparator_long.sh
+   * - V2
+     - The reopened budget still missed 60 minutes on two cores of the slow machine. From the recorded runs the calibration items alone were 2,650 to 2,900 s of the two-core spec check, and with about 180 devices and the flipped-sign fault's one item the two-core run came to 72 to 84 min there, while a faster machine would pass a 60 min bar with no change.
+     - high
+     - The machine's speed is recorded as one calibration run alone on one core, and both .ci/run times are scaled to the slow machine by it. The mismatch fault moves to the own row offset_fault_point at tt, 40 samples in place of 120. A scaled two-core figure over 60 min is listed as budget:ci_two_cores with the next lever.
+     - V2_COVER
+   * - V3
+     - The device target did not follow from the listed changes. Counted from the schematics, wider stripes everywhere give about 205 devices (219 if the switches keep 8 stripes for the electrode strap), so the saving is 17 to 20%, not 27%.
+     - medium
+     - The switches' stripe count was settled first: the electrode strap runs along the stripes and on over the rings, so the switches are 5 and 4 gates of 24 um. Every other group of parallel fingers was merged where matching allows, and the mirrors keep unit devices where their ratio or centre line needs them.
+     - extracted stimulator of 195 devices (285 before), counted in the calibration run of the Stimulator note, Timing; lvs in signoff run of every cell; the switches in the Leg and channel note, Layout, and the comparator's fingers in the Comparator note
+   * - W1
+     - device_rows drew ``W=3 L=0.75 fingers=2`` on a pfet_g5v0d10v5 as two gates of 1.0 um instead of 1.5 um, because an integer width was divided as an integer, so extraction did not match the schematic.
+     - high
+     - Widths are read as real numbers, and a split whose fingers fall off the 5 nm grid, or a count of fingers that is not a whole number, is refused.
+     - tcltest cases device_rows-split-extracted, device_rows-split-drc, device_rows-split-off-grid and device_rows-split-fingers in tests/lib/rows.test
+   * - W2
+     - ``cc_pair -type pfet_g5v0d10v5 -w {3.815 9.72} -l 0.85 -units 16 -pattern cross -dummies 2`` was drawn with 24 Magic errors and 12 KLayout m1.2 errors (metal1 spacing).
+     - medium
+     - Where the straps of the two rows of a cross pass each other they narrow to keep 0.14 um apart (m1.2), and a strap narrower than a via1 gets a pad under each via1 that keeps the same space.
+     - tcltest case cc_pair-cross-extract-w2 in tests/lib/analog.test and the random-draw example pair_cross_mixed in tests/lib/examples.tcl, checked by Magic's full DRC and extraction in tests/lib; the kit's KLayout deck (sky130A_mr.drc with its FEOL and BEOL sections) ran once on the W2 pair in its n tap ring, drawn by the library of 307ad04 and by this one: 12 m1.2 errors before and none now, a run of this step that CI does not repeat
+   * - W3
+     - ``mirror -ratio {1 1 1 1} -diode 2`` was refused ("-diode must be a branch from 0 to 1"), although the reference page allows any branch.
+     - low
+     - The check counts the branches of -ratio.
+     - tcltest cases mirror-extract-four, mirror-diode-last and analog-drc-mirror-four in tests/lib/analog.test

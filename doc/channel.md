@@ -67,40 +67,41 @@ The logic rows of the leg and of the detector are drawn by sustim::device_rows (
 
 ## Results
 
-Unless noted, every figure is from `signoff run signoff/sustim.toml` on the extracted layouts, as committed with this note (the decode of VDDL brown-out included).
+Unless noted, every figure is from the spec check of the eight-core .ci/run in the Stimulator note (Timing), on the extracted layouts with the switches as rows of 24 um gates.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| efficiency, load 1, duty 0.2 | 95.34% | 95.73% | 94.52% | at least 80% |
-| charge through load 1 at power-up | 3.0e-8 nC | 2.8e-7 nC | 1.2e-7 nC | at most 1 nC |
-| VDDH current at the end of power-up | 0.011 uA | 0.002 uA | 0.087 uA | at most 10 uA |
-| largest switch gate drive after the power-up ramp | 2 uV | 4 uV | 3 uV | at most 0.6 V (own row) |
-| leakage into an electrode, both switches off | 0.38 nA | 0.07 nA | 70.7 nA | at most 10 nA (stretch row, missed) |
-| dead time, NMOS off to PMOS on | 9.1 ns | 9.1 ns | 9.4 ns | 5 to 30 ns (own row) |
-| dead time, PMOS off to NMOS on | 9.8 ns | 8.9 ns | 11.1 ns | 5 to 30 ns (own row) |
-| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 9.7 ns | 12.1 ns | 9.3 ns | at most 50 ns (own row) |
-| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 8.5 ns | 9.5 ns | 7.6 ns | at most 50 ns (own row) |
+| efficiency, load 1, duty 0.2 | 95.05% | 95.59% | 94.57% | at least 80% |
+| charge through load 1 at power-up | 1.2e-7 nC | 1.2e-7 nC | 7.5e-8 nC | at most 1 nC |
+| VDDH current at the end of power-up | 0.006 uA | 0.002 uA | 0.069 uA | at most 10 uA |
+| largest switch gate drive after the power-up ramp | 2 uV | 4 uV | 2 uV | at most 0.6 V (own row) |
+| leakage into an electrode, both switches off | 0.23 nA | 0.03 nA | 50.0 nA | at most 10 nA (stretch row, missed) |
+| dead time, NMOS off to PMOS on | 10.2 ns | 10.7 ns | 10.2 ns | 5 to 30 ns (own row) |
+| dead time, PMOS off to NMOS on | 10.5 ns | 9.4 ns | 11.6 ns | 5 to 30 ns (own row) |
+| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.4 ns | 12.6 ns | 10.0 ns | at most 50 ns (own row) |
+| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 8.9 ns | 10.0 ns | 7.9 ns | at most 50 ns (own row) |
 
 The dead time is measured between the gate drive of one switch falling below 0.6 V and that of the other rising above it. 0.6 V is below the threshold of either switch at every corner, so the figure is the interval in which neither switch can conduct.
 
-The leakage is almost all in the 96 um low-side NMOS with its electrode at VDDH, 56 of the 71 nA at ff_hot, about 0.59 nA/um. With the 48 um NMOS of the first layout the same bench gave 35 nA. It is a stretch row and stays missed in release 1 (design review R8), listed in signoff/pending as stretch:leakage with this figure, as is the area as stretch:area.
+The leakage is almost all in the off 96 um low-side NMOS with its electrode at VDDH. On the layout of twelve 8 um gates it was 56 of the 71 nA at ff_hot, about 0.59 nA/um. As four 24 um gates the same bench gives 50.0 nA at ff_hot. Neither the share of the NMOS nor the cause of the drop was traced on this layout. With the 48 um NMOS of the first layout the bench gave 35 nA. It is a stretch row and stays missed in release 1 (design review R8), listed in signoff/pending as stretch:leakage with this figure, as is the area as stretch:area.
 
 | figure | value | run |
 |---|---|---|
-| area of sustim_leg | 8668 um2 | signoff run (lvs) |
+| area of sustim_leg | 12657 um2, 8668 um2 with rows of 12 gates | signoff run (lvs) |
 | area of sustim_detector | 1192 um2 | signoff run (lvs) |
-| area of sustim_channel | 28947 um2, against the stretch row's 5000 um2 | signoff run (lvs) |
-| shortest dead time | 5.68 ns at ff, -40 C (PMOS off to NMOS on) | own row deadtime_fall_temperature in signoff run |
-| longest dead time | 17.12 ns at ss, 125 C (PMOS off to NMOS on) | own row deadtime_fall_temperature |
-| simulation time per PWM period, extracted channel | 0.52 s, against 0.46 to 0.47 s for the layout before the decode change | the deck that signoff run wrote for efficiency at tt, run twice for each layout, alternately, alone with `ngspice -b` pinned to one core |
+| area of sustim_channel | 36379 um2, against the stretch row's 5000 um2 (28947 um2 with rows of 12 gates) | signoff run (lvs) |
+| devices of the extracted channel | 115, 187 with rows of 12 gates | the extracted netlist of the same run |
+| shortest dead time | 5.70 ns at ff, -40 C (NMOS off to PMOS on) | own row deadtime_rise_temperature |
+| longest dead time | 18.27 ns at ss, 125 C (PMOS off to NMOS on) | own row deadtime_fall_temperature |
+| simulation time per PWM period, extracted channel | 0.226 to 0.228 s | seconds_per_period of the efficiency runs at the three corners, with the other items of the spec check sharing the eight cores |
 
-The detector and the four hold devices added 13 devices to the extracted channel (173 against 160) and about 11% in time per PWM period, although none of them switches in the efficiency run. The decode PMOS in two fingers added 14 more (187), and 11 to 13% more time per period, which is the 0.52 s in the table. As single gates they leave the extracted channel at 173 devices, and the time per period has not been measured on that layout. Both layouts ran slower in this session than the 0.29 to 0.30 s that the earlier run measured for the layout with the detector, so only their ratio is compared here. The architecture's Time budget assumes 0.28 to 0.29 s, and the calibration bench must be timed again on this layout (design review T1).
+Single gates in the switches and their drivers took the extracted channel from 187 devices to 115 and the whole stimulator from 285 to 195. The time of a calibration run, the figure that sets CI, is compared on one core in the Stimulator note (Timing): 124.1 s against 192.1 s for the same run on the layout before.
 
-The longest dead time, 17.2 ns at ss, 125 C and 4.5 V, is above the 15 ns that the plan aims for at load 3 (design review R4), although inside the 5 to 30 ns of the own rows. Shortening it further would take the fast cold corner below 5 ns.
+The longest dead time, 18.3 ns at ss, 125 C and 4.5 V, is above the 15 ns that the plan aims for at load 3 (design review R4), although inside the 5 to 30 ns of the own rows. It was 17.1 ns on the layout of rows of 12 gates; the single gates of the switches and drivers together lengthened it by about 1 ns, and which of them does was not traced. Shortening it would take the fast cold corner, now 5.70 ns, below 5 ns.
 
 ## Before and after the low-side switch was doubled
 
-The before figures are from `signoff run signoff/sustim.toml` on a clone of commit d414e87 with the renewed lock, the after figures from the same command on this layout. The 10 ns rows rerun the efficiency decks that signoff run wrote, with the tran step cut from 100 ns to 10 ns, alone with `ngspice -b`. The times per period come from the tt deck, run twice each, back to back, pinned to one core.
+The before figures are from `signoff run signoff/sustim.toml` on a clone of commit d414e87 with the renewed lock, the after figures from the same command on the layout of that step, with the switches as rows of 12 gates. The 10 ns rows rerun the efficiency decks that signoff run wrote, with the tran step cut from 100 ns to 10 ns, alone with `ngspice -b`. The times per period come from the tt deck, run twice each, back to back, pinned to one core.
 
 | figure | 48 um NMOS | 96 um NMOS |
 |---|---|---|

@@ -24,9 +24,9 @@ The signal path is as follows:
 
 | part | devices | W/L, um | notes |
 |---|---|---|---|
-| input pair | XMINA, XMINB | 16 fingers of 12.5/2 each | 400 um2 per side, common centroid, n-well at VDDH |
-| mirror load | XMLOADA, XMLOADB | 4 fingers of 2.5/10 each | 100 um2 per side, gm about a quarter of the pair's |
-| tail mirror | XMTAILREF, XMTAIL | 4 and 8 fingers of 2/4 | 1:2 |
+| input pair | XMINA, XMINB | 12 fingers of 16.665/2 each | 400 um2 per side, common centroid, n-well at VDDH |
+| mirror load | XMLOADA, XMLOADB | 4 fingers of 2.5/10 each | 100 um2 per side, gm about a quarter of the pair's; unit fingers, see Layout |
+| tail mirror | XMTAILREF, XMTAIL | 2 and 4 fingers of 4/4 | 1:2, one pair of fingers for each step of the ratio |
 | latch inputs | XMLINP, XMLINN | 2/1 | |
 | latch tail | XMLTAIL | 0.42/2 | slow on purpose, see below |
 
@@ -34,7 +34,7 @@ The input pair's n-well is tied to VDDH, not to the tail. The body effect then k
 
 The latch is small and slow on purpose. OUT1 is a high-impedance node, and the rising latch tail kicks it through the latch's input devices while DIODE, which is held by a diode, barely moves. With 10/2 um latch inputs and a 4/0.5 um tail the trip point moved by -6.4 mV. With that fast a tail the decision also depended on the simulator's step, and at +5 mV a 0.2 ns step and a 2 ns step gave opposite answers. With 2/1 um inputs and a 0.42/2 um tail the trip point came out within 1.1 mV of zero at the three corners, and the same at steps of 0.5, 2 and 10 ns. These were design probes on the schematic with plain ngspice, ideal inputs and the first tail mirror of 1:1, and are not kept.
 
-Each input device is 16 fingers, and the schematic writes it with m=16. The kit scales a device's mismatch with its mult parameter and not with m, so a run of the schematic draws one mismatch for all 16 fingers, four times too much. The extracted netlist has one device for each finger, so the offset figures below come from the extracted netlist only.
+Each input device is 12 fingers, and the schematic writes it with m=12. The kit scales a device's mismatch with its mult parameter and not with m, so a run of the schematic draws one mismatch for all 12 fingers, about 3.5 times too much. The extracted netlist has one device for each finger, so the offset figures below come from the extracted netlist only.
 
 ## Offset
 
@@ -42,11 +42,11 @@ benches/offset.sp measures the threshold in the circuit. E0 is driven through th
 
 | corner | mean | 3 sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| tt | +1.49 | 3.02 | -1.53 | +4.51 |
-| ss_cold | +1.01 | 3.20 | -2.18 | +4.21 |
-| ff_hot | +2.03 | 2.98 | -0.95 | +5.00 |
+| tt | +1.57 | 3.00 | -1.43 | +4.58 |
+| ss_cold | +1.14 | 3.07 | -1.94 | +4.21 |
+| ff_hot | +2.22 | 2.89 | -0.67 | +5.11 |
 
-These are the 40 fixed-seed samples of each corner in signoff run, on the extracted layout, in mV. The limit is plus and minus 10 mV on mean minus and plus 3 sigma. The budget of the architecture's Comparator section was 3.4 mV at 3 sigma.
+These are the 40 fixed-seed samples of each corner in the spec check of the eight-core .ci/run in the Stimulator note (Timing), on the extracted layout with 12 input fingers a side, in mV. With 16 fingers a side they were -1.53 to +4.51, -2.18 to +4.21 and -0.95 to +5.00 mV. The own row offset_fault_point is the tt item of this row, run once for both. The limit is plus and minus 10 mV on mean minus and plus 3 sigma. The budget of the architecture's Comparator section was 3.4 mV at 3 sigma.
 
 The long form ran 300 samples at each corner with the same bench on the same layout (`signoff sim signoff/crossings.toml offset --corner X --samples 300`, in make characterise). Its 3 sigma is within 2% of the 40-sample figures, well inside the 11% standard error of a sigma from 40 samples, and its mean within 0.02 mV.
 
@@ -89,17 +89,19 @@ Each run of the bench is one mismatch sample and takes about 4 s in signoff run,
 
 ## Faults
 
-The planted fault input_pair_mismatch makes XMINA four times as wide as XMINB, in the schematic and in the layout script. signoff's faults check catches it: mean minus and plus 3 sigma of the row lie between +56.4 and +83.7 mV at the three corners (`signoff run signoff/sustim.toml --only faults` on this layout). A finger of 50 um is too tall for its tap ring to reach (LU.3), which the faults check does not see, since it only simulates the row.
+The planted fault input_pair_mismatch makes XMINB's fingers a quarter as wide as XMINA's (4.165 um against 16.665 um), in the schematic and in the layout script. A finger four times as tall as the pair's, 66.7 um, would be too tall for its tap ring to reach (LU.3), so the fault narrows the INN side rather than widening the INP side. signoff's faults check runs it against the own row offset_fault_point, the row offset's figure and limit at tt with its 40 samples, and catches it there: mean minus and plus 3 sigma were +64.1 and +72.1 mV (faults check of the eight-core .ci/run in the Stimulator note, Timing). The 80 samples of ss_cold and ff_hot are no longer run under the fault (design review V2).
 
 ## Layout
 
-The cell is 268 um by 47 um, 12691 um2. The logic is drawn by sustim::device_rows, 1.8 V devices at the left and 5 V devices to their right. The 5 V-to-1.8 V inverters' PMOS open the 5 V row in a ring of their own on VDDL, so the VDDL rail runs on over them and the VDDH rail starts after them.
+The cell is 228 um by 54 um, 12228 um2 (12691 um2 with 16 input fingers a side). The logic is drawn by sustim::device_rows, 1.8 V devices at the left and 5 V devices to their right. The 5 V-to-1.8 V inverters' PMOS open the 5 V row in a ring of their own on VDDL, so the VDDL rail runs on over them and the VDDH rail starts after them.
 
 The analog part sits to the right of the logic, 4 um past its rings:
 - the input pair is one cc_pair row, A B B A over pairs of fingers with a dummy at each end, beside the tail mirror in one n tap ring;
 - the load mirror is one mirror row below the channel, in a p tap ring;
-- each of the two rings has a collector ring of the opposite type outside it (p+ at VSS above, n-well at VDDH below), because rules/guard_ring.py asks for one around any 5 V device wider than 20 um, and the pair, the tail mirror and the load are 425, 28 and 25 um wide with their dummies;
+- each of the two rings has a collector ring of the opposite type outside it (p+ at VSS above, n-well at VDDH below), because rules/guard_ring.py asks for one around any 5 V device wider than 20 um, and the pair, the tail mirror and the load are 433, 32 and 25 um wide with their dummies;
 - OUT1, DIODE and BIASP leave the channel on metal2 jogs and rise on metal3 to their buses.
+
+Each group of parallel fingers is drawn as few gates as the latch-up rules and matching allow (design review V3). The input fingers are as tall as the n tap ring's reach allows with a multiple of 4 a side: 8 fingers of 25 um broke LU.3, so each side is 12 of 16.665 um, 199.98 um against 200 um. The tail mirror keeps one pair of 4 um fingers for each step of its 1:2 ratio, so both branches stay unit devices on one centre line. The load mirror keeps four 2.5 um fingers a side, because the mirror primitive centres a branch only on two pairs of fingers (A B B A) and one pair a side would put the two branches side by side. The shifters' input NMOS are single 10 um gates. The extracted comparator has 80 devices, against 98 before (the extracted netlists of the eight-core .ci/run in the Stimulator note, Timing).
 
 INP and INN are labelled on metal3 at the top edge, the logic ports on metal3 at the left edge and the rails on metal2. The cell meets DRC, LVS (45 devices, 9 ports) and extraction in signoff run.
 

@@ -24,7 +24,7 @@ The connections between the two cells are drawn in the stimulator's own cell:
 - HOLD leaves the comparator on metal3 to a metal4 riser left of the channel, which runs up to the channel's metal4 HOLD trunk and along it to the channel's HOLD port;
 - VDDL runs from the left end of the channel's VDDL strap down a metal4 riser to the comparator's VDDL rail.
 
-The stimulator measures 47616 um2 (signoff run). drc, lvs and pex pass, and the extracted netlist has 285 transistors (187 of the channel and 98 of the comparator).
+The stimulator measures 55713 um2 (signoff run in the eight-core .ci/run under Timing). drc, lvs and pex pass, and the extracted netlist has 195 transistors (115 of the channel and 80 of the comparator), counted in that run's extracted netlists. It had 285 (187 and 98) before every group of parallel fingers was drawn as the fewest gates that the latch-up rules and matching allow (Leg and channel note, Layout; Comparator note, Layout). It measured 47616 um2 before, and the growth is the channel's taller switches.
 
 ## Idle current
 
@@ -32,11 +32,11 @@ In the idle state both legs are low (EN = 1, POL = 0, both electrodes held at VS
 
 | corner | idle_ua | of which VDDH | row idle |
 |---|---|---|---|
-| tt | 0.0025 | 0.0025 | at most 1 uA, met |
-| ss_cold | 0.0007 | 0.0007 | met |
-| ff_hot | 0.140 | 0.137 | met |
+| tt | 0.0020 | 0.0020 | at most 1 uA, met |
+| ss_cold | 0.0005 | 0.0005 | met |
+| ff_hot | 0.119 | 0.116 | met |
 
-The figures are from `signoff sim signoff/sustim.toml idle --corner C` on the extracted stimulator. The ff_hot figure is below the 0.2 uA that the idle table of the architecture expected, and VDDH carries almost all of it. Over the crossings (`signoff sim signoff/crossings.toml idle stimulator_powerup --corner X`) the highest is 0.171 uA at sf, 125 C. tests/test_idle.sh checks the bench on a stand-in with a known resistor on each supply and input (14 cases, including each supply just inside and just past 1 uA, a flipped VDDL term and a bench that leaves the inputs out).
+The figures are from the spec check of the eight-core .ci/run under Timing, on the extracted stimulator (idle_ua and vddh_ua of each corner's run.log). The ff_hot figure is below the 0.2 uA that the idle table of the architecture expected, and VDDH carries almost all of it. Over the crossings (`signoff sim signoff/crossings.toml idle stimulator_powerup --corner X`) the highest is 0.171 uA at sf, 125 C. tests/test_idle.sh checks the bench on a stand-in with a known resistor on each supply and input (14 cases, including each supply just inside and just past 1 uA, a flipped VDDL term and a bench that leaves the inputs out).
 
 ## Power-up
 
@@ -44,11 +44,11 @@ benches/stimulator_powerup.sp is the channel's power-up bench on the whole stimu
 
 | corner | electrode_nc | supply_ua | largest switch gate drive |
 |---|---|---|---|
-| tt | 4.4e-5 | 0.011 | 2.0 uV |
-| ss_cold | 4.8e-5 | 0.0023 | 4.8 uV |
-| ff_hot | 4.1e-5 | 0.105 | 3.2 uV |
+| tt | 4.5e-5 | 0.0060 | 2.2 uV |
+| ss_cold | 4.4e-5 | 0.0019 | 3.9 uV |
+| ff_hot | 4.0e-5 | 0.082 | 2.1 uV |
 
-The figures are from `signoff sim signoff/sustim.toml stimulator_powerup --corner C` on the extracted stimulator. Over the crossings the highest supply current is 0.177 uA at sf, -40 C.
+The figures are from the spec check of the eight-core .ci/run under Timing, on the extracted stimulator. Over the crossings the highest supply current is 0.177 uA at sf, -40 C.
 
 The opposite order was probed once: VDDL at the corner's level first, then the same VDDH ramp, with both EN inputs at 0 (electrodes floating) or at VDDL (both legs low). At tt, ss_cold and ff_hot the load took at most 4.4e-5 nC and VDDH drew at most 0.137 uA at the end of the run. The probe was a copy of the bench run with signoff sim on the extracted stimulator, and it is not kept.
 
@@ -174,43 +174,43 @@ V_rest of each cycle is Vcdl, v(TISSUE) - v(E1), read 100 ns before that cycle's
 
 ### Settings
 
-The bench runs with a 1 us tran step, 5 ns controller edges, reltol 2e-3 and xtrtol 7. Against a 100 ns step alone, and against 100 ns, 1 ns edges and reltol 1e-3 together, every cycle kept its N2 and V_rest moved by at most 0.58 mV, against the 2.7 mV allowed (a tenth of the margin):
+The bench runs with a 1 us tran step, 5 ns controller edges, reltol 2e-3 and xtrtol 7. Against a 100 ns step alone, and against 100 ns, 1 ns edges and reltol 1e-3 together, every cycle kept its N2 and V_rest moved by at most 1.44 mV, against the 2.7 mV allowed (a tenth of the margin):
 
 | run, ss_cold, load 3 | V_rest, cycles 1 and 2, mV | largest move, cycles 1 to 12 | largest move, cycles 8 to 12 | vrest_mv |
 |---|---|---|---|---|
-| bench settings | -316.141, -46.778 | | | 14.865 |
-| tstep 100 ns | -316.113, -46.791 | 0.075 mV | 0.057 mV | 14.890 |
-| tstep 100 ns, edges 1 ns, reltol 1e-3 | -315.817, -46.876 | 0.546 mV | 0.150 mV | 14.739 |
-| bench settings, duty 0.8 | | | | 18.340 |
-| the same at tstep 100 ns | | 0.224 mV | 0.219 mV | 18.559 |
-| the same at tstep 100 ns, edges 1 ns, reltol 1e-3 | | 0.577 mV | 0.577 mV | 17.793 |
+| bench settings | -316.261, -46.118 | | | 15.927 |
+| tstep 100 ns | -316.284, -46.188 | 1.444 mV | 1.444 mV | 17.371 |
+| tstep 100 ns, edges 1 ns, reltol 1e-3 | -316.319, -46.687 | 0.701 mV | 0.679 mV | 15.583 |
+| bench settings, duty 0.8 | 315.435, -114.002 | | | 16.031 |
+| the same at tstep 100 ns | 315.280, -114.199 | 0.300 mV | 0.252 mV | 16.104 |
+| the same at tstep 100 ns, edges 1 ns, reltol 1e-3 | 314.959, -114.304 | 0.476 mV | 0.407 mV | 16.393 |
 
-These are `signoff sim signoff/sustim.toml calibration --corner ss_cold --at load=3` with `--at tstep=1e-7` and with `--at tstep=1e-7 --at edge=1e-9 --at reltol=1e-3`, run side by side with the whole run below. The same three runs, at load 3 only, are in make characterise. On one cycle at tt and load 1 (73 active periods) the three settings cut the Newton iterations from 55665 to 29893 and the time points from 13479 to 6302. Looser settings were tried and not kept: reltol 3e-3 (24872 iterations), chgtol 1e-13 (23605 iterations, but V_rest of cycle 1 moved by 3.2 mV), trtol 14 (no gain beside reltol 2e-3), KLU (no gain), gear integration (slower), and xmu 0.4, which removes the trapezoidal ringing of E0 after each falling edge but not the cost.
+These are the CALIBRATION STEP CHECK of benches/long/run.sh on the layout of 195 transistors, run in this step six at a time on cores 2 to 7 beside the two-core .ci/run under Timing, and compared cycle by cycle. On the layout of 285 transistors the largest move was 0.58 mV. The 100 ns step alone now moves the duty-0.2 figure most, 1.44 mV in cycles 8 to 12, which is still inside the tenth of the margin, so the bench keeps its 1 us step. On the layout of 285 transistors, on one cycle at tt and load 1 (73 active periods) the three settings cut the Newton iterations from 55665 to 29893 and the time points from 13479 to 6302. Looser settings were tried and not kept: reltol 3e-3 (24872 iterations), chgtol 1e-13 (23605 iterations, but V_rest of cycle 1 moved by 3.2 mV), trtol 14 (no gain beside reltol 2e-3), KLU (no gain), gear integration (slower), and xmu 0.4, which removes the trapezoidal ringing of E0 after each falling edge but not the cost.
 
 ### Results
 
-From one signoff run of the working tree (07:34 to 08:08 for the checks, on eight cores shared with the step runs above), in which the bench set reltol with `.options` rather than the `option` command of the committed deck. The committed deck gave exactly the same figures at ss_cold, load 3, at both duties (the first row of the table above), and in all twelve items in the two-core .ci/run under Timing, where each run took 323 to 613 s.
+From the spec check of the eight-core .ci/run under Timing, on the extracted stimulator of 195 transistors, from each item's run.log (its 12 cycle lines and its figures).
 
 | corner | load | phase-1 duty | V_rest, cycles 8 to 12, mV | N2 in cycles 7 to 12 | n2_final | vrest_mv | run_seconds |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 0.2 | -36.0 8.2 -36.0 8.2 -36.0 | 12, 13 | 12 | 36.0 | 693 |
-| tt | 2 | 0.2 | 53.0 5.9 -44.6 0.2 53.0 | 11 to 13 | 12 | 53.0 | 698 |
-| tt | 3 | 0.2 | -26.8 -4.0 26.3 2.7 -26.9 | 15 to 17 | 16 | 26.9 | 632 |
-| ss_cold | 1 | 0.2 | -33.9 6.0 -33.9 6.0 -33.9 | 12, 13 | 12 | 33.9 | 581 |
-| ss_cold | 2 | 0.2 | 47.2 4.8 -40.5 -0.3 47.2 | 11 to 13 | 12 | 47.2 | 605 |
-| ss_cold | 3 | 0.2 | 14.9 -8.0 14.8 -8.0 14.7 | 15, 16 | 16 | 14.9 | 696 |
-| ff_hot | 1 | 0.2 | -38.2 10.3 -38.1 10.3 -38.1 | 12, 13 | 12 | 38.2 | 706 |
-| ff_hot | 2 | 0.2 | 57.8 6.1 -49.3 -0.1 57.8 | 11 to 13 | 12 | 57.8 | 650 |
-| ff_hot | 3 | 0.2 | -12.8 11.0 -14.1 10.9 -14.1 | 16, 17 | 16 | 14.1 | 617 |
-| tt | 3 | 0.8 | 0.9 30.2 4.6 -23.8 0.9 | 42 to 44 | 42 | 30.2 | 946 |
-| ss_cold | 3 | 0.8 | -18.3 5.3 -18.3 5.3 -18.3 | 42, 43 | 42 | 18.3 | 923 |
-| ff_hot | 3 | 0.8 | -17.4 9.0 -17.4 9.0 -17.4 | 44, 45 | 44 | 17.4 | 971 |
+| tt | 1 | 0.2 | -35.8 8.4 -35.8 8.4 -35.8 | 12, 13 | 12 | 35.8 | 138 |
+| tt | 2 | 0.2 | 52.6 5.6 -44.9 -0.1 52.6 | 11 to 13 | 12 | 52.6 | 150 |
+| tt | 3 | 0.2 | -24.8 -2.1 28.4 4.7 -25.0 | 15 to 17 | 16 | 28.4 | 143 |
+| ss_cold | 1 | 0.2 | -33.7 6.2 -33.6 6.2 -33.6 | 12, 13 | 12 | 33.7 | 127 |
+| ss_cold | 2 | 0.2 | 47.0 4.9 -39.5 -0.3 47.0 | 11 to 13 | 12 | 47.0 | 128 |
+| ss_cold | 3 | 0.2 | 15.9 -7.0 15.8 -7.0 15.8 | 15, 16 | 16 | 15.9 | 135 |
+| ff_hot | 1 | 0.2 | -38.2 10.3 -38.2 10.3 -38.2 | 12, 13 | 12 | 38.2 | 143 |
+| ff_hot | 2 | 0.2 | 57.9 6.2 -49.2 -0.0 57.9 | 11 to 13 | 12 | 57.9 | 144 |
+| ff_hot | 3 | 0.2 | -8.8 14.9 -10.2 14.7 -10.2 | 16, 17 | 16 | 14.9 | 154 |
+| tt | 3 | 0.8 | 5.8 -19.4 5.8 -19.4 5.8 | 43, 44 | 44 | 19.4 | 214 |
+| ss_cold | 3 | 0.8 | -16.0 7.7 -16.0 7.7 -16.0 | 42, 43 | 42 | 16.0 | 225 |
+| ff_hot | 3 | 0.8 | -6.7 19.9 -6.7 19.9 -6.7 | 44, 45 | 44 | 19.9 | 231 |
 
-Every item of vrest and vrest_duty_high is met, at most 57.8 mV against 75 mV, in line with the 46, 48 and 37 mV of the behavioural model. At load 2 the loop settles into a three-count dither (11, 12, 13), because a residual within a millivolt of zero (-0.1 to 0.2 mV in cycles 7 and 11) is decided by the comparator's own offset rather than by its sign. One pulse there moves V_rest by about 50 mV, so the worst cycle lies one pulse from the balance.
+Every item of vrest and vrest_duty_high is met, at most 57.9 mV against 75 mV, in line with the 46, 48 and 37 mV of the behavioural model. The figures moved by at most 0.4 mV at loads 1 and 2 from those of the layout with 285 transistors (35.8 against 36.0 mV at tt, load 1; 57.9 against 57.8 mV at ff_hot, load 2). At load 3 they moved more, by up to 10.8 mV at tt and duty 0.8 (19.4 against 30.2 mV), because there one count of N2 moves V_rest by about 25 mV and the dither settled one count higher (43 and 44 against 42 to 44). At load 2 the loop settles into a three-count dither (11, 12, 13), because a residual within a millivolt of zero (-0.3 to 0.0 mV in cycle 11) is decided by the comparator's own offset rather than by its sign. One pulse there moves V_rest by about 50 mV, so the worst cycle lies one pulse from the balance.
 
-A probe of the middle of the duty range, `signoff sim signoff/crossings.toml calibration --corner ff_hot --at load=1,2 --at duty=0.6`, gave 31.1 mV at load 1 and 46.5 mV at load 2, with N2 ending at 26 in both.
+A probe of the middle of the duty range on the layout of 285 transistors, `signoff sim signoff/crossings.toml calibration --corner ff_hot --at load=1,2 --at duty=0.6`, gave 31.1 mV at load 1 and 46.5 mV at load 2, with N2 ending at 26 in both.
 
-Under the flipped-sign fault (tests/faults/calibration_sign.patch) the same run's faults check ran the nine items of vrest two at a time. Eight ended with N2 = 63 and vrest_mv from 599 mV (ss_cold, load 3) to 981 mV (ff_hot, load 2), each in 622 to 1014 s. The check then stopped at its 60 min time-out with ff_hot, load 3 still running, and failed as unfinished, so this run does not show signoff's own verdict on the fault. How the fault is run now is under Timing.
+Under the flipped-sign fault (tests/faults/calibration_sign.patch) the faults check of the same .ci/run ran the one item of the own row vrest_fault_point, tt and load 1. N2 ran 48, 56, 60, 62 and then 63 from cycle 5, vrest_mv was 887.8 mV, and the run took 263 s on the check's two jobs. The check caught the fault by spec:vrest_fault_point, which is the item of vrest at tt and load 1: the spec check ran that item once for both rows (one folder tt_load_1 among the twelve of its calibration runs), and the 40 offset samples at tt likewise once for offset and offset_fault_point (120 folders).
 
 ### Tests
 
