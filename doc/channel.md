@@ -55,7 +55,7 @@ The hysteresis is wide. A VDDL that sags to between 0.6 and 1 V after power-up d
 
 The layout scripts read the device list from the schematic, so a change of size or order in cells/sustim_leg.spice is followed by the layout. The devices of each voltage are placed in two rows in the order of the file. PMOS sit above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type (an n+ ring in n-well for PMOS, a p+ ring for NMOS). Every pin drops to the channel on its own metal2 column, and the nets run on metal3 tracks.
 
-The switches are placed 20 um to the right of the logic (design review R4). Each switch sits in a double ring, its own-type tap ring inside and an opposite-type collector ring outside at the other rail. The collector rings and their metal2 straps to the rails are 2 um wide, for 2 mA of injected current at our rule of 1 mA per um (design review T2). Both switches are rows of 24 um gates, five for the PMOS and four for the NMOS, which is about as tall as a tap ring on either side can reach (LU.2, LU.3). Each gate is one device of the extracted netlist, so the switches went from 24 devices a leg to 9 (rows of 12 gates of 10 and 8 um before). The rows are then only 4.5 and 3.8 um long, too narrow for 15 mA on metal2 and metal3. The electrode strap and both drain buses therefore run on to the right over the rings until the strap is 7.5 um wide, and the source strips to the rails are as wide. The NMOS collector ring rises to VDDH on its metal2 column right of the strap, from a metal1 jog off the bottom of its ring. The gate drivers and the shifters' inputs are single gates too (GNP 20 um, GPP and GPHIGHP 15 um, GNLOWN and the shifter inputs 10 um, GNN 9 um, GNDRIVEP 6 um).
+The switches are placed 20 um to the right of the logic (design review R4). Each switch sits in a double ring, its own-type tap ring inside and an opposite-type collector ring outside at the other rail. The collector rings and their metal2 straps to the rails are 2 um wide, for 2 mA of injected current at our rule of 1 mA per um (design review T2). Both switches are rows of 24 um gates, five for the PMOS and four for the NMOS, which is about as tall as a tap ring on either side can reach (LU.2, LU.3). Each gate is one device of the extracted netlist, so the switches went from 24 devices a leg to 9 (rows of 12 gates of 10 and 8 um before). The rows are then only 4.5 and 3.8 um long, too narrow for 15 mA on metal2 and metal3. The electrode strap and both drain buses therefore run on to the right over the rings until the strap is 7.5 um wide, and the source strips to the rails are as wide. The NMOS collector ring rises to VDDH on its metal2 column right of the strap, from a metal1 jog off the bottom of its ring. The gate drivers and the shifters' inputs are single gates too (GNP 20 um, GPP and GPHIGHP 15 um, GNLOWN and the shifter inputs 10 um, GNN 9 um, GNDRIVEP 6 um). GNP sits exactly at the criterion of rules/guard_ring.py and rules/spacing.py, which take a 5 V island with more than 20 um of gate as a switch, so `make check-guard` still finds exactly the four bridge switches of the channel. The margin is zero: a wider GNP would be taken for a switch and would need a collector ring and a test case of its own.
 
 The switches carry 8 mA, so switch_array draws their source buses on metal2 over the rings (doc/library.md), and each source bus runs on to its rail on metal2 and metal3.
 
@@ -163,25 +163,25 @@ No row limits these figures. The injected charge is collected by the double ring
 
 ## Crossings
 
-The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector brownout brownout_hold --corner NAME` on the extracted layouts. The table is from those runs on this layout (with the shifter bench added), except the two rows with the passives opposite to the transistors, which are the ss_cold and ff_hot figures of signoff run. Those two crossings gave exactly the locked corners' figures on the earlier layout (see below) and were not run again.
+The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector brownout brownout_hold --corner NAME` on the extracted layouts. The table is from those runs on the layout with the switches as rows of 24 um gates, made in this step with two crossings at a time on cores 2 to 7 (`-j 2`), all nine crossings included.
 
 | crossing | efficiency | dead time rise / fall | load charge at power-up | VDDH current after power-up | switch drive after power-up | leakage | detector release / renew | detector current, VDDL present |
 |---|---|---|---|---|---|---|---|---|
-| ss, 125 C, 4.5 V | 94.40% | 15.44 / 17.12 ns | 1.3e-7 nC | 0.011 uA | 1 uV | 10.5 nA | 1.00 / 0.47 V | 2.0 nA |
-| ff, 125 C, 4.5 V | 94.40% | 12.36 / 13.27 ns | 5.9e-8 nC | 0.057 uA | 3 uV | 48.1 nA | 0.91 / 0.41 V | 6.7 nA |
-| sf, -40 C, 5.0 V | 95.86% | 7.25 / 7.13 ns | 1.7e-8 nC | 0.177 uA | 4 uV | 0.20 nA | 1.01 / 0.53 V | 0.03 nA |
-| sf, 125 C, 5.0 V | 94.55% | 11.37 / 13.89 ns | 3.7e-8 nC | 0.128 uA | 4 uV | 121.8 nA | 0.87 / 0.36 V | 7.2 nA |
-| fs, -40 C, 5.0 V | 95.69% | 7.88 / 6.85 ns | 1.3e-6 nC | 0.001 uA | 2 uV | 0.20 nA | 1.26 / 0.81 V | 0.2 nA |
-| fs, 125 C, 5.0 V | 94.46% | 12.35 / 13.22 ns | 5.5e-8 nC | 0.017 uA | 2 uV | 5.9 nA | 1.12 / 0.62 V | 19.1 nA |
-| ff, -40 C, 5.5 V | 96.23% | 6.23 / 5.68 ns | 6.6e-8 nC | 0.018 uA | 2 uV | 0.99 nA | 1.12 / 0.70 V | 0.6 nA |
-| ss, -40 C, 4.5 V, passives low | 95.73% | 9.11 / 8.87 ns | 2.8e-7 nC | 0.002 uA | 4 uV | 0.07 nA | 1.15 / 0.56 V | 0.02 nA |
-| ff, 125 C, 5.5 V, passives high | 94.52% | 9.44 / 11.06 ns | 1.2e-7 nC | 0.087 uA | 3 uV | 70.7 nA | 0.99 / 0.49 V | 32.5 nA |
+| ss, 125 C, 4.5 V | 94.32% | 16.93 / 18.27 ns | 1.1e-7 nC | 0.010 uA | 1 uV | 8.1 nA | 1.00 / 0.47 V | 2.0 nA |
+| ff, 125 C, 4.5 V | 94.32% | 13.20 / 14.11 ns | 6.1e-8 nC | 0.046 uA | 2 uV | 34.0 nA | 0.91 / 0.41 V | 6.7 nA |
+| sf, -40 C, 5.0 V | 95.65% | 7.29 / 7.49 ns | 1.3e-8 nC | 0.121 uA | 3 uV | 0.08 nA | 1.01 / 0.53 V | 0.03 nA |
+| sf, 125 C, 5.0 V | 94.34% | 12.27 / 14.70 ns | 2.4e-8 nC | 0.109 uA | 4 uV | 90.2 nA | 0.87 / 0.36 V | 7.2 nA |
+| fs, -40 C, 5.0 V | 95.89% | 7.75 / 7.25 ns | 1.2e-6 nC | 0.0005 uA | 1 uV | 0.08 nA | 1.26 / 0.81 V | 0.2 nA |
+| fs, 125 C, 5.0 V | 94.45% | 13.56 / 13.90 ns | 2.8e-8 nC | 0.013 uA | 2 uV | 4.3 nA | 1.12 / 0.62 V | 19.1 nA |
+| ff, -40 C, 5.5 V | 95.82% | 5.70 / 6.02 ns | 3.5e-7 nC | 0.014 uA | 2 uV | 0.34 nA | 1.12 / 0.70 V | 0.6 nA |
+| ss, -40 C, 4.5 V, passives low | 95.59% | 10.74 / 9.44 ns | 1.2e-7 nC | 0.002 uA | 4 uV | 0.03 nA | 1.15 / 0.55 V | 0.02 nA |
+| ff, 125 C, 5.5 V, passives high | 94.57% | 10.16 / 11.65 ns | 7.5e-8 nC | 0.069 uA | 2 uV | 50.0 nA | 0.99 / 0.49 V | 32.5 nA |
 
-Every binding row and every own row is met at every crossing, except brownout_wrong_drive (VDDL brown-out). The least efficiency is 94.40% (ss and ff at 125 C and 4.5 V) against 80%. The dead times stay between 5.68 ns (ff, -40 C, 5.5 V, the new crossing) and 17.12 ns.
+Every binding row and every own row is met at every crossing, except brownout_wrong_drive (VDDL brown-out), which misses at every crossing but ff, 125 C at both supplies. The least efficiency is 94.32% (ss and ff at 125 C and 4.5 V) against 80%. The dead times stay between 5.70 ns (ff, -40 C, 5.5 V) and 18.27 ns (ss, 125 C, 4.5 V). On the layout of rows of 12 gates they were 5.68 and 17.12 ns, with the least efficiency 94.40%.
 
 Each sf and fs corner was also run at both ends of the supply range (`--at vdd=4.5 --at vddl=1.62` and `--at vdd=5.5 --at vddl=1.98`, in build/crossings/supply). On the layout with the detector's first sizes (the bridge is the same) the efficiency stayed between 93.93 and 96.02%, and the dead times between 6.36 ns (fs, -40 C, 5.5 V) and 15.45 ns. These supply runs were not repeated after the decode change. On the layout before it the detector's release came to 1.29 V at fs, -40 C, 5.5 V, 0.11 V inside its own row and 0.33 V below the lowest VDDL, and to 0.83 V at sf, 125 C, 4.5 V, 0.03 V inside its row.
 
-The leakage stretch row misses at four crossings, worst at sf, 125 C: 121.8 nA at 5.0 V and 150.9 nA at 5.5 V. In the kit's models sf makes the 5 V NMOS fast and shifts its threshold further than ff does, so the off low-side switch leaks about twice as much as at ff_hot. No locked corner covers this. It is the stretch row of design review R8, which stays missed in release 1.
+The leakage stretch row misses at three crossings, worst at sf, 125 C: 90.2 nA at 5.0 V (121.8 nA on the layout of rows of 12 gates, and 150.9 nA there at 5.5 V, which was not run again). In the kit's models sf makes the 5 V NMOS fast and shifts its threshold further than ff does, so the off low-side switch leaks about twice as much as at ff_hot. No locked corner covers this. It is the stretch row of design review R8, which stays missed in release 1.
 
 The two crossings with the passives opposite to the transistors give the same figures as ss_cold and ff_hot. The extracted channel holds only fixed wiring capacitance and no kit resistors or capacitors, so the res and cap corners have nothing to act on, in CI too.
 

@@ -56,36 +56,36 @@ The long form ran 300 samples at each corner with the same bench on the same lay
 | ss_cold | +1.02 | 3.13 | -2.11 | +4.15 |
 | ff_hot | +2.01 | 2.99 | -0.98 | +5.00 |
 
-At the crossings, 40 samples each (`--samples 40`, also in make characterise), the row was met everywhere. Its lowest end was -2.21 mV at ss, 125 C, 4.5 V and its highest +4.83 mV at fs, 125 C, with 3 sigma from 3.02 to 3.34 mV. The runs with the passives at the opposite extreme gave the locked corners' figures exactly, because the extraction holds no resistance and the comparator has no resistor.
+At the crossings, 40 samples each (`--samples 40`, also in make characterise, run in this step on the layout with 12 input fingers a side), the row was met everywhere. Its lowest end was -1.60 mV at sf, -40 C and its highest +4.83 mV at fs, 125 C, with 3 sigma from 2.91 to 3.00 mV. The runs with the passives at the opposite extreme gave the locked corners' figures exactly, because the extraction holds no resistance and the comparator has no resistor. With 16 fingers a side the ends were -2.21 and +4.83 mV.
 
 | crossing | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|
-| ss, 125 C, 4.5 V | -2.21 | +4.46 |
-| ff, 125 C, 4.5 V | -1.62 | +4.57 |
-| sf, -40 C | -1.92 | +4.19 |
-| sf, 125 C | -1.53 | +4.51 |
-| fs, -40 C | -1.95 | +4.46 |
-| fs, 125 C | -1.56 | +4.83 |
+| ss, 125 C, 4.5 V | -1.56 | +4.41 |
+| ff, 125 C, 4.5 V | -1.28 | +4.63 |
+| sf, -40 C | -1.60 | +4.29 |
+| sf, 125 C | -1.21 | +4.68 |
+| fs, -40 C | -1.34 | +4.49 |
+| fs, 125 C | -1.17 | +4.83 |
 
-The bench runs at a 10 ns tran step. At tt without mismatch it gave +1.709 mV at 10 ns and at 1 ns alike, in 3.8 s against 21.4 s.
+The bench runs at a 10 ns tran step. At tt without mismatch it gave +1.221 mV at 10 ns and +1.709 mV at 1 ns, one search step apart, in 3.4 s against 24 s (`signoff sim signoff/crossings.toml offset --corner tt --samples 0`, with and without `--at tstep=1n`, run in this step six at a time on cores 2 to 7). With 16 fingers a side both steps gave +1.709 mV.
 
-The search assumes that the decision changes once, and at the 10 ns step that does not hold at ss_cold. The fine sweep of benches/long/comparator.sp repeats the offset bench's search on its load 2, sequence and step, and then tries 51 differences 0.02 mV apart, from 0.5 mV below the search's figure to 0.5 mV above it. It counts the changes of decision (`signoff sim signoff/crossings.toml comparator --corner X` for 10 ns and the same with `--at tstep=1n` for 1 ns, both in make characterise). Its search gave the offset bench's own figure at each corner and step (`signoff sim signoff/crossings.toml offset --corner X --samples 0`, with and without `--at tstep=1n`).
+The search assumes that the decision changes once, and at the 10 ns step that does not hold at tt and ss_cold. The fine sweep of benches/long/comparator.sp repeats the offset bench's search on its load 2, sequence and step, and then tries 51 differences 0.02 mV apart, from 0.5 mV below the search's figure to 0.5 mV above it. It counts the changes of decision (`signoff sim signoff/crossings.toml comparator --corner X` for 10 ns and the same with `--at tstep=1n` for 1 ns, both in make characterise). Its search gave the offset bench's own figure at tt at both steps, the only corner at which the offset bench was run without mismatch in this step. The table is from those runs on the layout with 12 input fingers a side; "where" was read from the 51 levels at the end of each run.log.
 
 | corner | figure, 10 ns | changes, 10 ns | where, 10 ns | figure, 1 ns | changes, 1 ns | where, 1 ns |
 |---|---|---|---|---|---|---|
-| tt | +1.709 | 1 | 1.469 to 1.489 | +1.709 | 1 | 1.489 to 1.509 |
-| ss_cold | +0.732 | 3 | 0.872 to 0.892, 0 at 1.152 | +1.221 | 1 | 1.061 to 1.081 |
-| ff_hot | +2.197 | 1 | 2.037 to 2.057 | +2.197 | 1 | 2.177 to 2.197 |
+| tt | +1.221 | 3 | 1.241 to 1.261, 0 from 1.481 to 1.621 | +1.709 | 1 | 1.489 to 1.509 |
+| ss_cold | +1.221 | 3 | 1.001 to 1.021, 0 at 1.141 | +1.221 | 1 | 1.061 to 1.081 |
+| ff_hot | +2.197 | 1 | 2.097 to 2.117 | +2.197 | 1 | 2.197 to 2.217 |
 
 These are in mV, without mismatch. "Where" gives the two points between which the decision turned from 0 to 1, and the point that said 0 among points that said 1.
 
-We list this as a miss of the offset bench at its 10 ns step. At ss_cold the decision turns at about 0.88 mV and again at 1.152 mV alone, while at 1 ns it turns once at about 1.07 mV, so the 10 ns figure is one search step (0.49 mV) below the 1 ns figure. At tt and ff_hot the 10 ns step moves the change down by 0.02 and 0.14 mV and leaves the figure as it is. A count of 1 does not rule out a band narrower than the sweep's step. At tt the offset bench's circuit gave 0 at 1.56 mV among 1 at 1.48 to 1.62 mV in 0.02 mV steps, between the fine sweep's points at 1.549 and 1.569 mV (a design probe with the search replaced by those trials, signoff sim at tt, not kept). An error of one search step is small against the 5 mV or more that the row's figures leave to its limit, so the latch and the offset bench are left as they are.
+We list this as a miss of the offset bench at its 10 ns step. At tt the decision turns at about 1.25 mV, turns back to 0 from 1.48 to 1.62 mV and turns to 1 again, while at 1 ns it turns once at about 1.50 mV, so the 10 ns figure is one search step (0.49 mV) below the 1 ns figure. At ss_cold the band is one point at 1.141 mV, and the figure is the same at both steps. At the crossings the 10 ns sweep counted 3 changes at ss, 125 C (0 from 1.449 to 1.509 mV), 7 at fs, -40 C (bands of 0 and 1 from 1.26 to 1.64 mV) and 5 at fs, 125 C (from 1.55 to 1.85 mV), and 1 at the other three. With 16 fingers a side it counted 3 at ss_cold only. A count of 1 does not rule out a band narrower than the sweep's step. The bands lie within 0.4 mV of the change, so the search's error stays within about one search step, small against the 4.9 mV or more that the row's figures leave to its limit, and the latch and the offset bench are left as they are (design review U3).
 
-The fine sweep took 32 to 35 s at 10 ns and 184 to 254 s at 1 ns in these runs, with two runs sharing the machine. tests/test_comparator_long.sh runs it on a stand-in that decides once, which must give 1, and on one with a band of 0 above its threshold, which must give 3.
+The fine sweep took 20 to 24 s at 10 ns and 181 to 191 s at 1 ns in these runs, with six runs sharing cores 2 to 7. tests/test_comparator_long.sh runs it on a stand-in that decides once, which must give 1, and on one with a band of 0 above its threshold, which must give 3.
 
 The mean is +1.0 to +2.0 mV, while the same bench on the schematic without mismatch gave -0.73 mV at each corner in the design probes. The difference comes with the extracted wiring, and it has not been traced to one capacitance.
 
-Each run of the bench is one mismatch sample and takes about 4 s in signoff run, with the corners' runs sharing this machine's eight cores. The row's 120 runs and the same again under the planted fault took signoff run from 45 s to about 240 s (make test in the working tree with the first tail mirror of 1:1).
+Each run of the bench is one mismatch sample and takes about 4 s in signoff run, with the corners' runs sharing this machine's eight cores. The row's 120 runs and the same again under the planted fault took signoff run from 45 s to about 240 s (make test in the working tree with the first tail mirror of 1:1). Since then the fault runs only the 40 samples at tt of the own row offset_fault_point.
 
 ## Faults
 
@@ -109,16 +109,16 @@ INP and INN are labelled on metal3 at the top edge, the logic ports on metal3 at
 
 | corner | enabled, before the strobe (uA) | preamplifier gain | disabled (nA) | decision changes over plus and minus 1 V |
 |---|---|---|---|---|
-| tt | 17.0 | 99.7 | 0.49 | 1 |
-| ss_cold | 15.6 | 104.3 | 0.34 | 1 |
-| ff_hot | 19.4 | 91.4 | 19.7 | 1 |
-| ss, 125 C, 4.5 V | 10.1 | 95.2 | 3.2 | 1 |
-| ff, 125 C, 4.5 V | 12.4 | 92.0 | 13.7 | 1 |
-| sf, -40 C | 21.4 | 108.3 | 0.38 | 1 |
-| sf, 125 C | 13.6 | 97.5 | 32.5 | 1 |
-| fs, -40 C | 22.6 | 101.3 | 0.39 | 1 |
-| fs, 125 C | 14.7 | 88.4 | 2.1 | 1 |
+| tt | 17.0 | 99.7 | 0.38 | 1 |
+| ss_cold | 15.4 | 104.3 | 0.26 | 1 |
+| ff_hot | 19.4 | 91.4 | 15.1 | 1 |
+| ss, 125 C, 4.5 V | 9.9 | 95.3 | 2.8 | 1 |
+| ff, 125 C, 4.5 V | 12.4 | 92.0 | 10.7 | 1 |
+| sf, -40 C | 20.9 | 108.3 | 0.30 | 1 |
+| sf, 125 C | 13.5 | 97.6 | 26.2 | 1 |
+| fs, -40 C | 23.6 | 101.3 | 0.30 | 1 |
+| fs, 125 C | 14.6 | 88.4 | 1.8 | 1 |
 
-These come from benches/long/comparator.sp on the extracted layout with ideal inputs, `signoff sim signoff/crossings.toml comparator --corner X`, which make characterise runs. The enabled current is taken from VDDH 10 ns before the strobe, and half of it is the tail's (5.0 to 11.3 uA), and the disabled current from VDDH and VDDL together with CMP_EN and CMP_STROBE low. The binary search of the offset bench assumes exactly one change of decision over its range, from 0 below the threshold to 1 above it, and the sweep found that at every corner. Its points include every trial of the search's first three halvings. They are too far apart to see a change near the threshold, which the fine sweep under Offset counts.
+These come from benches/long/comparator.sp on the extracted layout with ideal inputs, `signoff sim signoff/crossings.toml comparator --corner X`, which make characterise runs, here on the layout with 12 input fingers a side and single-gate shifter inputs. The enabled current is taken from VDDH 10 ns before the strobe, and half of it is the tail's (5.0 to 11.3 uA, measured with 16 input fingers a side and not again), and the disabled current from VDDH and VDDL together with CMP_EN and CMP_STROBE low. The binary search of the offset bench assumes exactly one change of decision over its range, from 0 below the threshold to 1 above it, and the sweep found that at every corner. Its points include every trial of the search's first three halvings. They are too far apart to see a change near the threshold, which the fine sweep under Offset counts.
 
-The disabled current is over the 10 nA that the architecture's idle table gives the comparator at ff_hot (19.7 nA) and at sf, 125 C (32.5 nA). The two shifters' input NMOS, 10 um each, stand off VDDH while disabled. On the schematic at ff_hot, making them ten times narrower took the disabled VDDH current from 18.0 to 7.5 nA (a design probe with plain ngspice, not kept). They are the legs' size, which the own shifter rows hold at -40 C, 5.5 V and 1.62 V, and were not made narrower without such a row for the comparator. The idle row itself allows 1 uA for the whole stimulator.
+The disabled current is over the 10 nA that the architecture's idle table gives the comparator at ff_hot (15.1 nA), at ff, 125 C, 4.5 V (10.7 nA) and at sf, 125 C (26.2 nA); with the shifter inputs as two 5 um fingers it was 19.7, 13.7 and 32.5 nA. The two shifters' input NMOS, 10 um each, stand off VDDH while disabled. On the schematic at ff_hot, making them ten times narrower took the disabled VDDH current from 18.0 to 7.5 nA (a design probe with plain ngspice, not kept). They are the legs' size, which the own shifter rows hold at -40 C, 5.5 V and 1.62 V, and were not made narrower without such a row for the comparator. The idle row itself allows 1 uA for the whole stimulator.

@@ -36,7 +36,7 @@ In the idle state both legs are low (EN = 1, POL = 0, both electrodes held at VS
 | ss_cold | 0.0005 | 0.0005 | met |
 | ff_hot | 0.119 | 0.116 | met |
 
-The figures are from the spec check of the eight-core .ci/run under Timing, on the extracted stimulator (idle_ua and vddh_ua of each corner's run.log). The ff_hot figure is below the 0.2 uA that the idle table of the architecture expected, and VDDH carries almost all of it. Over the crossings (`signoff sim signoff/crossings.toml idle stimulator_powerup --corner X`) the highest is 0.171 uA at sf, 125 C. tests/test_idle.sh checks the bench on a stand-in with a known resistor on each supply and input (14 cases, including each supply just inside and just past 1 uA, a flipped VDDL term and a bench that leaves the inputs out).
+The figures are from the spec check of the eight-core .ci/run under Timing, on the extracted stimulator (idle_ua and vddh_ua of each corner's run.log). The ff_hot figure is below the 0.2 uA that the idle table of the architecture expected, and VDDH carries almost all of it. Over the crossings (`signoff sim signoff/crossings.toml idle stimulator_powerup --corner X`, run in this step on this layout) the highest is 0.146 uA at sf, 125 C (0.171 uA on the layout of 285 transistors). tests/test_idle.sh checks the bench on a stand-in with a known resistor on each supply and input (14 cases, including each supply just inside and just past 1 uA, a flipped VDDL term and a bench that leaves the inputs out).
 
 ## Power-up
 
@@ -48,7 +48,7 @@ benches/stimulator_powerup.sp is the channel's power-up bench on the whole stimu
 | ss_cold | 4.4e-5 | 0.0019 | 3.9 uV |
 | ff_hot | 4.0e-5 | 0.082 | 2.1 uV |
 
-The figures are from the spec check of the eight-core .ci/run under Timing, on the extracted stimulator. Over the crossings the highest supply current is 0.177 uA at sf, -40 C.
+The figures are from the spec check of the eight-core .ci/run under Timing, on the extracted stimulator. Over the crossings, in the same runs, the highest supply current is 0.133 uA at sf, 125 C and the largest load charge 4.7e-5 nC (0.177 uA at sf, -40 C on the layout of 285 transistors).
 
 The opposite order was probed once: VDDL at the corner's level first, then the same VDDH ramp, with both EN inputs at 0 (electrodes floating) or at VDDL (both legs low). At tt, ss_cold and ff_hot the load took at most 4.4e-5 nC and VDDH drew at most 0.137 uA at the end of the run. The probe was a copy of the bench run with signoff sim on the extracted stimulator, and it is not kept.
 
