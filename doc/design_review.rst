@@ -88,7 +88,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The time budget left out the flipped-sign fault. Under that fault N2 runs to 63 within five cycles, so each fault run is about 6 minutes, and the fault runs all nine items of the calibration row. The budget came to 126 to 150 minutes on one core, over 60 minutes on two cores.
      - high
      - The budget was recomputed (151 minutes on one core, about 30 on this 8-core machine, about 80 on two cores as an open risk). Simulator settings that move the figures are not used. Fewer extracted devices and slower input edges are the levers. One calibration run at N2 = 63 and one CI run held to two cores are timed before the calibration bench is frozen.
-     - benches/long/cycles.sp, 12 cycles with N2 driven to 63 as under the fault: 24.4 to 31.0 min on one core at ss_cold and load 3 at the 100 ns step, and 54.2 min with ngspice's trtol of 1; benches/calibration.sp at a 1 us step, 5 ns controller edges and reltol 2e-3, which halve the Newton iterations and move V_rest by at most 0.58 mV (Stimulator note, Calibration, Settings); one calibration run at ss_cold and load 3 in 412.7 s on one core; signoff's faults check runs each fault on two cores, so the fault's nine runs did not end within its 60 min time-out, and the fault runs with --release and patience = 2, listed in signoff/pending as release:fault:calibration_sign with the stand-in of tests/test_calibration.sh in CI; the whole .ci/run in 45.9 min on this machine, just over the 45 min at which the budget is to be reopened, and in 80.9 min held to two cores (Stimulator note, Timing); .ci/run prints the wall time of signoff run
+     - benches/long/cycles.sp, 12 cycles with N2 driven to 63 as under the fault: 24.4 to 31.0 min on one core at ss_cold and load 3 at the 100 ns step, and 54.2 min with ngspice's trtol of 1 (layout of 285 transistors); benches/calibration.sp at a 1 us step, 5 ns controller edges and reltol 2e-3, which halve the Newton iterations and move V_rest by at most 1.44 mV on the layout of 195 transistors (Stimulator note, Calibration, Settings); the flipped-sign fault runs in every .ci/run against the own row vrest_fault_point, one item at tt and load 1, caught in 257 to 263 s, with no --release and no patience; one calibration run at ss_cold and load 3 in 124.05 s on one core against 192.05 s for the layout of 285 transistors, and .ci/run on a clean clone in 14.1 min on eight cores and 31.3 min held to two cores, scaled to the slow machine 30.4 and 67.3 min, the two-core figure listed in signoff/pending as budget:ci_two_cores (Stimulator note, Timing); .ci/run prints the wall time of signoff run
    * - T2
      - At load 3 and phase-1 duty 0.6 to 0.8, Cdl discharges through both low-side switches in every off-time, so E1 sits below VSS for whole off-times. With the 48 um NMOS a bare bridge at ff, 125 C put E1 at -0.55 V, with 1.2 mA through the drain junction and 31 nC per cycle.
      - medium
@@ -118,7 +118,7 @@ The last column names the test or run that covers a finding, or the later step o
      - The reopened budget still missed 60 minutes on two cores of the slow machine. From the recorded runs the calibration items alone were 2,650 to 2,900 s of the two-core spec check, and with about 180 devices and the flipped-sign fault's one item the two-core run came to 72 to 84 min there, while a faster machine would pass a 60 min bar with no change.
      - high
      - The machine's speed is recorded as one calibration run alone on one core, and both .ci/run times are scaled to the slow machine by it. The mismatch fault moves to the own row offset_fault_point at tt, 40 samples in place of 120. A scaled two-core figure over 60 min is listed as budget:ci_two_cores with the next lever.
-     - V2_COVER
+     - the four timing figures in the Stimulator note, Timing, from one session: the speed figure 192.05 s (412.7 s on the slow machine, a ratio of 2.149), 124.05 s on the layout of 195 transistors, .ci/run scaled to 30.4 min on eight cores and 67.3 min on two; own row offset_fault_point, which the faults check runs for input_pair_mismatch; budget:ci_two_cores in signoff/pending with the cost of each part and the next lever
    * - V3
      - The device target did not follow from the listed changes. Counted from the schematics, wider stripes everywhere give about 205 devices (219 if the switches keep 8 stripes for the electrode strap), so the saving is 17 to 20%, not 27%.
      - medium

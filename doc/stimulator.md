@@ -225,24 +225,41 @@ The suite gives 22 passed, 0 failed in 54 s.
 
 ## Timing
 
+The four figures of the architecture's Time budget were taken on one machine in one session, on 2026-12-24: eight cores (AMD EPYC, one thread each). The slow machine is the one that made 0fdf24f, on which the whole .ci/run took 45.9 min.
+
 ### One run
 
-One calibration run at ss_cold, load 3 (12 cycles, 682 active periods) took 412.7 s (run_seconds) alone on core 7, while five other simulations shared cores 2 to 6 (`taskset -c 7 signoff sim -j 1 signoff/crossings.toml calibration --corner ss_cold --at load=3`). In the whole run of the Calibration section, with eight runs side by side, the duty-0.2 runs took 581 to 706 s and the duty-0.8 runs 923 to 971 s. Eight simulations at once ran each about 1.5 times slower than one alone, so the eight cores give about five times the speed of one.
+One calibration run at ss_cold, load 3 (12 cycles, 682 active periods), alone on core 7 with the rest of the machine idle, one after the other (`taskset -c 7 signoff sim -j 1 signoff/crossings.toml calibration --corner ss_cold --at load=3`):
 
-Before the calibration bench, benches/long/cycles.sp timed the longest form, 12 cycles with the controller's decision held at 1 as under the flipped-sign fault: N2 takes the values 32, 48, 56, 60, 62 and then 63, which is 1191 active periods and about 6.2 ms of simulated time. At the 100 ns step and default reltol it took 24.4 to 31.0 min on one core at ss_cold and load 3 (1.23 to 1.56 s per active period) with trtol kept at 7, and 54.2 min with the trtol of 1 that ngspice sets whenever XSPICE devices are present. Every deck with the controller therefore sets `xtrtol=7`. With the calibration bench's settings, the fault's runs took 622 to 938 s each on two cores of the faults check.
+| layout | commit | transistors | run_seconds | seconds per active period | N2, cycles 1 to 12 |
+|---|---|---|---|---|---|
+| rows of unit fingers | 307ad04 | 285 | 192.05 | 0.282 | 16 8 12 14 15 16 15 16 15 16 15 16 |
+| fewer gate stripes | 3867822 | 195 | 124.05 | 0.182 | the same |
 
-The stimulator costs more per time point than the channel in proportion to its transistors. On one cycle at tt and load 1, with four runs side by side, the extracted channel alone took 56 s and the channel with the extracted comparator 92 s, for the same 55.1k to 55.4k Newton iterations, with 187 and 285 transistors. Fewer, wider fingers were tried and dropped: the bridge switches need 8 or more fingers for the electrode strap's width at 15 mA and at most about 25 um per finger for the latch-up rule LU.3, and a 50 um finger in the input pair failed LU.3 and LVS. The saving left was about 8%.
+The layout with fewer gate stripes runs the same run 35% faster, for 32% fewer transistors; the review expected about 20%. Run side by side on cores 6 and 7 just before, the two took 212.74 and 143.56 s, a ratio of 0.675 against 0.646. V_rest moved by about 1 mV between the layouts (14.865 against 15.927 mV).
+
+The old layout's 192.05 s is this machine's speed figure. The slow machine took 412.7 s for the same run on the same layout, so this machine is 2.149 times as fast, and the whole runs below are scaled by that ratio. An earlier session on another machine of the same kind took 122.2 s for the old layout's run, so machines of one kind differ by more than 1.5 times, and a CI time means little without the speed figure of its session.
+
+On the layout of 285 transistors, benches/long/cycles.sp timed the longest form, 12 cycles with the controller's decision held at 1 as under the flipped-sign fault: N2 takes the values 32, 48, 56, 60, 62 and then 63, which is 1191 active periods and about 6.2 ms of simulated time. At the 100 ns step and default reltol it took 24.4 to 31.0 min on one core at ss_cold and load 3 (1.23 to 1.56 s per active period) with trtol kept at 7, and 54.2 min with the trtol of 1 that ngspice sets whenever XSPICE devices are present. Every deck with the controller therefore sets `xtrtol=7`.
 
 ### Fault runs in CI
 
-On this eight-core machine, with three faults, signoff's faults check ran each fault with `-j 2` (its run.log.cmd). The flipped-sign fault runs the nine items of vrest, each of about 1191 active periods, so in the whole run above they ran two at a time from 08:08, over the 60 min of CI on their own. Eight of the nine had ended after 60 min, when the check's time-out stopped the fault. The fault is therefore marked `release = true` and runs with `signoff run --release`, and sustim.toml sets `patience = 2`, which doubles every time-out so that the nine runs can end. No --release run was made in this step. signoff/pending lists the fault as release:fault:calibration_sign with a reason starting 'tool:', and in CI the flipped stand-in of tests/test_calibration.sh stands in for it.
+All three faults of the specification run in every .ci/run, in signoff's faults check, each with `-j 2` (its run.log.cmd), and no fault needs `--release` or `patience`. The flipped-sign fault runs only the own row vrest_fault_point, which is the item of vrest at tt and load 1: N2 reaches 63 in cycle 5, and the one run took 263 s in the eight-core run and 257 s in the two-core run. The mismatch fault runs only offset_fault_point, the row offset's 40 samples at tt. The guard-ring fault runs `make layouts` and `make check-guard`. The faults check took 280 s and 306 s. In the spec check the shared items ran once: one calibration folder tt_load_1 among twelve, and 40 offset samples at tt among 120.
 
 ### Whole CI runs
 
-| run | commit | make test | signoff run | spec check | faults check |
-|---|---|---|---|---|---|
-| .ci/run on this machine (eight cores) | 0fdf24f | 2754 s (45.9 min) | 2585 s | 2037 s | 546 s |
-| .ci/run held to two cores (`taskset -c 0,1`) | e8893dd | 4855 s (80.9 min) | 4626 s | 3799 s | 827 s |
+| run | commit | machine | make test | signoff run | spec check | faults check | scaled to the slow machine |
+|---|---|---|---|---|---|---|---|
+| .ci/run, eight cores | 3867822 | this one | 848 s (14.1 min) | 764 s | 484 s | 280 s | 1822 s (30.4 min) |
+| .ci/run held to two cores (`taskset -c 0,1`) | 3867822 | this one | 1879 s (31.3 min) | 1710 s | 1404 s | 306 s | 4038 s (67.3 min) |
+| .ci/run, eight cores | 0fdf24f | the slow one | 2754 s (45.9 min) | 2585 s | 2037 s | 546 s | |
+| .ci/run held to two cores | e8893dd | the slow one | 4855 s (80.9 min) | 4626 s | 3799 s | 827 s | |
 
-Both ran on clean clones with an empty HOME and passed, ending SIGNOFF OPEN with 818 own tests passed. The two commits differ only in notes, the pending reason and `patience = 2`, which changes no run that ends in time. The eight-core run is just over the 45 minutes at which the Time budget of the architecture is to be reopened, and the two-core run is over the 60 minutes of CI, as that budget foresaw for two cores. In the eight-core run the calibration runs set the 34 min of spec: eight of the vrest items ran side by side in 11 to 13 min (669 to 802 s each), the ninth from the 11th to the 21st minute, and the three vrest_duty_high items from the 18th to the 33rd minute (854 to 926 s). In the two-core run, cores 0 and 1 were its own, while cores 2 to 7 ran other simulations of ours for its first 40 min (the end of the earlier whole run, the step comparison, the timed run above and the duty-0.6 probe).
+Both runs of this session were made on clean clones with an empty HOME (`CI=true HOME=$(mktemp -d) bash .ci/run`), and both passed, ending SIGNOFF OPEN with 833 own tests passed and the faults check catching all three faults. The eight-core run had the machine to itself. In the two-core run cores 0 and 1 were its own, while cores 2 to 7 ran the long forms of this step (niced) for its whole length, which may have slowed it through the shared cache and memory.
 
+The eight-core run scales to 30.4 min, within the 45 min of the Time budget. The two-core run scales to 67.3 min, over the 60 minutes of CI, and signoff/pending lists it as budget:ci_two_cores. Scaled by the side-by-side pair of speed runs instead (412.7 / 212.74), it comes to 60.8 min, still over. Of the two-core run, scaled:
+- the spec check, 3017 s, of which the twelve calibration runs are about 2005 s (1866 s of run_seconds on two cores, 126 to 207 s each) and the 120 offset samples about 460 s;
+- the faults check, 658 s, most of it the flipped-sign run;
+- the build, the own tests and check-guard, 363 s, and drc, lvs and pex, about 95 s.
+
+The next lever is the comparator: 44 of its 80 extracted devices are unit fingers and dummies of the input pair and the two mirrors, kept for the tap ring's reach (LU.3) and for matching. At the slope of the two speed runs above (0.182 against 0.282 s per active period for 195 against 285 transistors), merging down to the review's count of 174 devices (every multi-unit device as one) would take 11 to 13% off a calibration run. Applied to the calibration and fault runs, that brings the scaled two-core run to about 62 min, so it alone does not bring it under 60 min. After that comes the calibration bench's cost per active period at the same netlist.
