@@ -203,43 +203,43 @@ tests/test_brownout.sh checks both measures on ideal stand-ins: each judged swit
 
 ### Where the shifters stop following
 
-The shifter bench searches, on the extracted leg with HOLD low, for the lowest VDDL at which each shifter has crossed to within a tenth of VDDH of its new rail 50 ns after each POL edge, and again with 1 us allowed. VDDL comes down from its corner level before each trial. The high and low sides agree within 11 mV, and the table gives the higher. "Before" is the leg with every decode device at L = 0.5 um and shifter loads of 0.42/1 um, "after" is this leg. The detector's thresholds are those of the detector bench (its transient ramp of VDDL, 2 mV/us down), and the detector was not changed.
+The shifter bench searches, on the extracted leg with HOLD low, for the lowest VDDL at which each shifter has crossed to within a tenth of VDDH of its new rail 50 ns after each POL edge, and again with 1 us allowed. VDDL comes down from its corner level before each trial. The high and low sides agree within 11 mV, and the table gives the higher. "Before" is the leg with every decode device at L = 0.5 um and shifter loads of 0.42/1 um, "after" the leg with the decode change and the switches as rows of 12 gates, and "single gates" this leg, with the shifter inputs as single 10 um gates. The detector's thresholds are those of the detector bench (its transient ramp of VDDL, 2 mV/us down), and the detector was not changed.
 
-| corner | 50 ns, before | 50 ns, after | 1 us, before | 1 us, after | detector release / renew |
-|---|---|---|---|---|---|
-| tt | 1.00 V | 0.85 V | 0.83 V | 0.79 V | 1.07 / 0.59 V |
-| ss_cold | 1.16 V | 1.02 V | 1.00 V | 0.95 V | 1.15 / 0.56 V |
-| ff_hot | 0.82 V | 0.67 V | 0.63 V | 0.59 V | 0.99 / 0.49 V |
-| ss, 125 C, 4.5 V | 0.87 V | 0.77 V | 0.75 V | 0.71 V | 1.00 / 0.47 V |
-| ff, 125 C, 4.5 V | 0.81 V | 0.67 V | 0.64 V | 0.59 V | 0.91 / 0.41 V |
-| sf, -40 C, 5.0 V | 1.19 V | 1.05 V | 1.03 V | 0.89 V | 1.01 / 0.53 V |
-| sf, 125 C, 5.0 V | 0.88 V | 0.70 V | 0.65 V | 0.54 V | 0.87 / 0.36 V |
-| fs, -40 C, 5.0 V | 1.10 V | 1.03 V | 1.04 V | 1.01 V | 1.26 / 0.81 V |
-| fs, 125 C, 5.0 V | 0.87 V | 0.82 V | 0.80 V | 0.76 V | 1.12 / 0.62 V |
-| ff, -40 C, 5.5 V | 1.12 V | 0.96 V | 0.96 V | 0.84 V | 1.12 / 0.70 V |
+| corner | 50 ns, before | 50 ns, after | 50 ns, single gates | 1 us, before | 1 us, after | 1 us, single gates | detector release / renew |
+|---|---|---|---|---|---|---|---|
+| tt | 1.00 V | 0.85 V | 0.86 V | 0.83 V | 0.79 V | 0.79 V | 1.07 / 0.59 V |
+| ss_cold | 1.16 V | 1.02 V | 1.04 V | 1.00 V | 0.95 V | 0.96 V | 1.15 / 0.56 V |
+| ff_hot | 0.82 V | 0.67 V | 0.68 V | 0.63 V | 0.59 V | 0.59 V | 0.99 / 0.49 V |
+| ss, 125 C, 4.5 V | 0.87 V | 0.77 V | 0.78 V | 0.75 V | 0.71 V | 0.71 V | 1.00 / 0.47 V |
+| ff, 125 C, 4.5 V | 0.81 V | 0.67 V | 0.68 V | 0.64 V | 0.59 V | 0.60 V | 0.91 / 0.41 V |
+| sf, -40 C, 5.0 V | 1.19 V | 1.05 V | 1.07 V | 1.03 V | 0.89 V | 0.91 V | 1.01 / 0.53 V |
+| sf, 125 C, 5.0 V | 0.88 V | 0.70 V | 0.71 V | 0.65 V | 0.54 V | 0.55 V | 0.87 / 0.36 V |
+| fs, -40 C, 5.0 V | 1.10 V | 1.03 V | 1.03 V | 1.04 V | 1.01 V | 1.01 V | 1.26 / 0.81 V |
+| fs, 125 C, 5.0 V | 0.87 V | 0.82 V | 0.82 V | 0.80 V | 0.76 V | 0.76 V | 1.12 / 0.62 V |
+| ff, -40 C, 5.5 V | 1.12 V | 0.96 V | 0.98 V | 0.96 V | 0.84 V | 0.85 V | 1.12 / 0.70 V |
 
-The figures are from `signoff sim signoff/crossings.toml shifter detector --corner X`, and the same with `--at allowed=1e-6`, on the layout of commit 649b2b1 (before) and on this layout (after). At ss, -40 C and 5.5 V the leg before the change needed 1.16 V, as at 4.5 V.
+The figures are from `signoff sim signoff/crossings.toml shifter detector --corner X`, and the same with `--at allowed=1e-6`, on the layout of commit 649b2b1 (before), on the layout of the decode change (after), and for single gates with `signoff sim signoff/crossings.toml shifter --corner X` and `--at allowed=1e-6` in this step, on cores 2 to 7 beside other runs. The single gates raised the 50 ns level by 0 to 0.02 V and left the 1 us level within 0.02 V. At ss, -40 C and 5.5 V the leg before the change needed 1.16 V, as at 4.5 V.
 
 The 50 ns level is not set by the shifters' own fight. On the schematic, loads of 4 um instead of 1 um moved it by less than 10 mV and inputs twice as wide raised it by 20 to 40 mV, because the decode then drives more gate. Tracing the stages at sf, -40 C and VDDL = 1.10 V, with decode PMOS three times as wide at 0.5 um, put 20 ns into HS rising and 56 ns into LSB rising, both pulled up by 1.8 V PMOS with VDDL on their gates. The kit's pfet_01v8 has a threshold of 1.05 to 1.09 V at ss and sf, -40 C at L = 0.5 um (100 nA per square), 0.97 to 1.02 V at 0.25 um, and 0.87 to 0.90 V at 0.15 um. At 0.15 um it leaks 210 nA/um at ff, 125 C and 1.98 V, against 0.08 nA/um or less at 0.25 um. The decode PMOS are therefore 0.25 um long and 2 to 3 times as wide, the decode NMOS twice as wide, and the shifter loads 2 um long. At fs, -40 C the 5 V NMOS inputs (threshold 0.94 V) set the level, and the longer loads took 30 mV off it. These were design probes on the schematic with plain ngspice and the kit's combined models, and are not kept. Each 0.25 um PMOS is one gate, whose gate strap device_rows runs on in metal1 so that its gate column and drain column fit beside each other.
 
 ### Brown-out figures
 
-Sag levels at which brownout_wrong_drive is missed, with the largest drive among them, before and after the decode change:
+Sag levels at which brownout_wrong_drive is missed, with the largest drive among them, before and after the decode change, and on this leg with single gates (the locked corners from the spec check of the eight-core .ci/run in the Stimulator note, Timing, the crossings from the crossing runs of this step above). The single gates added the 0.7 V sag at fs, -40 C to the misses; everywhere else the missed levels are those after the decode change:
 
-| corner | before | after |
-|---|---|---|
-| tt | 0.7 and 0.4 V (5.0 V) | 0.7 and 0.4 V (5.0 V) |
-| ss_cold | 1.0, 0.7 and 0.4 V (4.5 V) | 1.0, 0.7 and 0.4 V (4.5 V) |
-| ff_hot | 0.7 V (5.5 V) | none (3.3 mV at most) |
-| ss, 125 C, 4.5 V | 0.7 and 0.4 V (4.5 V) | 0.7 V (4.5 V) |
-| ff, 125 C, 4.5 V | 0.7 and 0.4 V (4.5 V) | none (1.1 mV at most) |
-| sf, -40 C, 5.0 V | 1.0, 0.7 and 0.4 V (5.0 V) | 1.0, 0.7 and 0.4 V (5.0 V) |
-| sf, 125 C, 5.0 V | 0.7 and 0.4 V (5.0 V) | 0.4 V (5.0 V) |
-| fs, -40 C, 5.0 V | 1.0, 0.7 and 0.4 V (5.0 V) | 1.0 and 0.4 V (5.0 V) |
-| fs, 125 C, 5.0 V | 0.7 and 0.4 V (5.0 V) | 0.7 V (5.0 V) |
-| ff, -40 C, 5.5 V | 1.0, 0.7 and 0.4 V (5.5 V) | 0.7 and 0.4 V (5.5 V) |
+| corner | before | after | single gates |
+|---|---|---|---|
+| tt | 0.7 and 0.4 V (5.0 V) | 0.7 and 0.4 V (5.0 V) | 0.7 and 0.4 V (5.0 V) |
+| ss_cold | 1.0, 0.7 and 0.4 V (4.5 V) | 1.0, 0.7 and 0.4 V (4.5 V) | 1.0, 0.7 and 0.4 V (4.5 V) |
+| ff_hot | 0.7 V (5.5 V) | none (3.3 mV at most) | none (2.3 mV at most) |
+| ss, 125 C, 4.5 V | 0.7 and 0.4 V (4.5 V) | 0.7 V (4.5 V) | 0.7 V (4.5 V) |
+| ff, 125 C, 4.5 V | 0.7 and 0.4 V (4.5 V) | none (1.1 mV at most) | none (5.9 mV at most) |
+| sf, -40 C, 5.0 V | 1.0, 0.7 and 0.4 V (5.0 V) | 1.0, 0.7 and 0.4 V (5.0 V) | 1.0, 0.7 and 0.4 V (5.0 V) |
+| sf, 125 C, 5.0 V | 0.7 and 0.4 V (5.0 V) | 0.4 V (5.0 V) | 0.4 V (5.0 V) |
+| fs, -40 C, 5.0 V | 1.0, 0.7 and 0.4 V (5.0 V) | 1.0 and 0.4 V (5.0 V) | 1.0, 0.7 and 0.4 V (5.0 V) |
+| fs, 125 C, 5.0 V | 0.7 and 0.4 V (5.0 V) | 0.7 V (5.0 V) | 0.7 V (5.0 V) |
+| ff, -40 C, 5.5 V | 1.0, 0.7 and 0.4 V (5.5 V) | 0.7 and 0.4 V (5.5 V) | 0.7 and 0.4 V (5.5 V) |
 
-Every sag of 1.2 and 1.4 V is met at every corner, with less than 1 mV of drive. The locked corners after the change are from `signoff run signoff/sustim.toml`, and every other figure from `signoff sim signoff/crossings.toml brownout brownout_hold --corner X` on the layout in question. In all, 15 of the 50 points miss after the change, against 23 before.
+Every sag of 1.2 and 1.4 V is met at every corner, with less than 1 mV of drive. The locked corners after the change are from `signoff run signoff/sustim.toml`, and every other figure from `signoff sim signoff/crossings.toml brownout brownout_hold --corner X` on the layout in question. In all, 15 of the 50 points miss after the change, against 23 before, and 16 with single gates.
 
 A miss below the 50 ns level and above the detector's renew is a switch left in its old state. At ss_cold with a 0.7 V sag the load took 106 nC in the 75 us window before the change, against 41 nC without a sag, so a switch stayed on beyond its on-times. After the change it takes 15 nC, so the pulses stop, and the row still counts the switch that is left on. At 1.0 V (ss_cold, sf and fs at -40 C) the shifters still follow, but later than 50 ns.
 
