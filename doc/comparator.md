@@ -48,13 +48,13 @@ benches/offset.sp measures the threshold in the circuit. E0 is driven through th
 
 These are the 40 fixed-seed samples of each corner in the spec check of the eight-core .ci/run in the Stimulator note (Timing), on the extracted layout with 12 input fingers a side, in mV. With 16 fingers a side they were -1.53 to +4.51, -2.18 to +4.21 and -0.95 to +5.00 mV. The own row offset_fault_point is the tt item of this row, run once for both. The limit is plus and minus 10 mV on mean minus and plus 3 sigma. The budget of the architecture's Comparator section was 3.4 mV at 3 sigma.
 
-The long form ran 300 samples at each corner with the same bench on the same layout (`signoff sim signoff/crossings.toml offset --corner X --samples 300`, in make characterise). Its 3 sigma is within 2% of the 40-sample figures, well inside the 11% standard error of a sigma from 40 samples, and its mean within 0.02 mV.
+The long form ran 300 samples at each corner with the same bench on the same layout (`signoff sim signoff/crossings.toml offset --corner X --samples 300`, in make characterise, run in this step on the layout with 12 input fingers a side). Its 3 sigma is within 2.3% of the 40-sample figures, well inside the 11% standard error of a sigma from 40 samples, and its mean within 0.13 mV, inside the 0.16 mV standard error of a mean from 40 samples.
 
 | corner | mean, 300 samples | 3 sigma, 300 samples | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| tt | +1.49 | 3.06 | -1.57 | +4.56 |
-| ss_cold | +1.02 | 3.13 | -2.11 | +4.15 |
-| ff_hot | +2.01 | 2.99 | -0.98 | +5.00 |
+| tt | +1.44 | 3.02 | -1.58 | +4.46 |
+| ss_cold | +1.03 | 3.00 | -1.98 | +4.03 |
+| ff_hot | +2.10 | 2.94 | -0.84 | +5.04 |
 
 At the crossings, 40 samples each (`--samples 40`, also in make characterise, run in this step on the layout with 12 input fingers a side), the row was met everywhere. Its lowest end was -1.60 mV at sf, -40 C and its highest +4.83 mV at fs, 125 C, with 3 sigma from 2.91 to 3.00 mV. The runs with the passives at the opposite extreme gave the locked corners' figures exactly, because the extraction holds no resistance and the comparator has no resistor. With 16 fingers a side the ends were -2.21 and +4.83 mV.
 
