@@ -93,7 +93,7 @@ The last column names the test or run that covers a finding, or the later step o
      - At load 3 and phase-1 duty 0.6 to 0.8, Cdl discharges through both low-side switches in every off-time, so E1 sits below VSS for whole off-times. With the 48 um NMOS a bare bridge at ff, 125 C put E1 at -0.55 V, with 1.2 mA through the drain junction and 31 nC per cycle.
      - medium
      - The low-side NMOS is doubled to 96 um, which gave -0.41 V, 53 uA and 4.7 nC per cycle in the review's same run. Its driver is scaled with it. The collector rings and their straps are 2 um wide, for 2 mA at our rule of 1 mA per um. A dead-time bench runs a whole cycle at duty 0.8 and load 3, at ff_hot and at ss, 125 C.
-     - cells/sustim_leg.spice (XMNSW, 12 units of 8 um) and the leg layout, matched by lvs in signoff run; dead-time rows and efficiency before and after in doc/channel.md; benches/long/deadtime.sp at ff_hot and at ss, 125 C, which put E1 at -0.44 and -0.37 V in the gap, with 78 and 14 pC through the junctions (doc/channel.md, Dead time at load 3)
+     - cells/sustim_leg.spice (XMNSW, 12 units of 8 um, now 4 gates of 24 um) and the leg layout, matched by lvs in signoff run; dead-time rows and efficiency before and after in doc/channel.md; benches/long/deadtime.sp at ff_hot and at ss, 125 C, which put E1 at -0.44 and -0.37 V in the gap, with 78 and 14 pC through the junctions, and on the 24 um gates at -0.45 and -0.38 V with 110 and 16 pC (Leg and channel note, Dead time at load 3)
    * - T3
      - The offset row ran at tt only, while every row binds at tt and two extreme corners, and the loop's margin is thinnest at ff_hot.
      - medium

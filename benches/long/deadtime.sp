@@ -21,8 +21,13 @@ sustim channel electrode excursions and drain junction charge, load 3
 * fixed 1e-14 A junction for each device at every temperature. So the electrode
 * side of every switch unit gets the extracted layout's area and perimeter
 * (um2 and um, as the kit sets scale=1e-6). Zero gives the bare schematic.
-.param junction_area_n=1.16 junction_perimeter_n=8.29
-.param junction_area_p=1.45 junction_perimeter_p=10.29
+* The figures are the electrode-side totals of the extracted sustim_leg divided
+* by the units: 13.92 um2 and 97.16 um over the four 24 um NMOS gates, 20.88 um2
+* and 145.74 um over the five PMOS gates. They must follow the unit width: with
+* a perimeter below W (the 8.29 um of the 8 um units on a 24 um unit) the kit's
+* model took no junction current at all in a transient probe.
+.param junction_area_n=3.48 junction_perimeter_n=24.29
+.param junction_area_p=4.176 junction_perimeter_p=29.148
 .csparam area_n={junction_area_n}
 .csparam perimeter_n={junction_perimeter_n}
 .csparam area_p={junction_area_p}

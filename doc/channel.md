@@ -146,18 +146,18 @@ The power-up bench was compared once at a 10 ns step on the schematic at tt. The
 
 ## Dead time at load 3
 
-At load 3 the current through Rs is tens of milliamperes, and Rs x Cel is 1 ns, so in each dead time the electrode that was carrying the current is pulled past its rail until a drain junction conducts (design review R4). benches/long/deadtime.sp runs phase 1 at duty 0.8 and then 44 periods of phase 2 at duty 0.2, which brings Vcdl back within 0.1 V of 0. It reads the forward current of each switch's electrode-side junction (BSIM4's ibd) and gives the charge per period, so it runs on the schematic, where the device names are known. The schematic gives the switches no diffusion geometry, and BSIM4 would then use a fixed junction at every temperature, so the bench first sets each unit's drain area and perimeter to the extracted layout's (1.16 um2 and 8.29 um for the NMOS, 1.45 um2 and 10.29 um for the PMOS).
+At load 3 the current through Rs is tens of milliamperes, and Rs x Cel is 1 ns, so in each dead time the electrode that was carrying the current is pulled past its rail until a drain junction conducts (design review R4). benches/long/deadtime.sp runs phase 1 at duty 0.8 and then 44 periods of phase 2 at duty 0.2, which brings Vcdl back within 0.1 V of 0. It reads the forward current of each switch's electrode-side junction (BSIM4's ibd) and gives the charge per period, so it runs on the schematic, where the device names are known. The schematic gives the switches no diffusion geometry, and BSIM4 would then use a fixed junction at every temperature, so the bench first sets each unit's drain area and perimeter to the extracted layout's: 3.48 um2 and 24.29 um for each 24 um NMOS gate, and 4.176 um2 and 29.148 um for each PMOS gate (the electrode-side totals of the extracted leg over the five gates). On the rows of 12 gates they were 1.16 um2 and 8.29 um, and 1.45 um2 and 10.29 um. The bench first ran on the single-gate schematic with those old figures, and E1 then fell to -1.57 V at tt with no junction current at all: in a transient probe of one 24 um NMOS, the kit's model took no junction current when the drain perimeter was set below the gate width, and 1.1 mA at -0.8 V with the extracted figures. The extracted netlists give each device its own area and perimeter and are not affected; the bench's constants must follow the unit width, and nothing checks that they do.
 
 | figure | tt | ss_cold | ff_hot | ss, 125 C, 4.5 V |
 |---|---|---|---|---|
-| lowest electrode voltage, phase 2 | -844 mV | -943 mV | -731 mV | -700 mV |
-| highest electrode voltage above VDDH, phase 2 | -1627 mV | -1406 mV | -1844 mV | -1802 mV |
-| junction charge per period, phase 2 | 24.3 pC | 13.2 pC | 39.9 pC | 38.5 pC |
-| lowest electrode voltage in the gap | -368 mV | -304 mV | -441 mV | -371 mV |
-| junction charge in the gap | 0.01 pC | 0 pC | 78.4 pC | 13.6 pC |
-| junction charge per cycle | 1.07 nC | 0.58 nC | 1.95 nC | 1.73 nC |
+| lowest electrode voltage, phase 2 | -900 mV | -982 mV | -801 mV | -761 mV |
+| highest electrode voltage above VDDH, phase 2 | -1606 mV | -1391 mV | -1815 mV | -1773 mV |
+| junction charge per period, phase 2 | 19.3 pC | 12.7 pC | 37.4 pC | 35.4 pC |
+| lowest electrode voltage in the gap | -376 mV | -308 mV | -454 mV | -378 mV |
+| junction charge in the gap | 0.02 pC | 0 pC | 110.0 pC | 16.1 pC |
+| junction charge per cycle | 0.85 nC | 0.56 nC | 1.91 nC | 1.60 nC |
 
-The figures are from the DEAD TIME part of benches/long/run.sh (`make characterise`), with the kit's combined models as signoff uses them. Nothing in the bridge goes above VDDH at load 3, because the floating electrode only swings by about Vcdl. The charge per period is largest in the first periods of phase 2 (70 to 185 pC) and falls with Vcdl, and the peak junction current at the first edges is 11 to 17 mA. The first phase-2 edges reach -0.70 to -0.94 V, below the -0.5 to -0.66 V of the review, and about 90% of the charge per cycle comes from those dead-time spikes. In the gap E1 sits at -0.44 V at ff_hot, close to the -0.41 V that the review found with the 96 um NMOS (design review T2). The step was compared once at ff_hot: at 10 ns the charge per period moved by 1.7% and the lowest voltage by 0.013 mV (`bash tests/test_deadtime.sh --step`). The charge that the off NMOS carries in reverse through its channel stays in the bridge and is not counted.
+The figures are from the DEAD TIME part of benches/long/run.sh (`make characterise`), run in this step on the single-gate schematic with the junction figures above, with the kit's combined models as signoff uses them. Nothing in the bridge goes above VDDH at load 3, because the floating electrode only swings by about Vcdl. The first phase-2 edges reach -0.76 to -0.98 V, below the -0.5 to -0.66 V of the review. On the rows of 12 gates, the charge per period was largest in the first periods of phase 2 (70 to 185 pC) and fell with Vcdl, the peak junction current at the first edges was 11 to 17 mA, and about 90% of the charge per cycle came from those dead-time spikes; these were not measured again. In the gap E1 sits at -0.45 V at ff_hot, close to the -0.41 V that the review found with the 96 um NMOS (design review T2), with 110 pC through the junctions against 78 pC on the rows of 12 gates. The step was compared once at ff_hot: at 10 ns the charge per period moved by 1.3% (37.83 against 37.36 pC) and the lowest voltage by 0.06 mV (`bash tests/test_deadtime.sh --step`, in this step; 1.7% and 0.013 mV on the rows of 12 gates). The charge that the off NMOS carries in reverse through its channel stays in the bridge and is not counted.
 
 No row limits these figures. The injected charge is collected by the double rings that the guard-ring rule script checks around every switch, and the logic keeps 20 um or more from the switches.
 
