@@ -146,7 +146,7 @@ The power-up bench was compared once at a 10 ns step on the schematic at tt. The
 
 ## Dead time at load 3
 
-At load 3 the current through Rs is tens of milliamperes, and Rs x Cel is 1 ns, so in each dead time the electrode that was carrying the current is pulled past its rail until a drain junction conducts (design review R4). benches/long/deadtime.sp runs phase 1 at duty 0.8 and then 44 periods of phase 2 at duty 0.2, which brings Vcdl back within 0.1 V of 0. It reads the forward current of each switch's electrode-side junction (BSIM4's ibd) and gives the charge per period, so it runs on the schematic, where the device names are known. The schematic gives the switches no diffusion geometry, and BSIM4 would then use a fixed junction at every temperature, so the bench first sets each unit's drain area and perimeter to the extracted layout's: 3.48 um2 and 24.29 um for each 24 um NMOS gate, and 4.176 um2 and 29.148 um for each PMOS gate (the electrode-side totals of the extracted leg over the five gates). On the rows of 12 gates they were 1.16 um2 and 8.29 um, and 1.45 um2 and 10.29 um. The bench first ran on the single-gate schematic with those old figures, and E1 then fell to -1.57 V at tt with no junction current at all: in a transient probe of one 24 um NMOS, the kit's model took no junction current when the drain perimeter was set below the gate width, and 1.1 mA at -0.8 V with the extracted figures. The extracted netlists give each device its own area and perimeter and are not affected; the bench's constants must follow the unit width, and nothing checks that they do.
+At load 3 the current through Rs is tens of milliamperes, and Rs x Cel is 1 ns, so in each dead time the electrode that was carrying the current is pulled past its rail until a drain junction conducts (design review R4). benches/long/deadtime.sp runs phase 1 at duty 0.8 and then 44 periods of phase 2 at duty 0.2, which brings Vcdl back within 0.1 V of 0. It reads the forward current of each switch's electrode-side junction (BSIM4's ibd) and gives the charge per period, so it runs on the schematic, where the device names are known. The schematic gives the switches no diffusion geometry, and BSIM4 would then use a fixed junction at every temperature, so the bench first sets each unit's drain area and perimeter to the extracted layout's: 3.48 um2 and 24.29 um for each 24 um NMOS gate, and 4.176 um2 and 29.148 um for each PMOS gate (the electrode-side totals of the extracted leg over the five gates). On the rows of 12 gates they were 1.16 um2 and 8.29 um, and 1.45 um2 and 10.29 um. The bench first ran on the single-gate schematic with those old figures, and E1 then fell to -1.57 V at tt with no junction current at all: in transient probes of a 24 um NMOS at -0.8 V, the 8 um units' 1.16 um2 and 8.29 um gave no junction current at all, while the area or the perimeter of a 24 um gate alone (3.48 um2 or 24.29 um) gave 2.3 and 2.6 mA over four gates, both 4.4 mA, and the extracted figures written on the instance line of one gate 1.1 mA. Why the kit's model drops the junction was not traced, and the probes are not kept. The extracted netlists give each device its own area and perimeter and are not affected; the bench's constants must follow the unit width, and nothing checks that they do.
 
 | figure | tt | ss_cold | ff_hot | ss, 125 C, 4.5 V |
 |---|---|---|---|---|
