@@ -1,4 +1,4 @@
-.subckt sustim_leg EN POL HOLD E VDDH VDDL VSS
+.subckt sustim_leg EN POL HOLD WAKE E VDDH VDDL VSS
 * The layout places the devices of each voltage in the order listed here.
 
 * DECODE
@@ -37,6 +37,11 @@ XMLSHIFTP2 LS5 LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
 * while VDDL is absent, since their inputs are then both off.
 XMHSHOLD HS5 HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 XMLSHOLD LS5 HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
+
+* WAKE
+* Pulls the detector's timer up while the high-side shifter is on, which
+* biases its brown-out senses while the bridge is active.
+XMWAKE WAKE HS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.42 m=1
 
 * INTERLOCK
 * The long weak devices charging the wide gate inputs on GNLOW and GPHIGHB set the dead time.

@@ -4,7 +4,7 @@ package require sustim
 namespace eval channel {
     variable gap 2.0             ;# between the two legs' rail ends
     variable bar_current 15.0    ;# VDDH and VSS bars, mA (review case S4)
-    variable detector_x 36.0     ;# over the leg's 5 V logic, 20 um or more from the switches
+    variable switch_clearance 20.0  ;# detector devices above the switches (design review R4)
 }
 
 # Leg 1 is the mirror image of leg 0 about x = mirror.
@@ -22,10 +22,10 @@ proc channel::flip_box {box x y} {
 proc channel::draw {} {
     variable gap
     variable bar_current
-    variable detector_x
+    variable switch_clearance
 
-    set ports [sustim::cell_ports sustim_leg.mag {EN POL HOLD E VDDH VDDL VSS}]
-    set detector [sustim::cell_ports sustim_detector.mag {HOLD VDDH VDDL VSS}]
+    set ports [sustim::cell_ports sustim_leg.mag {EN POL HOLD WAKE E VDDH VDDL VSS}]
+    set detector [sustim::cell_ports sustim_detector.mag {HOLD WAKE VDDH VDDL VSS}]
     sustim::new_cell sustim_channel
 
     # LEGS
@@ -57,15 +57,29 @@ proc channel::draw {} {
     }
 
     # DETECTOR
-    # The leg's VDDH rail runs level with its VDDL rail. The detector is
-    # flipped so that its own VDDH rail lies on it.
+    # The detector is wider than a leg's logic, so it sits over the middle
+    # of the channel, flipped so that its VDDH rail faces the VDDH bar, with
+    # its devices the switches' clearance above the legs. A metal3 tab joins
+    # the rail to the bar.
     lassign [dict get $ports VDDL] - rail
+    lassign [dict get $detector bbox] dbx1 dby1 dbx2 dby2
     lassign [dict get $detector VDDH] - detector_rail
-    set detector_y [sustim::snap [expr {[lindex $rail 1] + [lindex $detector_rail 3]}]]
+    lassign $detector_rail drx1 dry1 drx2 dry2
+    set leg_top [lindex [dict get $ports bbox] 3]
+    set detector_x [sustim::snap [expr {$mirror - ($dbx1 + $dbx2) / 2}]]
+    set detector_y [sustim::snap [expr {$leg_top + $switch_clearance - 2.2 + $dry1}]]
     box values 0um 0um 0um 0um
     getcell sustim_detector v child 0 0 parent ${detector_x}um ${detector_y}um
     identify XDETECT
     set detector_top [lindex [flip_box [dict get $detector bbox] $detector_x $detector_y] 3]
+    lassign [flip_box $detector_rail $detector_x $detector_y] rx1 ry1 rx2 ry2
+    lassign [dict get $bars VDDH] bx1 - bx2 by2
+    if {$ry1 < $by2} {
+        error "sustim_channel: the detector's VDDH rail at $ry1 dips into the VDDH bar"
+    }
+    set tab [list [expr {max($rx1, $bx1)}] [expr {$by2 - 1.0}] [expr {min($rx2, $bx2)}] $ry2]
+    sustim::paint_box metal3 $tab
+    sustim::via_stack -from metal2 -to metal3 -box [list [lindex $tab 0] $ry1 [lindex $tab 2] $ry2]
 
     # detector VSS, on a metal4 riser from the leg's VSS rail
     lassign [flip_box [lindex [dict get $detector VSS] 1] $detector_x $detector_y] vx1 vy1 vx2 vy2
@@ -112,11 +126,37 @@ proc channel::draw {} {
     sustim::paint_box metal3 $strap
     dict set bars VDDL $strap
 
+    # WAKE
+    # Both legs' WAKE pins and the detector's, on metal4 drops to a metal3
+    # trunk above the VDDL strap. The legs' drops lie outside the HOLD
+    # trunk's ends and the detector's right of its HOLD drop.
+    set wake_y [expr {$level + 1.85}]
+    lassign [flip_box [lindex [dict get $detector WAKE] 1] $detector_x $detector_y] wx1 wy1 wx2 wy2
+    sustim::paint_box metal3 [list $wx1 $wy1 [expr {$wx2 + 1.8}] $wy2]
+    set wake_drops [list [list [expr {$wx2 + 1.8}] [expr {($wy1 + $wy2) / 2}]]]
+    lassign [dict get $ports WAKE] - pin
+    lassign $pin px1 py1 px2 py2
+    sustim::paint_box metal3 [list [expr {$px1 - 2.1}] $py1 $px2 $py2]
+    lappend wake_drops [list [expr {$px1 - 2.1}] [expr {($py1 + $py2) / 2}]]
+    lassign [mirror_box [list [expr {$px1 - 2.1}] $py1 $px2 $py2] $mirror] mx1 my1 mx2 my2
+    sustim::paint_box metal3 [list $mx1 $my1 $mx2 $my2]
+    lappend wake_drops [list $mx2 [expr {($my1 + $my2) / 2}]]
+    foreach drop $wake_drops {
+        lassign $drop x y
+        sustim::via_at metal3 metal4 $x $y 0.72 0.34
+        sustim::vertical metal4 $x $y $wake_y 0.6
+        sustim::via_at metal3 metal4 $x $wake_y 0.6 0.6
+    }
+    set ends [lsort -real [lmap drop $wake_drops {lindex $drop 0}]]
+    sustim::horizontal metal3 $wake_y [expr {[lindex $ends 0] - 0.3}] [expr {[lindex $ends end] + 0.3}] 0.6
+
     # hold trunk
-    set trunk [expr {$level + 2.5}]
+    # The pads at the pins are a track high, since the other net's stub may
+    # pass under them on the next track.
+    set trunk [expr {$level + 3.0}]
     foreach drop $drops {
         lassign $drop x y
-        sustim::via_at metal3 metal4 $x $y 0.6 0.6
+        sustim::via_at metal3 metal4 $x $y 0.72 0.34
         sustim::vertical metal4 $x $y [expr {$trunk + 0.3}] 0.6
     }
     set ends [lsort -real [lmap drop $drops {lindex $drop 0}]]

@@ -68,7 +68,7 @@ proc leg::draw {} {
     cellname delete sustim_scratch
 
     # LOGIC
-    set exits [dict create EN left POL left HOLD left]
+    set exits [dict create EN left POL left HOLD left WAKE left]
     dict for {polarity name} $switches {
         dict set exits [dict get $devices $name gate] right
     }
@@ -188,16 +188,16 @@ proc leg::draw {} {
     sustim::vertical metal2 $column $cy1 $top $collector
 
     # LABELS
-    set ports {EN POL HOLD E VDDH VDDL VSS}
-    foreach net {EN POL HOLD} {
+    set ports {EN POL HOLD WAKE E VDDH VDDL VSS}
+    foreach net {EN POL HOLD WAKE} {
         set y [dict get $track_y $net]
         sustim::label -layer metal3 -name $net -port [expr {[lsearch $ports $net] + 1}] \
             -box [lmap value [list -2.17 [expr {$y - 0.17}] -1.5 [expr {$y + 0.17}]] {sustim::snap $value}]
     }
-    sustim::label -layer metal3 -name E -port 4 -box [lmap value $electrode {sustim::snap $value}]
-    sustim::label -layer metal3 -name VDDH -port 5 -box [lmap value $high_top {sustim::snap $value}]
-    sustim::label -layer metal2 -name VDDL -port 6 -box [lmap value $vddl {sustim::snap $value}]
-    sustim::label -layer metal3 -name VSS -port 7 -box [lmap value $low_top {sustim::snap $value}]
+    sustim::label -layer metal3 -name E -port 5 -box [lmap value $electrode {sustim::snap $value}]
+    sustim::label -layer metal3 -name VDDH -port 6 -box [lmap value $high_top {sustim::snap $value}]
+    sustim::label -layer metal2 -name VDDL -port 7 -box [lmap value $vddl {sustim::snap $value}]
+    sustim::label -layer metal3 -name VSS -port 8 -box [lmap value $low_top {sustim::snap $value}]
 }
 
 # BUILD

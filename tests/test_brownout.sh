@@ -5,31 +5,38 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 deck=$root/benches/brownout.sp
 standin=$root/tests/cases/channel_brownout.spice
 work=$root/build/tests/brownout
-names="wrong_drive_v load_nc supply_peak_ua hold_v run_seconds"
+names="wrong_drive_v load_nc supply_peak_ua hold_v fast_hold_v run_seconds"
 source "$root/tests/bench_common.sh"
 
 # HAND VALUES
 # The stand-in's E0 takes 20 uA for 10 us at 30 us and gives it back at 50 us,
 # so the load passes 0.2 nC each way inside the window. VDDH feeds 1 MOhm
-# alone, and HOLD is at VDDH while VDDL is below 1 V.
-# check CASE VDD VDDL SAG DRIVE CHARGE [LINE ...] passes when wrong_drive_v and
-# hold_v lie within 1 mV of their hand values, and load_nc and supply_peak_ua within 0.5%
+# alone, and HOLD is at VDDH while VDDL is below 1 V, in the slow sag and in
+# each fast sag unless least_hold gives another least peak.
+# check CASE VDD VDDL SAG DRIVE CHARGE [LINE ...] passes when wrong_drive_v,
+# hold_v and fast_hold_v lie within 1 mV of their hand values, and load_nc and
+# supply_peak_ua within 0.5%
 check() {
     local name=$1 vdd=$2 vddl=$3 sag=$4 drive=$5 charge=$6 figures
     shift 6
     figures=$(simulate "$name" "$deck" "$standin" ".param vdd=$vdd vddl=$vddl sag=$sag" "$@") || return 1
     echo "  $name:" $figures
-    python3 - "$vdd" "$sag" "$drive" "$charge" $figures <<'PY'
+    python3 - "$vdd" "$sag" "$drive" "$charge" "${least_hold:-default}" $figures <<'PY'
 import sys
-vdd, sag, drive, charge, *got = map(float, sys.argv[1:])
-want = [drive, charge, vdd / 1e6 * 1e6, vdd if sag < 1 else 0]  # 1 MOhm, in uA
+vdd, sag, drive, charge = map(float, sys.argv[1:5])
+fast_hold = vdd if sag < 1 else 0
+if sys.argv[5] != "default":
+    fast_hold = float(sys.argv[5])
+got = list(map(float, sys.argv[6:]))
+want = [drive, charge, vdd / 1e6 * 1e6, vdd if sag < 1 else 0, fast_hold]  # 1 MOhm, in uA
 print("  hand:", *want)
-sys.exit(len(got) != 5
+sys.exit(len(got) != 6
          or abs(got[0] - want[0]) > 1e-3
          or abs(got[1] - want[1]) > 0.005 * want[1] + 1e-4
          or abs(got[2] - want[2]) > 0.005 * want[2]
          or abs(got[3] - want[3]) > 1e-3
-         or got[4] < 0)
+         or abs(got[4] - want[4]) > 1e-3
+         or got[5] < 0)
 PY
 }
 
@@ -61,6 +68,23 @@ expect_pass drive_leg1_p_under 5 1.8 0.7 0.59 0.4 ".param drive1p=0.59 drive0p=0
 
 # A drive that appears only while VDDL is below 1 V.
 expect_pass drive_in_sag 5 1.8 0.7 0.7 0.4 ".param sag1p=0.7 drive0n=0.1"
+
+# FAST SAGS
+# The bench's fast sags run from 110.7, 136.5, 162.7 and 189.2 us for 7 us
+# each. The stand-in's spans of 105 to 125, 130 to 150, 155 to 180 and 182 to
+# 210 us each hold one of them whole. A drive that appears only in the third,
+# just over and just under the row.
+expect_pass drive_in_fast_sag_over 5 1.8 0.7 0.61 0.4 ".param sag1p=0.61 sag_from=155u sag_to=180u drive0n=0.1"
+expect_pass drive_in_fast_sag_under 5 1.8 0.7 0.59 0.4 ".param sag1p=0.59 sag_from=155u sag_to=180u drive0n=0.1"
+
+# HOLD peaks of 3 and 4 V in the second and third fast sags, in both orders,
+# and one fast sag at each end in which HOLD never rises.
+least_hold=3 expect_pass fast_hold_second_least 5 1.8 0.7 0 0.4 \
+    ".param scale1=0.6 scale1_from=130u scale1_to=150u scale2=0.8 scale2_from=155u scale2_to=180u"
+least_hold=3 expect_pass fast_hold_third_least 5 1.8 0.7 0 0.4 \
+    ".param scale1=0.8 scale1_from=130u scale1_to=150u scale2=0.6 scale2_from=155u scale2_to=180u"
+least_hold=0 expect_pass fast_hold_first_missed 5 1.8 0.7 0 0.4 ".param scale1=0 scale1_from=105u scale1_to=125u"
+least_hold=0 expect_pass fast_hold_last_missed 5 1.8 0.7 0 0.4 ".param scale1=0 scale1_from=182u scale1_to=210u"
 
 # GRACE
 # POL0 rises at 41 us and falls at 42 us, both edges 1 ns long, so the grace
@@ -95,6 +119,17 @@ deck=$work/flipped.sp expect_fail flipped_supply 5 1.8 0.7 0 0.4
 
 sed 's/abs(@rs\[i\])/@rs[i]/' "$deck" > "$work/signed.sp"
 deck=$work/signed.sp expect_fail signed_charge 5 1.8 0.7 0 0.4
+
+sed 's/{fast3+fast_edge} {sag} {fast3+fast_edge+fast_hold} {sag}/{fast3+fast_edge} {vddl} {fast3+fast_edge+fast_hold} {vddl}/' \
+    "$deck" > "$work/fast_shallow.sp"
+deck=$work/fast_shallow.sp expect_fail fast_sag_shallow 5 1.8 0.7 0.61 0.4 ".param sag1p=0.61 sag_from=155u sag_to=180u drive0n=0.1"
+
+sed 's/ - abs(fast/ + abs(fast/' "$deck" > "$work/fast_largest.sp"
+least_hold=3 deck=$work/fast_largest.sp expect_fail fast_hold_largest 5 1.8 0.7 0 0.4 \
+    ".param scale1=0.6 scale1_from=130u scale1_to=150u scale2=0.8 scale2_from=155u scale2_to=180u"
+
+sed 's/from=\$&fast4_start to=\$&fast4_stop/from=$\&fast3_start to=$\&fast3_stop/' "$deck" > "$work/fast_window.sp"
+least_hold=0 deck=$work/fast_window.sp expect_fail fast_hold_wrong_window 5 1.8 0.7 0 0.4 ".param scale1=0 scale1_from=182u scale1_to=210u"
 
 standin=$work/absent/channel_brownout.spice expect_fail missing_standin 5 1.8 0.7 0 0.4
 

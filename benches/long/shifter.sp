@@ -23,8 +23,11 @@ VPOLLOGIC POLLOGIC 0 PWL(0 0 {settle+fall+wait} 0 {settle+fall+wait+edge} 1
 BEN EN 0 V = v(VDDL)
 BPOL POL 0 V = v(VDDL) * v(POLLOGIC)
 
-XDUT EN POL HOLD E VDDH VDDL 0 sustim_leg
+XDUT EN POL HOLD WAKE E VDDH VDDL 0 sustim_leg
 CE E 0 10p
+
+* The detector's timer, which the leg's wake device pulls up.
+CWAKE WAKE 0 0.15p
 
 .control
 save xdut.hs5 xdut.ls5
