@@ -36,12 +36,7 @@ staircase() {
         cat "$header"
         echo ".include cells.spice"
         cat <<EOF
-.param top=$top step=${step_mv}m hold=20u levels=13
-.csparam top={top}
-.csparam step={step}
-.csparam hold={hold}
-.csparam first={hold + 1u}
-.csparam stop={hold + 1u + levels * hold}
+.param top=$top step=${step_mv}m hold=20u
 
 VDDH VDDH 0 {vdd}
 VDDL VDDL 0 PWL(0 {vddl} {hold} {vddl} {hold + 1u} {top}
@@ -65,15 +60,16 @@ XDUT HOLD WAKE VDDH VDDL 0 sustim_detector
 CHOLD HOLD 0 20f
 
 .control
-tran 20n \$&stop
+* The staircase starts at 21 us, 20 us a step, 13 steps.
+tran 20n 281u
 let half = v(vddh) / 2
-meas tran rise_time when v(hold)=half rise=1 from=\$&first
-let index = floor((rise_time - \$&first) / \$&hold)
-let step_trip_v = \$&top - (index - 0.5) * \$&step
-if index >= 1 & index < 13
+meas tran rise_time when v(hold)=half rise=1 from=21u
+let level = floor((rise_time - 21e-6) / 20e-6)
+let step_trip_v = $top - (level - 0.5) * $step_mv * 1e-3
+if level >= 1 & level < 13
   print step_trip_v
 else
-  echo error: HOLD rose at step \$&index, outside the staircase
+  echo error: HOLD rose outside the staircase
   quit 1
 end
 .endc
