@@ -58,16 +58,18 @@ XMFAIL PRESENT X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 m=1
 
 * ACTIVITY TIMER
 * Each leg pulls WAKE up while its high-side shifter is on. XMTD lets WAKE
-* down again through XMTC in about 10 us, but only while HOLD is low, so a
-* sag that the senses caught keeps them biased until VDDL is back. In idle
-* ACTB is high, the reference and the senses are off, and XMTKEEP holds WAKE
-* at VSS against leakage. XMTKEEP is long and weak, because WAKE floats between
-* wake pulses, and with a strong keeper the timer's latch flipped to idle in a
-* 100 ns transient step while HOLD rose, so that HOLD stayed low.
+* down again through XMTC in about 40 us, but only while HOLD is low or VDDL
+* is absent, so a sag that the senses caught keeps them biased until VDDL is
+* back. In idle ACTB is high, the reference and the senses are off, and the
+* long keeper XMTKEEP holds WAKE at VSS against the wake devices' leakage.
+* WAKE floats between wake pulses, so XMTC is large against the keeper:
+* with 0.15 pF the timer's latch flipped to idle within one 100 ns transient
+* step as the senses tripped, and HOLD stayed low.
 XMTD WAKE ND TSTACK VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 m=1
 XMTDS TSTACK PRESENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
+XMTDA TSTACK ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 XMTKEEP WAKE ACTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 m=1
-XMTC VSS WAKE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=5 m=1
+XMTC VSS WAKE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=10 m=1
 XMACTP ACTB WAKE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.42 m=1
 XMACTN ACTB WAKE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 

@@ -53,8 +53,13 @@ XMGPNANDP2 GPNAND GNLOW VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2.5 m=1
 XMGNLOWP GNLOW GN VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=12 W=0.42 m=1
 XMGNLOWN GNLOW GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 m=1
 
-XMGNNORP1 GNSTACK LS5B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 m=1
+* HOLD is a third input of the NOR. Holding LS5 low does not turn the
+* low-side switch off by itself while VDDL still drives the shifter's input,
+* because the input keeps LS5B low too.
+XMGNNORP0 GNHOLD HOLD VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 m=1
+XMGNNORP1 GNSTACK LS5B GNHOLD VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 m=1
 XMGNNORP2 GNNOR GPHIGHB GNSTACK VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 m=1
+XMGNNORN0 GNNOR HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 m=1
 XMGNNORN1 GNNOR LS5B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 m=1
 XMGNNORN2 GNNOR GPHIGHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 m=1
 XMGPHIGHN GPHIGHB GP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=14 W=0.42 m=1
