@@ -1,7 +1,7 @@
 Design review
 =============
 
-The release 1 plan was reviewed before design work by reviewers who had only the statement of work, the plan, the specification table and the sign-off documentation. Each finding below was worked as a concrete failing case, and the plan was changed before design began. No limit was changed. A second review read the plan and the specification without simulating, and its cases are S1 to S5. A third review of the changed plan found T1 to T3. Probes of the extracted channel and comparator after the comparator was built found U1 to U3. The review of the reopened Time budget found V1 to V3, of which V2 and V3 are worked here (V1, the brown-out detector, belongs to a later step of release 1), and a random draw of the library at the fourth review found W1 to W3.
+The release 1 plan was reviewed before design work by reviewers who had only the statement of work, the plan, the specification table and the sign-off documentation. Each finding below was worked as a concrete failing case, and the plan was changed before design began. No limit was changed. A second review read the plan and the specification without simulating, and its cases are S1 to S5. A third review of the changed plan found T1 to T3. Probes of the extracted channel and comparator after the comparator was built found U1 to U3. The review of the reopened Time budget found V1 to V3. V2 and V3 were worked with the Time budget, and V1 with the brown-out detector, which also closed U1. A random draw of the library at the fourth review found W1 to W3.
 
 The last column names the test or run that covers a finding, or the later step of release 1 that will.
 
@@ -102,8 +102,8 @@ The last column names the test or run that covers a finding, or the later step o
    * - U1
      - A VDDL sag does not hold the bridge. With VDDL at 0.7 V for 50 us at tt, HOLD stayed low and one leg followed broken logic, and at ss_cold a sag to 1.0 V left a switch on for more than 50 ns after its input turned it off. The detector asserts HOLD only at 0.36 to 0.82 V of falling VDDL, while the shifters need 0.81 to 1.18 V to follow POL within 50 ns.
      - high
-     - Partly fixed. The decode PMOS are 0.25 um long and wider and the shifter loads 2 um long, which lowers the level at which the shifters follow within 50 ns by 0.10 to 0.17 V. ff_hot now meets the row at every sag level. The detector was not changed, because its falling threshold cannot be raised to the shifters' level at every corner with a current of 100 nA or less without a reference current (Leg and channel note, VDDL brown-out).
-     - own rows brownout_wrong_drive and brownout_supply (benches/brownout.sp and benches/brownout_hold.sp) in signoff run at tt, ss_cold and ff_hot, and at every crossing in make characterise; brownout_wrong_drive stays in signoff/pending, missed at tt (sags 0.7 and 0.4 V) and ss_cold (1.0, 0.7 and 0.4 V); the shifters' lowest following VDDL from benches/long/shifter.sp; tests/test_brownout.sh and tests/test_shifter_long.sh
+     - Fixed in two steps. The decode PMOS are 0.25 um long and wider and the shifter loads 2 um long, which lowered the 50 ns level to 0.67 to 1.07 V. The detector then got two replica senses with a bias of its own (V1), which assert HOLD at 0.83 to 1.22 V of falling VDDL, 0.10 to 0.18 V above that level at every corner and crossing. HOLD is also a third input of each leg's low-side NOR, because at sf, -40 C a held LS5 left the low-side switch on while VDDL still drove the shifter's input.
+     - own rows brownout_wrong_drive (slow sags to 1.4, 1.2, 1.0, 0.7 and 0.4 V, and fast sags to the same levels in 1 us at four phases of the PWM period) and brownout_supply in signoff run at tt, ss_cold and ff_hot, and at the nine crossings in make characterise, all met (Leg and channel note, VDDL brown-out); the shifters' 50 ns level from benches/long/shifter.sp beside the detector's assert_v in the same note; tests/test_brownout.sh and tests/test_shifter_long.sh
    * - U2
      - device_rows accepted nf=2 on a device line and drew one gate of the full width, so extraction did not match the schematic.
      - medium
@@ -114,6 +114,11 @@ The last column names the test or run that covers a finding, or the later step o
      - low
      - Counted by a fine sweep of 0.02 mV steps around the threshold in the comparator's long bench. The latch and the offset bench are unchanged, because one search step (0.49 mV) is small against the row's margin.
      - fine sweep in benches/long/comparator.sp (make characterise): 1, 3 and 1 changes at tt, ss_cold and ff_hot at the 10 ns step, 1 at each at 1 ns, listed as a miss in the Comparator note (Offset); tests/test_comparator_long.sh
+   * - V1
+     - A detector biased at nanoamperes is too slow for the sags its rows judge. At ss, -40 C and 4.5 V a 0.42/60 um NMOS replica at 15 nA switched 1.15 us after VDDL passed the shifters' 50 ns level on a sag to 0.7 V in 1 us, and 3.9 us after it at 6 nA, while POL0 edges come 1 and 4 us apart. The slow ramp of the detector bench would still report the margin as met.
+     - high
+     - The senses are biased only while the bridge is active, which each leg's high-side shifter signals on the VDDH side through a timer of about 40 us, and in idle the detector is the first one, at nanoamperes. The bias is a 0.42/20 um PMOS with the whole of VDDH across its gate, 3.7 uA at tt, so the replicas have the shifter path's own lengths (a 1.8 V PMOS of 0.25 um, a 5 V NMOS of 0.5 um) and switch within about 20 ns. It needs no start-up path. The active current is 6 to 22 uA, not the fraction of a microampere that the plan expected, which costs 2 to 3 points of efficiency.
+     - own rows detector_active, detector_start and detector_recover, and detector_absent, detector_present and detector_release measured in idle, at tt, ss_cold and ff_hot in signoff run and at the nine crossings; assert_v at 2 mV/us, 0.09 and 0.92 V/us in the detector bench, and the fast sags of the brown-out bench; assert_v against a staircase of held levels in tests/test_detector_levels.sh (outside CI); tests/test_detector.sh
    * - V2
      - The reopened budget still missed 60 minutes on two cores of the slow machine. From the recorded runs the calibration items alone were 2,650 to 2,900 s of the two-core spec check, and with about 180 devices and the flipped-sign fault's one item the two-core run came to 72 to 84 min there, while a faster machine would pass a 60 min bar with no change.
      - high

@@ -209,21 +209,15 @@ deck=$work/hold_garbled.sp expect_fail hold_garbled_deck 5 1.8 0.9 1e6 0
 
 # STEP CHECK
 # Run once outside CI with --step: the extracted channel at ff_hot with a sag
-# to 0.7 V, where the row is met, tstep 100 ns against 10 ns. The step may move wrong_drive_v by no
-# more than a tenth of its distance from the 0.6 V row, on either side, and
-# load_nc by 1%.
-if [ "${1:-}" = --step ]; then
-    deck=$root/benches/brownout.sp
-    names="wrong_drive_v load_nc"
-    (cd "$root" && signoff extract signoff/sustim.toml sustim_channel) > "$work/extract.log" 2>&1 || report fail extract
-
-    # The extracted netlist joins an inner net's path with underscores.
-    sed 's/xdut\.x\([01]\)\.g\([np]\)/xdut.x\1_g\2/g' "$deck" > "$work/extracted_names.sp"
-    corner=".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff"
-    setting=(".temp 125" ".param vdd=5.5 vddl=1.98 sag=0.7")
-    netlist=$root/build/extracted/sustim_channel.spice
-    coarse=$(simulate step_100n "$work/extracted_names.sp" "$netlist" "$corner" "${setting[@]}") || coarse=
-    fine=$(simulate step_10n "$work/extracted_names.sp" "$netlist" "$corner" "${setting[@]}" ".param tstep=10n") || fine=
+# to 0.7 V, and at ss_cold with a sag to 0.4 V, where a strong timer keeper
+# once flipped the detector to idle in a 100 ns step. Each is run at tstep
+# 100 ns against 10 ns. The step may move wrong_drive_v by no more than a
+# tenth of its distance from the 0.6 V row, on either side, and load_nc by 1%.
+step_check() {
+    local name=$1 corner=$2 coarse fine
+    shift 2
+    coarse=$(simulate ${name}_100n "$work/extracted_names.sp" "$netlist" "$corner" "$@") || coarse=
+    fine=$(simulate ${name}_10n "$work/extracted_names.sp" "$netlist" "$corner" "$@" ".param tstep=10n") || fine=
     if [ -n "$coarse" ] && [ -n "$fine" ] && python3 - $coarse $fine <<'PY'
 import sys
 coarse_drive, coarse_charge, fine_drive, fine_charge = map(float, sys.argv[1:])
@@ -233,10 +227,22 @@ sys.exit(abs(coarse_drive - fine_drive) > abs(0.6 - coarse_drive) / 10
          or abs(coarse_charge - fine_charge) > 0.01 * fine_charge)
 PY
     then
-        report pass step
+        report pass "step $name"
     else
-        report fail step
+        report fail "step $name"
     fi
+}
+
+if [ "${1:-}" = --step ]; then
+    deck=$root/benches/brownout.sp
+    names="wrong_drive_v load_nc"
+    (cd "$root" && signoff extract signoff/sustim.toml sustim_channel) > "$work/extract.log" 2>&1 || report fail extract
+
+    # The extracted netlist joins an inner net's path with underscores.
+    sed 's/xdut\.x\([01]\)\.g\([np]\)/xdut.x\1_g\2/g' "$deck" > "$work/extracted_names.sp"
+    netlist=$root/build/extracted/sustim_channel.spice
+    step_check ff_hot ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff" ".temp 125" ".param vdd=5.5 vddl=1.98 sag=0.7"
+    step_check ss_cold ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss" ".temp -40" ".param vdd=4.5 vddl=1.62 sag=0.4"
 fi
 
 echo "$passed passed, $failed failed"
