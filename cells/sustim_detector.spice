@@ -23,20 +23,22 @@ XMHOLDP HOLD PRESENT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 m=1
 XMHOLDN HOLD PRESENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 
 * BROWN-OUT REFERENCE
-* While the bridge is active (ACTB low) XMREF has the whole of VDDH across
-* its gate and passes about 3.7 uA at tt. An overdrive of about 4 V makes
-* the current follow VDDH and the hole mobility rather than the thresholds,
-* as the shifter loads that the shifter inputs fight do. Half of it biases
-* each sense.
-XMREF ND ACTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 m=1
-XMND ND ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 m=1
-XMNX PG ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 m=1
-XMPG PG PG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
+* While the bridge is active (ACTB low) two 0.42/20 um PMOS in series with
+* the whole of VDDH across their gates pass about 1.9 uA at tt. An overdrive
+* of about 4 V makes the current follow VDDH and the hole mobility rather
+* than the thresholds, as the shifter loads that the shifter inputs fight do.
+* ND gives YP's sink the same current, and PG a quarter of it, which XMPX
+* returns four times over into X.
+XMREF1 REFSTACK ACTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 m=1
+XMREF2 ND ACTB REFSTACK VDDH sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 m=1
+XMND ND ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 m=1
+XMNX PG ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.5 m=1
+XMPG PG PG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42 m=1
 XMPX X PG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=2 W=0.42 m=1
 
 * HYSTERESIS
 * While HOLD is high, each sense node takes about a quarter more bias.
-XMHX HX PG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=4 W=0.42 m=1
+XMHX HX PG VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42 m=1
 XMHXS X PRESENT HX VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.42 m=1
 XMNYH YH ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.5 m=1
 XMNYHS YP HOLD YH VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
