@@ -9,6 +9,14 @@ bash tests/test_efficiency.sh --step
 # The dead-time bench at tstep 100 ns against 10 ns, on the schematic at ff_hot.
 bash tests/test_deadtime.sh --step
 
+# The brown-out bench at tstep 100 ns against 10 ns, on the extracted channel
+# at ff_hot and ss_cold.
+bash tests/test_brownout.sh --step
+
+# The detector's falling threshold against a staircase of held levels, on the
+# schematic at five corners.
+bash tests/test_detector_levels.sh
+
 # CROSSINGS
 # ss at 125 C and 4.5 V is the worst case for the switches' on-resistance.
 signoff sim signoff/sustim.toml efficiency --corner ss_cold --at temp=125
@@ -30,6 +38,8 @@ skewed() {
     nice signoff sim -j 4 signoff/crossings.toml efficiency switching leakage \
         --corner "$1" --at vdd="$2" --at vddl="$3" --out "$folder"
     nice signoff sim -j 4 signoff/crossings.toml powerup --corner "$1" --at vdd="$2" --out "${folder}_powerup"
+    nice signoff sim -j 4 signoff/crossings.toml detector brownout brownout_hold \
+        --corner "$1" --at vdd="$2" --at vddl="$3" --out "${folder}_detector"
 }
 
 for crossing in sf_cold sf_hot fs_cold fs_hot; do

@@ -9,7 +9,7 @@ A channel drives two electrodes (E0 and E1) across the tissue. In the first phas
 | cell | contents | state |
 |---|---|---|
 | sustim_leg | one electrode: decode at VDDL, two 1.8-to-5 V level shifters, interlock, tapered drivers and the two switches | laid out, see doc/channel.md |
-| sustim_detector | VDDL-presence detector, which holds every level shifter off while VDDL is absent | laid out, see doc/channel.md |
+| sustim_detector | VDDL detector, which holds every bridge switch off while VDDL is absent or too low for the level shifters | laid out, see doc/channel.md |
 | sustim_channel | two legs sharing VDDH, VDDL and VSS, electrodes E0 and E1, and the detector | laid out |
 | sustim_comparator | residual-voltage comparator: level shifters, a preamplifier on a common-centroid PMOS pair, a StrongARM latch and a 5 V-to-1.8 V output | laid out, see doc/comparator.md |
 | sustim_stimulator | channel and comparator, the release 1 top, with the comparator 40 um from the bridge switches | laid out, see doc/stimulator.md |

@@ -2,30 +2,36 @@
 
 ## Design
 
-A leg drives one electrode through a 120 um PMOS to VDDH and a 96 um NMOS to VSS, both pfet_g5v0d10v5 and nfet_g5v0d10v5 at L = 0.5 um. The NMOS was 48 um in the first layout. It was doubled because at load 3 and phase-1 duty 0.8 the off-time current enters E1 from VSS through its NMOS, and the drop across that switch sets how far E1 goes below VSS (design review T2). The channel is two legs that share VDDH, VDDL and VSS, with the electrodes E0 and E1. It also brings the detector's output out as the port HOLD, on its metal4 trunk, so that the stimulator can hold the comparator's shifters with it.
+A leg drives one electrode through a 120 um PMOS to VDDH and a 96 um NMOS to VSS, both pfet_g5v0d10v5 and nfet_g5v0d10v5 at L = 0.5 um. The NMOS was 48 um in the first layout. It was doubled because at load 3 and phase-1 duty 0.8 the off-time current enters E1 from VSS through its NMOS, and the drop across that switch sets how far E1 goes below VSS (design review T2). The channel is two legs and the VDDL detector, sharing VDDH, VDDL and VSS, with the electrodes E0 and E1. It also brings the detector's output out as the port HOLD, on its metal4 trunk, so that the stimulator can hold the comparator's shifters with it.
 
 | port | domain | function |
 |---|---|---|
 | EN | VDDL | 0 turns both switches of the leg off, so the electrode floats |
 | POL | VDDL | with EN at 1, 1 connects the electrode to VDDH and 0 to VSS |
+| HOLD | VDDH | from the detector, 1 turns both switches off |
+| WAKE | VDDH | to the detector's activity timer, pulled up while the high-side shifter is on |
 | E | VDDH | electrode |
 | VDDH, VDDL, VSS | | supplies |
 
 The signal path of a leg is as follows:
 - decode at VDDL on 1.8 V devices, the NMOS at L = 0.5 um and the PMOS at L = 0.25 um as single gates, which keeps their leakage at ff, 125 C negligible (see VDDL brown-out for the PMOS length);
-- two cross-coupled 1.8-to-5 V level shifters with 10 um inputs and 0.42/2 um loads, one for each switch, each with a 0.42 um NMOS that pulls its output low while HOLD is high, which is the state that turns its switch off;
-- the interlock, two skewed inverters that sense the switch gates (GN and GP). A NAND lets GP fall only once GN is below the NMOS threshold, and a NOR lets GN rise only once GP is near VDDH;
+- two cross-coupled 1.8-to-5 V level shifters with 10 um inputs and 0.42/2 um loads, one for each switch, each with a 0.42 um NMOS that pulls its output low while HOLD is high, which is the state that turns its switch off. A 0.42/0.5 um PMOS pulls the detector's WAKE up while the high-side shifter is on;
+- the interlock, two skewed inverters that sense the switch gates (GN and GP). A NAND lets GP fall only once GN is below the NMOS threshold, and a NOR lets GN rise only once GP is near VDDH. HOLD is a third input of the NOR (VDDL detector);
 - two inverters after each gate, tapered towards the switch.
 
 The skewed inverters use long weak devices (PMOS L = 12 um, NMOS L = 14 um) that charge the NAND and NOR inputs, so they set the dead time. The NMOS is longer because the fall dead time came out shortest at ff, -40 C.
 
 The NMOS switch's driver was scaled with the switch. Its output stage is 9 um of NMOS and 20 um of PMOS, and the inverter before it 2 um and 6 um. The pull-down is 1.8 times the first layout's rather than 2 times, which keeps the first layout's ratio of gate load to pull-down width (about 12). At 2 times GN fell faster and the shortest dead time (NMOS off to PMOS on, ff, -40 C) came out at 5.20 ns, against 5.33 ns at 1.8 times and 5.41 ns at 1.6 times (`signoff sim signoff/sustim.toml switching` on the layout before its collector rings were widened).
 
-## VDDL-presence detector
+## VDDL detector
 
 With VDDH up and VDDL absent, both inputs of a cross-coupled shifter are off and its state is undefined (design review R5). On the schematic without the detector, every high-side shifter woke in the on state at tt, ss_cold and ff_hot, so both high-side switches were on and both electrodes sat at VDDH. No charge crossed the load, so the power-up rows would have passed. A 10 fF imbalance on one leg's shifter nodes was enough to wake that leg with its low side on, which put 144 to 175 nC through the load and drew 0.8 to 1 mA from VDDH. These were runs of benches/powerup.sp on the schematic of commit 2476f17 with plain ngspice, and the imbalance was a probe that is not kept. The own row powerup_switches_off now holds the largest gate drive of the four switches after the ramp below 0.6 V, which the load current alone cannot show.
 
-One detector (sustim_detector) serves the channel. Its output HOLD goes to the hold NMOS of all four shifters. It is a latch between two nodes, ABSENT and PRESENT.
+One detector (sustim_detector) serves the channel. Its output HOLD goes to the hold NMOS of all four shifters and to a third input of each leg's low-side NOR. It has two paths into one latch. The first detector sets HOLD whenever VDDL is absent and at power-up, and draws nanoamperes. Two replica senses with a bias of their own set it from a falling VDDL above the level at which the shifters stop following their inputs, and they run only while the bridge is active.
+
+### Power-up path
+
+The latch is between two nodes, ABSENT and PRESENT.
 
 | device | size (W/L, um) | role |
 |---|---|---|
@@ -38,18 +44,34 @@ One detector (sustim_detector) serves the channel. Its output HOLD goes to the h
 
 While VDDH ramps with VDDL at 0, PRESENT starts at 0, so the keeper turns on as soon as VDDH passes a PMOS threshold and ABSENT and HOLD follow VDDH. Once VDDL rises past about 1 V, XMSENSE overcomes the keeper and the latch turns over. With VDDL present the diodes leave XMABSENT's source within a PMOS threshold of VDDL, so the only steady current is what two long diodes pass at that voltage. If VDDL is lost, XMABSENT pulls ABSENT up through the diodes and the latch turns back.
 
-The keeper sets the release threshold. At L = 2 um it reached 1.375 V at fs, -40 C and 5.5 V, too close to the lowest VDDL of 1.62 V, and at L = 4 um it fell to 0.82 V at sf, 125 C. L = 3 um gives 0.83 to 1.29 V over every corner and crossing. The first version had three diodes of L = 4 um. It drew only 9 nA at ff_hot with VDDL present, but at ss_cold its diodes passed picoamps with VDDL gone, so HOLD came back 0.7 ms after VDDL was lost. Two diodes of L = 16 um bring that to under 1 us, for 33 nA at ff_hot.
+The keeper sets the release threshold. At L = 2 um it reached 1.375 V at fs, -40 C and 5.5 V, too close to the lowest VDDL of 1.62 V, and at L = 4 um it fell to 0.82 V at sf, 125 C. L = 3 um gives 0.83 to 1.29 V over every corner and crossing, with sf and fs also at both ends of the supply range. The first version had three diodes of L = 4 um. It drew only 9 nA at ff_hot with VDDL present, but at ss_cold its diodes passed picoamps with VDDL gone, so HOLD came back 0.7 ms after VDDL was lost. Two diodes of L = 16 um bring that to under 1 us. This path asserts HOLD on a falling VDDL only at 0.36 to 0.81 V, set by picoampere to nanoampere diode currents, which is below the level at which the shifters stop following. That is the brown-out case of design review U1, and the senses below cover it.
 
-| figure | tt | ss_cold | ff_hot | row |
-|---|---|---|---|---|
-| current with VDDL at 0 | 0.04 nA | 0.01 nA | 4.4 nA | at most 100 nA (own row detector_absent) |
-| current with VDDL present | 0.98 nA | 0.02 nA | 32.5 nA | at most 100 nA (own row detector_present) |
-| VDDL at which HOLD falls, VDDL rising | 1.07 V | 1.15 V | 0.99 V | 0.8 to 1.4 V (own row detector_release) |
-| VDDL at which HOLD rises, VDDL falling | 0.49 V | 0.56 V | 0.59 V | none |
+### Brown-out senses
 
-The figures are from `signoff run signoff/sustim.toml` on the extracted detector (benches/detector.sp). The thresholds come from a transient ramp of VDDL, 0 to 2 V in 200 us and back in 1 ms. A DC sweep would be shorter, but under the HSPICE compatibility that signoff runs ngspice in, the sweep loses the latch's state between points. It gave 0.54 V rising and 0.98 V falling at tt, where plain ngspice gave 1.15 V and 0.38 V on the same netlist. The falling threshold trails the ramp by the time the diodes need to charge ABSENT, so it reads low by a few tens of mV.
+| device | size (W/L, um) | role |
+|---|---|---|
+| XMREF1, XMREF2 | 0.42 / 20 each, in series | the bias, with ACTB on their gates: about 1.9 uA at tt while the bridge is active, none in idle |
+| XMND, XMNX, XMNY | 2 / 2, 0.5 / 2, 2 / 2 | NMOS mirror from the bias: a quarter to PG, the same again as YP's sink |
+| XMPG, XMPX | 0.42 / 8, 0.42 / 2 | PMOS mirror, four times PG's current into X |
+| XMRP | 0.7 / 0.25, pfet_01v8 | PMOS sense: source and body on VDDL, gate on VSS, drain on YP |
+| XMRN | 0.5 / 0.5 | NMOS sense: VDDL on its gate, against the current into X |
+| XMRD | 3 / 0.5 | in series with XMRN, gate on YP, so X also rises when XMRP lets YP fall |
+| XMFAIL | 1 / 0.5 | pulls PRESENT low while X is high, which sets the latch to HOLD |
+| XMHX, XMHXS, XMNYH, XMNYHS | 0.42 / 8, 0.42 / 0.5, 0.5 / 2, 0.42 / 0.5 | hysteresis: while HOLD is high, about a quarter more current into X and out of YP |
 
-The hysteresis is wide. A VDDL that sags to between 0.6 and 1 V after power-up does not assert HOLD, and the shifters then keep whatever state they had or follow POL late. VDDL brown-out below gives the figures.
+Each sense is a replica of the weaker kind of device in the shifter path, at that device's own length, and carries its bias only above the VDDL at which its kind stops the shifters following within 50 ns. At sf and ss, -40 C that is the 1.8 V PMOS of the decode, which pulls the shifter inputs up with the whole of VDDL across its gate. At fs, -40 C it is the 5 V NMOS input of the shifter. XMRP and XMRN were sized on the schematic, at every corner and crossing, to trip 0.1 V or more above the shifters' 50 ns level while the release stays within 1.4 V (own row detector_release) and under the lowest VDDL of 1.62 V.
+
+The bias is not the self-biased loop that the architecture gives as an example. It is two 0.42/20 um PMOS in series, 20 um being the longest gate that the kit's models take, with the whole of VDDH across their gates. Their overdrive of about 4 V makes the current follow VDDH and the hole mobility, not the thresholds, as the shifters' PMOS loads do, which the shifter inputs fight. The senses therefore trip higher at 5.5 V, where the shifters need more VDDL. A plain current source also has no start-up path to turn off and cannot fail to start. Its spread over the corners and crossings is about 3 times, from the lowest at ss, 125 C and 4.5 V to the highest at ff, -40 C and 5.5 V. A sense biased at nanoamperes is microseconds late on a sag of 1 V/us (design review V1), so the replicas are short and the bias is microamperes. The active current is 4 to 14 uA, against the fraction of a microampere that the architecture expected, and it costs about 2 points of efficiency (Results).
+
+### Activity timer
+
+The senses are biased only while the bridge is active, which each leg tells on the VDDH side. A 0.42/0.5 um PMOS in each leg pulls WAKE up to VDDH while that leg's high-side shifter is on, once every PWM period of a phase. XMTD lets WAKE down again through the 10/20 um NMOS capacitor XMTC in about 40 us, and an inverter gives ACTB, which gates the bias. XMTD discharges only while HOLD is low or VDDL is absent. A sag that the senses catch therefore keeps them biased until VDDL is back above their release, while a lost VDDL lets the detector fall back to idle, where the power-up path holds HOLD. In idle the long keeper XMTKEEP holds WAKE at VSS against the wake devices' leakage. Without it, in a probe with the first sizes of the bias that is not kept, WAKE drifted up at 125 C and the detector drew 32 to 42 uA in idle.
+
+WAKE floats between wake pulses, and the timer with its keeper is a latch. With a 0.15 pF capacitor and a 0.42/4 um keeper, the transient flipped it to idle within one 100 ns step as the senses tripped, so HOLD stayed low through a sag (extracted channel at ss_cold, sag to 0.4 V, and again on the schematic at sf, -40 C with a 0.42/20 um keeper). At a 10 ns step the same runs were met. No current in the circuit can move WAKE by volts in 100 ns, so the flip is the integrator's, but the benches run at 100 ns, and a capacitor four times as large against the long keeper removes it at every corner.
+
+### HOLD in the leg
+
+HOLD pulls each shifter's output low through a 0.42/0.5 um NMOS. That is the state that turns the switch off, and with VDDL absent the shifter's inputs are both off, so the latch follows. The senses assert HOLD at up to 1.22 V of VDDL, where the decode still drives a shifter input. At sf, -40 C the low-side shifter's input then kept LS5B low while HOLD held LS5 low, and the low-side NOR, which reads LS5B, kept the switch on after POL0 had turned it off (brown-out sags to 1.0 and 0.4 V, 5.0 V of drive). HOLD is therefore a third input of the NOR, at the top of its PMOS stack, so the switch is off whatever the shifter holds. The high side needs no such input, because its NAND reads HS5, the node that HOLD pulls low.
 
 ## Layout
 
@@ -63,23 +85,25 @@ The straps that carry the bridge current (the electrode, the switch sources and 
 
 Leg 1 is the mirror image of leg 0, so the two switch columns meet in the middle of the channel and share the VDDH and VSS bars.
 
-The logic rows of the leg and of the detector are drawn by sustim::device_rows (doc/library.md), which was the leg's own placer and router. The detector sits upside down above leg 0's 5 V logic, with its VDDH rail on the leg's VDDH rail, and keeps 34 um from the switches. Its VSS comes down on metal4 from leg 0's VSS rail, and its VDDL input joins leg 0's VDDL riser on metal3. HOLD runs on a metal4 trunk above the VDDL strap, down to the HOLD pins at the two legs' outer ends. Both legs expose HOLD on metal3 beside EN and POL, and the channel has no HOLD port of its own.
+The logic rows of the leg and of the detector are drawn by sustim::device_rows (doc/library.md), which was the leg's own placer and router. device_rows places every device of a cell one after the other along x, so the detector, whose bias and timer devices are up to 20 um long, is 240 um wide, about twice a leg's 120 um of logic. It therefore sits upside down over the middle of the channel, with its devices 20 um above the top of the legs' switch stacks (design review R4), and a metal3 tab joins its VDDH rail to the VDDH bar below. Its VSS comes down on metal4 from leg 0's VSS rail, and its VDDL input joins leg 0's VDDL riser on metal3. HOLD runs on a metal4 trunk above the VDDL strap, down to the HOLD pins at the two legs' outer ends. WAKE runs on a metal3 trunk between the VDDL strap and the HOLD trunk, with metal4 drops outside the HOLD trunk's ends to the WAKE pins beside HOLD. The pads of both drops at the legs are a track high, because the other net's stub passes under them on the next track. Both legs expose HOLD and WAKE on metal3 beside EN and POL, and the channel has no WAKE port.
 
 ## Results
 
-Unless noted, every figure is from the spec check of the eight-core .ci/run in the Stimulator note (Timing), on the extracted layouts with the switches as rows of 24 um gates.
+Unless noted, every figure is from `signoff sim -j 6 signoff/sustim.toml efficiency switching powerup leakage idle stimulator_powerup detector brownout brownout_hold` on the extracted layouts of commit dc19d6c, run in this step with cores 2 to 7 shared by other runs. The figures in brackets, before the brown-out detector, are from the spec check of the eight-core .ci/run of the last step.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| efficiency, load 1, duty 0.2 | 95.05% | 95.59% | 94.57% | at least 80% |
-| charge through load 1 at power-up | 1.2e-7 nC | 1.2e-7 nC | 7.5e-8 nC | at most 1 nC |
-| VDDH current at the end of power-up | 0.006 uA | 0.002 uA | 0.069 uA | at most 10 uA |
-| largest switch gate drive after the power-up ramp | 2 uV | 4 uV | 2 uV | at most 0.6 V (own row) |
+| efficiency, load 1, duty 0.2 | 92.83% (95.05%) | 93.36% (95.59%) | 92.00% (94.57%) | at least 80% |
+| charge through load 1 at power-up | 1.8e-8 nC | 6.7e-7 nC | 3.8e-8 nC | at most 1 nC |
+| VDDH current at the end of power-up | 0.005 uA | 0.001 uA | 0.071 uA | at most 10 uA |
+| largest switch gate drive after the power-up ramp | 2 uV | 5 uV | 3 uV | at most 0.6 V (own row) |
 | leakage into an electrode, both switches off | 0.23 nA | 0.03 nA | 50.0 nA | at most 10 nA (stretch row, missed) |
-| dead time, NMOS off to PMOS on | 10.2 ns | 10.7 ns | 10.2 ns | 5 to 30 ns (own row) |
-| dead time, PMOS off to NMOS on | 10.5 ns | 9.4 ns | 11.6 ns | 5 to 30 ns (own row) |
-| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.4 ns | 12.6 ns | 10.0 ns | at most 50 ns (own row) |
-| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 8.9 ns | 10.0 ns | 7.9 ns | at most 50 ns (own row) |
+| dead time, NMOS off to PMOS on | 10.7 ns | 10.8 ns | 10.4 ns | 5 to 30 ns (own row) |
+| dead time, PMOS off to NMOS on | 11.0 ns | 9.8 ns | 12.3 ns | 5 to 30 ns (own row) |
+| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.1 ns | 13.0 ns | 9.3 ns | at most 50 ns (own row) |
+| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 9.2 ns | 10.3 ns | 8.2 ns | at most 50 ns (own row) |
+
+The efficiency fell by 2.2 to 2.6 points, which is the detector's bias while the bridge is active (6 to 9 uA at these corners) over a cycle of about 300 us, with the timer's 40 us after the last pulse. The first sizes of the bias drew half as much again and cost about 3 points.
 
 The dead time is measured between the gate drive of one switch falling below 0.6 V and that of the other rising above it. 0.6 V is below the threshold of either switch at every corner, so the figure is the interval in which neither switch can conduct.
 
@@ -87,17 +111,17 @@ The leakage is almost all in the off 96 um low-side NMOS with its electrode at V
 
 | figure | value | run |
 |---|---|---|
-| area of sustim_leg | 12657 um2, 8668 um2 with rows of 12 gates | signoff run (lvs) |
-| area of sustim_detector | 1192 um2 | signoff run (lvs) |
-| area of sustim_channel | 36379 um2, against the stretch row's 5000 um2 (28947 um2 with rows of 12 gates) | signoff run (lvs) |
-| devices of the extracted channel | 115, 187 with rows of 12 gates | the extracted netlist of the same run |
-| shortest dead time | 5.70 ns at ff, -40 C (NMOS off to PMOS on) | own row deadtime_rise_temperature |
-| longest dead time | 18.27 ns at ss, 125 C (PMOS off to NMOS on) | own row deadtime_fall_temperature |
-| simulation time per PWM period, extracted channel | 0.226 to 0.228 s | seconds_per_period of the efficiency runs at the three corners, with the other items of the spec check sharing the eight cores |
+| area of sustim_leg | 13287 um2 (12657 um2 before the WAKE device and the third NOR input, 8668 um2 with rows of 12 gates) | signoff run (lvs) |
+| area of sustim_detector | 7544 um2 (1192 um2 for the first detector alone) | signoff run (lvs) |
+| area of sustim_channel | 48352 um2, against the stretch row's 5000 um2 (36379 um2 before the brown-out senses, 28947 um2 with rows of 12 gates) | signoff run (lvs) |
+| devices of the extracted channel | 143: 56 in each leg and 31 in the detector (115 before the brown-out senses, 187 with rows of 12 gates) | signoff extract of the same layout |
+| shortest dead time | 5.73 ns at ff, -40 C (NMOS off to PMOS on), 5.70 ns before | own row deadtime_rise_temperature |
+| longest dead time | 18.96 ns at ss, 125 C (PMOS off to NMOS on), 18.27 ns before | own row deadtime_fall_temperature and the ss_hot crossing |
+| simulation time per PWM period, extracted channel | 0.36 to 0.52 s | seconds_per_period of the efficiency runs at the three corners, six runs at a time on cores 2 to 7 while a two-core .ci/run held cores 0 and 1, so not comparable with the 0.226 to 0.228 s of the last step's CI run |
 
-Single gates in the switches and their drivers took the extracted channel from 187 devices to 115 and the whole stimulator from 285 to 195. The time of a calibration run, the figure that sets CI, is compared on one core in the Stimulator note (Timing): 124.1 s against 192.1 s for the same run on the layout before.
+Single gates in the switches and their drivers took the extracted channel from 187 devices to 115 and the whole stimulator from 285 to 195, and the brown-out senses took them to 143 and 223. The time of a calibration run, the figure that sets CI, is compared on one core in the Stimulator note (Timing).
 
-The longest dead time, 18.3 ns at ss, 125 C and 4.5 V, is above the 15 ns that the plan aims for at load 3 (design review R4), although inside the 5 to 30 ns of the own rows. It was 17.1 ns on the layout of rows of 12 gates; the single gates of the switches and drivers together lengthened it by about 1 ns, and which of them does was not traced. Shortening it would take the fast cold corner, now 5.70 ns, below 5 ns.
+The longest dead time, 19.0 ns at ss, 125 C and 4.5 V, is above the 15 ns that the plan aims for at load 3 (design review R4), although inside the 5 to 30 ns of the own rows. It was 17.1 ns on the layout of rows of 12 gates and 18.3 ns before the third NOR input, whose series PMOS slows GN's rise. Shortening it would take the fast cold corner, now 5.73 ns, below 5 ns.
 
 ## Before and after the low-side switch was doubled
 
@@ -130,8 +154,8 @@ The eight more devices are the driver's extra units (XMGNN, XMGNP and XMGNDRIVEP
 | switching | deadtime_rise_ns, deadtime_fall_ns, delay_rise_ns, delay_fall_ns | one PWM period of E0 at load 1 |
 | powerup | electrode_nc, supply_ua, drive_v | VDDH ramped from 0 in 10 us with VDDL and the inputs at 0, load 1, then 100 us |
 | leakage | leakage_na and each electrode's current at 0, VDDH/2 and VDDH | operating points with EN0 and EN1 low, both electrodes driven |
-| detector (on sustim_detector) | absent_na, present_na, release_v, renew_v | operating points with VDDL at 0 and at the corner's level, then VDDL ramped to 2 V and back |
-| brownout | wrong_drive_v, load_nc, supply_peak_ua, hold_v | phase 1 at duty 0.2 on load 1 while VDDL sags from its corner level to sag (10 us down, 50 us at sag, 10 us up), at each sag of 1.4, 1.2, 1.0, 0.7 and 0.4 V |
+| detector (on sustim_detector) | absent_na, present_na, release_v, renew_v, active_ua, assert_v, active_release_v, assert_sag_v, assert_fast_v, start_absent_ua, start_present_ua, start_ua, recover_us | in idle: operating points with VDDL at 0 and at the corner's level, then VDDL ramped to 2 V in 200 us and back in 1 ms; with a stand-in of the legs' wake device pulsing every 5 us: the current averaged over one period, VDDL falling at 2 mV/us, 0.09 V/us and 0.92 V/us, VDDH ramped from 0 in 10 us with VDDL at 0 and with VDDL up, and a sag to 0.7 V in 1 us held 20 us |
+| brownout | wrong_drive_v, load_nc, supply_peak_ua, hold_v, fast_hold_v | phase 1 at duty 0.2 on load 1 while VDDL sags from its corner level to sag (10 us down, 50 us at sag, 10 us up), then four fast sags to the same level (1 us down, 5 us there, 1 us up) starting 0.3 us before, 0.5, 1.7 and 3.2 us after a POL0 rising edge, at each sag of 1.4, 1.2, 1.0, 0.7 and 0.4 V |
 | brownout_hold | supply_ua, supply_peak_ua, drive_v, hold_v | every input low, VDDL brought down in 10 us to level and held 50 us, at each level of 1.2, 0.9, 0.6 and 0.3 V |
 | long/shifter (long form, on sustim_leg) | high_side_v, low_side_v | a binary search in 10 steps for the lowest VDDL at which each shifter follows POL within allowed (50 ns) |
 | long/deadtime (long form, schematic) | lowest_mv, highest_mv, junction_pc | phase 1 of 40 periods at duty 0.8 on load 3, the gap, then 44 periods of phase 2 at duty 0.2 |
@@ -140,7 +164,7 @@ N2 = 12 leaves +7.6 to +12.8 mV in Cdl after phase 2 at the three corners (+13 t
 
 The efficiency measure was compared with a hand calculation on a stand-in channel of 50 Ohm ideal switches (tests/test_efficiency.sh): 93.28% against 93.14%. The hand calculation steps the Rs + 2 Ron and Cdl loop with exact exponentials and charges one Cel to VDDH at each pulse. The tran step of 100 ns was compared once with 10 ns on the schematic at tt: 94.112% against 94.125%, a difference of 0.013 points against a tenth of the margin, 1.4 points (`bash tests/test_efficiency.sh --step`, run outside CI). On the schematic with the switches as single 24 um gates it gave 94.981% against 95.031%, a difference of 0.050 points (the same command, run in this step).
 
-Each of the new benches was compared once with a hand calculation on a stand-in channel or detector of ideal elements. tests/test_powerup.sh checks the charge of a known current for a known time and the current of a known resistor, within 0.5%, and the gate drive of each switch in turn. tests/test_leakage.sh checks the current of known resistors on each electrode, in both orders. tests/test_detector.sh checks known thresholds within 10 mV and the currents of known resistors within 0.5%. tests/test_deadtime.sh checks known excursions and junction charges. Each also runs copies of its bench with one mistake planted (a signed current, a wrong window, swapped thresholds), which must fail.
+Each of the new benches was compared once with a hand calculation on a stand-in channel or detector of ideal elements. tests/test_powerup.sh checks the charge of a known current for a known time and the current of a known resistor, within 0.5%, and the gate drive of each switch in turn. tests/test_leakage.sh checks the current of known resistors on each electrode, in both orders. tests/test_detector.sh checks every figure of the detector bench on a behavioural stand-in with idle and active thresholds, an active and a start-up current and a recovery delay: currents within 0.1%, thresholds within 2 mV and the recovery within 0.15 us, each row just inside and just past its limit, the two start-up currents unequal in both orders, and runs that must void (no edge in active mode, HOLD released in the dip), with thirteen copies of the bench with one mistake each (39 cases). tests/test_deadtime.sh checks known excursions and junction charges. Each also runs copies of its bench with one mistake planted (a signed current, a wrong window, swapped thresholds), which must fail.
 
 The power-up bench was compared once at a 10 ns step on the schematic at tt. The supply current moved by 0.007%, and the charge stayed at the level of numerical noise (3e-10 nC).
 
@@ -163,23 +187,23 @@ No row limits these figures. The injected charge is collected by the double ring
 
 ## Crossings
 
-The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector brownout brownout_hold --corner NAME` on the extracted layouts. The table is from those runs on the layout with the switches as rows of 24 um gates, made in this step with two crossings at a time on cores 2 to 7 (`-j 2`), all nine crossings included.
+The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector brownout brownout_hold idle stimulator_powerup --corner NAME` on the extracted layouts. The table is from those runs on the layout of commit dc19d6c, one crossing at a time on cores 2 to 7 (`-j 6`), all nine crossings included. The detector's figures at every corner are under VDDL brown-out.
 
-| crossing | efficiency | dead time rise / fall | load charge at power-up | VDDH current after power-up | switch drive after power-up | leakage | detector release / renew | detector current, VDDL present |
-|---|---|---|---|---|---|---|---|---|
-| ss, 125 C, 4.5 V | 94.32% | 16.93 / 18.27 ns | 1.1e-7 nC | 0.010 uA | 1 uV | 8.1 nA | 1.00 / 0.47 V | 2.0 nA |
-| ff, 125 C, 4.5 V | 94.32% | 13.20 / 14.11 ns | 6.1e-8 nC | 0.046 uA | 2 uV | 34.0 nA | 0.91 / 0.41 V | 6.7 nA |
-| sf, -40 C, 5.0 V | 95.65% | 7.29 / 7.49 ns | 1.3e-8 nC | 0.121 uA | 3 uV | 0.08 nA | 1.01 / 0.53 V | 0.03 nA |
-| sf, 125 C, 5.0 V | 94.34% | 12.27 / 14.70 ns | 2.4e-8 nC | 0.109 uA | 4 uV | 90.2 nA | 0.87 / 0.36 V | 7.2 nA |
-| fs, -40 C, 5.0 V | 95.89% | 7.75 / 7.25 ns | 1.2e-6 nC | 0.0005 uA | 1 uV | 0.08 nA | 1.26 / 0.81 V | 0.2 nA |
-| fs, 125 C, 5.0 V | 94.45% | 13.56 / 13.90 ns | 2.8e-8 nC | 0.013 uA | 2 uV | 4.3 nA | 1.12 / 0.62 V | 19.1 nA |
-| ff, -40 C, 5.5 V | 95.82% | 5.70 / 6.02 ns | 3.5e-7 nC | 0.014 uA | 2 uV | 0.34 nA | 1.12 / 0.70 V | 0.6 nA |
-| ss, -40 C, 4.5 V, passives low | 95.59% | 10.74 / 9.44 ns | 1.2e-7 nC | 0.002 uA | 4 uV | 0.03 nA | 1.15 / 0.55 V | 0.02 nA |
-| ff, 125 C, 5.5 V, passives high | 94.57% | 10.16 / 11.65 ns | 7.5e-8 nC | 0.069 uA | 2 uV | 50.0 nA | 0.99 / 0.49 V | 32.5 nA |
+| crossing | efficiency | dead time rise / fall | load charge at power-up | VDDH current after power-up | switch drive after power-up | leakage |
+|---|---|---|---|---|---|---|
+| ss, 125 C, 4.5 V | 92.39% | 16.87 / 18.96 ns | 1.6e-7 nC | 0.010 uA | 1 uV | 8.1 nA |
+| ff, 125 C, 4.5 V | 91.93% | 13.14 / 14.81 ns | 2.2e-8 nC | 0.048 uA | 2 uV | 34.0 nA |
+| sf, -40 C, 5.0 V | 93.04% | 8.07 / 7.91 ns | 1.5e-6 nC | 0.082 uA | 4 uV | 0.08 nA |
+| sf, 125 C, 5.0 V | 92.19% | 12.24 / 15.56 ns | 4.7e-9 nC | 0.113 uA | 4 uV | 90.2 nA |
+| fs, -40 C, 5.0 V | 92.91% | 8.47 / 7.54 ns | 5.4e-6 nC | 0.0005 uA | 1 uV | 0.08 nA |
+| fs, 125 C, 5.0 V | 92.35% | 13.48 / 14.70 ns | 9.3e-9 nC | 0.013 uA | 1 uV | 4.3 nA |
+| ff, -40 C, 5.5 V | 92.42% | 5.73 / 6.30 ns | 8.2e-8 nC | 0.009 uA | 2 uV | 0.34 nA |
+| ss, -40 C, 4.5 V, passives low | 93.36% | 10.81 / 9.80 ns | 6.7e-7 nC | 0.001 uA | 5 uV | 0.03 nA |
+| ff, 125 C, 5.5 V, passives high | 92.00% | 10.36 / 12.34 ns | 3.8e-8 nC | 0.071 uA | 3 uV | 50.0 nA |
 
-Every binding row and every own row is met at every crossing, except brownout_wrong_drive (VDDL brown-out), which misses at every crossing but ff, 125 C at both supplies. The least efficiency is 94.32% (ss and ff at 125 C and 4.5 V) against 80%. The dead times stay between 5.70 ns (ff, -40 C, 5.5 V) and 18.27 ns (ss, 125 C, 4.5 V). On the layout of rows of 12 gates they were 5.68 and 17.12 ns, with the least efficiency 94.40%.
+Every binding row and every own row is met at every crossing, except the stretch row leakage. The least efficiency is 91.93% (ff, 125 C, 4.5 V) against 80%, 2.4 points below the 94.32% before the brown-out senses. The dead times stay between 5.73 ns (ff, -40 C, 5.5 V) and 18.96 ns (ss, 125 C, 4.5 V).
 
-Each sf and fs corner was also run at both ends of the supply range (`--at vdd=4.5 --at vddl=1.62` and `--at vdd=5.5 --at vddl=1.98`, in build/crossings/supply). On the layout with the detector's first sizes (the bridge is the same) the efficiency stayed between 93.93 and 96.02%, and the dead times between 6.36 ns (fs, -40 C, 5.5 V) and 15.45 ns. These supply runs were not repeated after the decode change. On the layout before it the detector's release came to 1.29 V at fs, -40 C, 5.5 V, 0.11 V inside its own row and 0.33 V below the lowest VDDL, and to 0.83 V at sf, 125 C, 4.5 V, 0.03 V inside its row.
+Each sf and fs corner was also run at both ends of the supply range (`--at vdd=4.5 --at vddl=1.62` and `--at vdd=5.5 --at vddl=1.98`, in build/crossings/supply). On the layout with the detector's first sizes (the bridge is the same) the efficiency stayed between 93.93 and 96.02%, and the dead times between 6.36 ns (fs, -40 C, 5.5 V) and 15.45 ns. These supply runs were not repeated for the bridge after the decode change. With the brown-out senses, the detector, brownout and brownout_hold benches were run at the same eight points (`signoff sim signoff/crossings.toml detector brownout brownout_hold --corner X --at vdd=V --at vddl=L`, on the layout of commit dc19d6c). Every row is met: the largest wrong drive is 33 mV (sf, 125 C, 4.5 V), the idle release lies between 0.83 V (sf, 125 C, 4.5 V) and 1.29 V (fs, -40 C, 5.5 V), the release with the bridge active is 1.29 V or less, and the active current lies between 4.8 and 12.1 uA. The senses trip 0.02 to 0.04 V lower at 4.5 V and as much higher at 5.5 V, as their bias follows VDDH; the shifters' 50 ns level was not searched at these points. On the layout before it the detector's release came to 1.29 V at fs, -40 C, 5.5 V, 0.11 V inside its own row and 0.33 V below the lowest VDDL, and to 0.83 V at sf, 125 C, 4.5 V, 0.03 V inside its row.
 
 The leakage stretch row misses at three crossings, worst at sf, 125 C: 90.2 nA at 5.0 V (121.8 nA on the layout of rows of 12 gates, and 150.9 nA there at 5.5 V, which was not run again). In the kit's models sf makes the 5 V NMOS fast and shifts its threshold further than ff does, so the off low-side switch leaks about twice as much as at ff_hot. No locked corner covers this. It is the stretch row of design review R8, which stays missed in release 1.
 
@@ -191,70 +215,62 @@ The worst case for a cross-coupled shifter is VDDH high with VDDL low and cold, 
 
 ## VDDL brown-out
 
-VDDL can sag while VDDH stays up. A shifter holds its state with its inputs weak, so a sag with the inputs at rest drives nothing wrong, but a shifter that is asked to flip with VDDL low flips late or not at all. The bridge then follows old logic, for example the low-side switch stays on through whole on-times, or the high-side switch stays on after POL has turned it off. The detector must assert HOLD before that happens.
+VDDL can sag while VDDH stays up. A shifter holds its state with its inputs weak, so a sag with the inputs at rest drives nothing wrong, but a shifter that is asked to flip with VDDL low flips late or not at all. The bridge then follows old logic, for example the low-side switch stays on through whole on-times, or the high-side switch stays on after POL has turned it off. The detector's senses must assert HOLD before that happens, and HOLD must turn every switch off at the VDDL where it asserts.
 
 ### Benches and rows
 
-The brown-out bench runs phase 1 at duty 0.2 on load 1 and lets VDDL fall to the sag level in 10 us, stay 50 us and come back in 10 us. EN0, EN1 and POL0 are driven at VDDL, as the controller on VDDL would drive them. The own row brownout_wrong_drive takes the largest gate drive of a switch whose inputs have turned it off for more than 50 ns, over the whole run, and it must stay below the 0.6 V at which the switching bench counts a switch as off. The 50 ns is the delay from POL to the electrode that the own rows shifter_high_vddh_low_vddl_rise and _fall allow. The judged switches are leg 0's PMOS while POL0 is low, leg 0's NMOS while POL0 is high and leg 1's PMOS throughout. A second bench holds VDDL at each level with every input low, and the own row brownout_supply takes the VDDH current 50 us into the level against the 10 uA of powerup_supply.
+The brown-out bench runs phase 1 at duty 0.2 on load 1. VDDL first falls to the sag level in 10 us, stays 50 us and comes back in 10 us. Then it falls to the same level four more times in 1 us, stays 5 us and comes back in 1 us, starting 0.3 us before a POL0 rising edge, 0.5 us after it (in the on-time), 1.7 us after it (just after the on-time) and 3.2 us after it (in the off-time), about 26 us apart. EN0, EN1 and POL0 are driven at VDDL, as the controller on VDDL would drive them. The own row brownout_wrong_drive takes the largest gate drive of a switch whose inputs have turned it off for more than 50 ns, over the whole run, and it must stay below the 0.6 V at which the switching bench counts a switch as off. The 50 ns is the delay from POL to the electrode that the own rows shifter_high_vddh_low_vddl_rise and _fall allow. The judged switches are leg 0's PMOS while POL0 is low, leg 0's NMOS while POL0 is high and leg 1's PMOS throughout. The bench also prints fast_hold_v, the least over the four fast sags of HOLD's peak in each, which shows whether the detector caught each one. A second bench holds VDDL at each level with every input low, and the own row brownout_supply takes the VDDH current 50 us into the level against the 10 uA of powerup_supply.
 
-The 10 us ramps pass each VDDL between the sag levels at one instant, so whether an input edge falls at that instant depends on the timing. The levels themselves are covered by ten PWM periods each.
+The detector bench gives the falling threshold in three ways, all with the wake pulses running: assert_v on a 2 mV/us ramp, and assert_sag_v and assert_fast_v at the brown-out bench's two slopes of 0.09 and 0.92 V/us. The own rows detector_active, detector_start and detector_recover hold the bias current, the bias after VDDH ramps from 0 in 10 us with VDDL at 0 and with VDDL already up (a bias that did not come up would read nanoamperes), and the time from VDDL starting back from a 1 us sag to 0.7 V to HOLD falling, at most 50 us. detector_absent, detector_present and detector_release are measured in idle.
 
-tests/test_brownout.sh checks both measures on ideal stand-ins: each judged switch as the largest drive in turn, just under and just over 0.6 V, a drive inside the 50 ns and one 4 ns after it, a drive on a switch that is on, the load charge and the held current against hand values within 0.5%, and copies of both decks with one planted mistake each. tests/test_shifter_long.sh checks the shifter search on a stand-in leg with known levels and delays. The brown-out bench's 100 ns step was compared once with 10 ns on the extracted channel at ff_hot with a 0.7 V sag, where the row is met (`bash tests/test_brownout.sh --step`, outside CI): the wrong drive came to 0.36 mV against 0.31 mV and the load charge to 50.072 nC against 50.067 nC.
+tests/test_brownout.sh checks both measures on ideal stand-ins: each judged switch as the largest drive in turn, just under and just over 0.6 V, a drive inside the 50 ns and one 4 ns after it, a drive on a switch that is on, a drive in one fast sag only, HOLD peaks that differ between two fast sags in both orders, the load charge and the held current against hand values within 0.5%, and copies of both decks with one planted mistake each. tests/test_shifter_long.sh checks the shifter search on a stand-in leg with known levels and delays. tests/test_detector_levels.sh compares assert_v once with a second method on the schematic: VDDL comes down a staircase of levels 10 mV apart, each held 20 us with the wake pulses running, and the step at which HOLD rises must lie within 15 mV of assert_v. At tt, ss_cold, ff_hot and sf and fs at -40 C the two agreed within 5 mV (the staircase's half step), and a copy that took active_release_v for assert_v missed by 35 mV at tt, so a swapped edge is caught (run in this step on the schematic of commit dc19d6c, outside CI).
+
+The brown-out bench's 100 ns step was compared once with 10 ns on the extracted channel (`bash tests/test_brownout.sh --step`, outside CI, in this step on the layout before the last change of the bias). At ff_hot with sags to 0.7 V the wrong drive came to 4.2 mV against 7.1 mV and the load charge to 12.441 nC against 12.435 nC. At ss_cold with sags to 0.4 V the wrong drive came to 1.6 mV against 6.2 mV, within a tenth of its distance from the row, but the load charge moved by 1.3% (6.362 against 6.278 nC), over the 1% that the check allows. The load charge has no row, and it moves with the instant at which HOLD stops the pulses. This is a listed miss of the step check, kept as it is.
 
 ### Where the shifters stop following
 
-The shifter bench searches, on the extracted leg with HOLD low, for the lowest VDDL at which each shifter has crossed to within a tenth of VDDH of its new rail 50 ns after each POL edge, and again with 1 us allowed. VDDL comes down from its corner level before each trial. The high and low sides agree within 11 mV, and the table gives the higher. "Before" is the leg with every decode device at L = 0.5 um and shifter loads of 0.42/1 um, "after" the leg with the decode change and the switches as rows of 12 gates, and "single gates" this leg, with the shifter inputs as single 10 um gates. The detector's thresholds are those of the detector bench (its transient ramp of VDDL, 2 mV/us down), and the detector was not changed.
+The shifter bench searches, on the extracted leg with HOLD low, for the lowest VDDL at which each shifter has crossed to within a tenth of VDDH of its new rail 50 ns after each POL edge, and again with 1 us allowed. VDDL comes down from its corner level before each trial. The table gives the higher of the two shifters, and the detector's thresholds beside it.
 
-| corner | 50 ns, before | 50 ns, after | 50 ns, single gates | 1 us, before | 1 us, after | 1 us, single gates | detector release / renew |
-|---|---|---|---|---|---|---|---|
-| tt | 1.00 V | 0.85 V | 0.86 V | 0.83 V | 0.79 V | 0.79 V | 1.07 / 0.59 V |
-| ss_cold | 1.16 V | 1.02 V | 1.04 V | 1.00 V | 0.95 V | 0.96 V | 1.15 / 0.56 V |
-| ff_hot | 0.82 V | 0.67 V | 0.68 V | 0.63 V | 0.59 V | 0.59 V | 0.99 / 0.49 V |
-| ss, 125 C, 4.5 V | 0.87 V | 0.77 V | 0.78 V | 0.75 V | 0.71 V | 0.71 V | 1.00 / 0.47 V |
-| ff, 125 C, 4.5 V | 0.81 V | 0.67 V | 0.68 V | 0.64 V | 0.59 V | 0.60 V | 0.91 / 0.41 V |
-| sf, -40 C, 5.0 V | 1.19 V | 1.05 V | 1.07 V | 1.03 V | 0.89 V | 0.91 V | 1.01 / 0.53 V |
-| sf, 125 C, 5.0 V | 0.88 V | 0.70 V | 0.71 V | 0.65 V | 0.54 V | 0.55 V | 0.87 / 0.36 V |
-| fs, -40 C, 5.0 V | 1.10 V | 1.03 V | 1.03 V | 1.04 V | 1.01 V | 1.01 V | 1.26 / 0.81 V |
-| fs, 125 C, 5.0 V | 0.87 V | 0.82 V | 0.82 V | 0.80 V | 0.76 V | 0.76 V | 1.12 / 0.62 V |
-| ff, -40 C, 5.5 V | 1.12 V | 0.96 V | 0.98 V | 0.96 V | 0.84 V | 0.85 V | 1.12 / 0.70 V |
+| corner | 50 ns level | 1 us level | assert_v, 2 mV/us | 0.09 V/us | 0.92 V/us | assert_v above the 50 ns level | release, active | release / renew, idle | current, active | current, idle, VDDL absent / present | recovery |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.86 V | 0.79 V | 1.038 V | 1.033 V | 1.009 V | 0.18 V | 1.070 V | 1.069 / 0.589 V | 7.4 uA | 0.08 / 1.1 nA | 0.39 us |
+| ss_cold | 1.04 V | 0.96 V | 1.155 V | 1.151 V | 1.129 V | 0.11 V | 1.178 V | 1.152 / 0.502 V | 6.2 uA | 0.04 / 0.07 nA | 0.59 us |
+| ff_hot | 0.68 V | 0.60 V | 0.951 V | 0.946 V | 0.924 V | 0.27 V | 0.990 V | 0.988 / 0.485 V | 9.2 uA | 6.5 / 37.0 nA | 0.29 us |
+| ss, 125 C, 4.5 V | 0.78 V | 0.71 V | 0.950 V | 0.941 V | 0.903 V | 0.17 V | 0.999 V | 1.000 / 0.466 V | 4.2 uA | 0.75 / 2.5 nA | 0.37 us |
+| ff, 125 C, 4.5 V | 0.68 V | 0.60 V | 0.878 V | 0.872 V | 0.845 V | 0.20 V | 0.912 V | 0.912 / 0.408 V | 6.0 uA | 4.5 / 9.8 nA | 0.27 us |
+| sf, -40 C, 5.0 V | 1.07 V | 0.91 V | 1.215 V | 1.211 V | 1.187 V | 0.15 V | 1.242 V | 1.014 / 0.519 V | 9.9 uA | 0.05 / 0.09 nA | 0.54 us |
+| sf, 125 C, 5.0 V | 0.71 V | 0.55 V | 0.881 V | 0.876 V | 0.852 V | 0.17 V | 0.914 V | 0.869 / 0.357 V | 6.6 uA | 11.7 / 14.9 nA | 0.28 us |
+| fs, -40 C, 5.0 V | 1.04 V | 1.01 V | 1.212 V | 1.207 V | 1.182 V | 0.18 V | 1.261 V | 1.261 / 0.807 V | 9.0 uA | 0.04 / 0.27 nA | 0.57 us |
+| fs, 125 C, 5.0 V | 0.82 V | 0.76 V | 1.065 V | 1.057 V | 1.024 V | 0.24 V | 1.119 V | 1.119 / 0.616 V | 6.1 uA | 0.58 / 19.6 nA | 0.38 us |
+| ff, -40 C, 5.5 V | 0.98 V | 0.85 V | 1.139 V | 1.137 V | 1.123 V | 0.16 V | 1.172 V | 1.124 / 0.694 V | 13.7 uA | 0.05 / 0.69 nA | 0.39 us |
 
-The figures are from `signoff sim signoff/crossings.toml shifter detector --corner X`, and the same with `--at allowed=1e-6`, on the layout of commit 649b2b1 (before), on the layout of the decode change (after), and for single gates with `signoff sim signoff/crossings.toml shifter --corner X` and `--at allowed=1e-6` in this step, on cores 2 to 7 beside other runs. The single gates raised the 50 ns level by 0 to 0.02 V and left the 1 us level within 0.02 V. At ss, -40 C and 5.5 V the leg before the change needed 1.16 V, as at 4.5 V.
+The two crossings with the passives opposite to the transistors give the figures of ss_cold and ff_hot. The detector's figures are from the runs of the Results and of Crossings above on the layout of commit dc19d6c. The shifters' levels are from `signoff sim signoff/crossings.toml shifter --corner X` and the same with `--at allowed=1e-6`, run in this step on the leg of that layout, whose shifters are those of the last step with the WAKE device on HS5B and the third NOR input (the levels agree with the last step's table to its 10 mV). "release, active" is where HOLD falls again after the 2 mV/us ramp down to 0.3 V, which also turned the first detector's latch over, so it is the higher of the two releases. "release / renew, idle" are the detector bench's idle thresholds, and the release is the own row detector_release (0.8 to 1.4 V). The idle currents are the own rows detector_absent and detector_present (at most 100 nA), and "current, active" is detector_active (at most 25 uA).
+
+The falling threshold lies 0.11 to 0.27 V above the 50 ns level on the slow ramp, and 0.09 to 0.24 V above it at 0.92 V/us, so at the brown-out bench's fast slope the senses switch 15 to 50 ns after VDDL passes the slow-ramp threshold. The release with the bridge active stays below 1.27 V at every corner, 0.35 V under the lowest VDDL of 1.62 V. The margin is least at ss_cold.
 
 The 50 ns level is not set by the shifters' own fight. On the schematic, loads of 4 um instead of 1 um moved it by less than 10 mV and inputs twice as wide raised it by 20 to 40 mV, because the decode then drives more gate. Tracing the stages at sf, -40 C and VDDL = 1.10 V, with decode PMOS three times as wide at 0.5 um, put 20 ns into HS rising and 56 ns into LSB rising, both pulled up by 1.8 V PMOS with VDDL on their gates. The kit's pfet_01v8 has a threshold of 1.05 to 1.09 V at ss and sf, -40 C at L = 0.5 um (100 nA per square), 0.97 to 1.02 V at 0.25 um, and 0.87 to 0.90 V at 0.15 um. At 0.15 um it leaks 210 nA/um at ff, 125 C and 1.98 V, against 0.08 nA/um or less at 0.25 um. The decode PMOS are therefore 0.25 um long and 2 to 3 times as wide, the decode NMOS twice as wide, and the shifter loads 2 um long. At fs, -40 C the 5 V NMOS inputs (threshold 0.94 V) set the level, and the longer loads took 30 mV off it. These were design probes on the schematic with plain ngspice and the kit's combined models, and are not kept. Each 0.25 um PMOS is one gate, whose gate strap device_rows runs on in metal1 so that its gate column and drain column fit beside each other.
 
 ### Brown-out figures
 
-Sag levels at which brownout_wrong_drive is missed, with the largest drive among them, before and after the decode change, and on this leg with single gates (the locked corners from the spec check of the eight-core .ci/run in the Stimulator note, Timing, the crossings from the crossing runs of this step above). The single gates added the 0.7 V sag at fs, -40 C to the misses; everywhere else the missed levels are those after the decode change:
+Every sag level, slow and fast, is met at every corner and crossing. The table gives wrong_drive_v in mV for each sag level. A star marks a level above the senses' threshold, where HOLD stayed low in every fast sag and the shifters followed.
 
-| corner | before | after | single gates |
-|---|---|---|---|
-| tt | 0.7 and 0.4 V (5.0 V) | 0.7 and 0.4 V (5.0 V) | 0.7 and 0.4 V (5.0 V) |
-| ss_cold | 1.0, 0.7 and 0.4 V (4.5 V) | 1.0, 0.7 and 0.4 V (4.5 V) | 1.0, 0.7 and 0.4 V (4.5 V) |
-| ff_hot | 0.7 V (5.5 V) | none (3.3 mV at most) | none (2.3 mV at most) |
-| ss, 125 C, 4.5 V | 0.7 and 0.4 V (4.5 V) | 0.7 V (4.5 V) | 0.7 V (4.5 V) |
-| ff, 125 C, 4.5 V | 0.7 and 0.4 V (4.5 V) | none (1.1 mV at most) | none (5.9 mV at most) |
-| sf, -40 C, 5.0 V | 1.0, 0.7 and 0.4 V (5.0 V) | 1.0, 0.7 and 0.4 V (5.0 V) | 1.0, 0.7 and 0.4 V (5.0 V) |
-| sf, 125 C, 5.0 V | 0.7 and 0.4 V (5.0 V) | 0.4 V (5.0 V) | 0.4 V (5.0 V) |
-| fs, -40 C, 5.0 V | 1.0, 0.7 and 0.4 V (5.0 V) | 1.0 and 0.4 V (5.0 V) | 1.0, 0.7 and 0.4 V (5.0 V) |
-| fs, 125 C, 5.0 V | 0.7 and 0.4 V (5.0 V) | 0.7 V (5.0 V) | 0.7 V (5.0 V) |
-| ff, -40 C, 5.5 V | 1.0, 0.7 and 0.4 V (5.5 V) | 0.7 and 0.4 V (5.5 V) | 0.7 and 0.4 V (5.5 V) |
+| corner | 1.4 V | 1.2 V | 1.0 V | 0.7 V | 0.4 V | held levels, largest VDDH current |
+|---|---|---|---|---|---|---|
+| tt | 0.2* | 0.2* | 1.5 | 4.5 | 6.2 | 1.54 uA |
+| ss_cold | 0.2* | 0.2* | 5.8 | 12.0 | 1.8 | 0.007 uA |
+| ff_hot | 0.3* | 0.3* | 0.3* | 1.0 | 5.8 | 0.26 uA |
+| ss, 125 C, 4.5 V | 0.2* | 0.2* | 0.2* | 7.0 | 4.0 | 0.04 uA |
+| ff, 125 C, 4.5 V | 0.2* | 0.2* | 0.2* | 3.3 | 1.8 | 0.13 uA |
+| sf, -40 C, 5.0 V | 0.2* | 0.7 | 15.4 | 10.0 | 1.3 | 0.008 uA |
+| sf, 125 C, 5.0 V | 0.2* | 0.2* | 0.2* | 1.8 | 3.2 | 0.31 uA |
+| fs, -40 C, 5.0 V | 0.2* | 22.7 | 17.4 | 10.0 | 8.3 | 0.02 uA |
+| fs, 125 C, 5.0 V | 0.2* | 0.2* | 3.1 | 1.9 | 6.5 | 0.41 uA |
+| ff, -40 C, 5.5 V | 0.3* | 0.3* | 2.6 | 3.2 | 2.0 | 0.07 uA |
 
-Every sag of 1.2 and 1.4 V is met at every corner, with less than 1 mV of drive. The locked corners after the change are from `signoff run signoff/sustim.toml`, and every other figure from `signoff sim signoff/crossings.toml brownout brownout_hold --corner X` on the layout in question. In all, 15 of the 50 points miss after the change, against 23 before, and 16 with single gates.
+The locked corners are from the runs of the Results, and the crossings from those of Crossings, on the layout of commit dc19d6c. In all, 0 of the 50 points miss, against 16 before the senses. The largest wrong drive is 22.7 mV (fs, -40 C, sag to 1.2 V). The held levels draw at most 1.54 uA from VDDH (tt, 0.6 V), where the first detector's ABSENT node sits near its threshold, against the row's 10 uA.
 
-A miss below the 50 ns level and above the detector's renew is a switch left in its old state. At ss_cold with a 0.7 V sag the load took 106 nC in the 75 us window before the change, against 41 nC without a sag, so a switch stayed on beyond its on-times. After the change it takes 15 nC, so the pulses stop, and the row still counts the switch that is left on. At 1.0 V (ss_cold, sf and fs at -40 C) the shifters still follow, but later than 50 ns.
+On the way to this layout the crossings found one miss that the locked corners did not: at sf, -40 C, sags to 1.0 and 0.4 V left the low-side switch on with 5.0 V of drive while HOLD was high, because HOLD held LS5 while the NOR read LS5B (HOLD in the leg, above). With HOLD as a third input of the NOR, both are met.
 
-The held levels draw at most 2.65 uA from VDDH (ss_cold, 0.6 V) and 1.54 uA at tt, where the detector's ABSENT node sits near its threshold. The other corners draw 0.42 uA or less, and the row brownout_supply is met everywhere. These figures are the same before and after the decode change. The peak VDDH current while VDDL falls through the detector's threshold, which the review saw at 274 uA, is printed as supply_peak_ua (up to 247 uA at ff_hot going to 0.3 V).
+### Earlier attempts
 
-### Why the detector was not changed
-
-For the row to hold at every sag, HOLD must assert while VDDL is still above the 50 ns level, and release above it too, since the rise passes the same band. The release must stay at 1.4 V or less (own row detector_release). After the change the 50 ns level lies between 0.67 and 1.05 V, so the falling threshold must sit less than about 0.35 V above a level that moves by 0.38 V over the corners. That level follows the 1.8 V PMOS threshold at ss and sf, -40 C and the 5 V NMOS threshold at fs, -40 C. The detector's falling threshold is where XMSENSE, a 5 V NMOS on VDDL, loses against what the two long diodes pass into XMABSENT. That is nanoamperes at 125 C and picoamperes at -40 C, so the threshold lands 0.36 to 0.81 V at the corners.
-
-A threshold that follows both devices needs a PMOS and an NMOS on VDDL compared against a current of tens of nanoamperes that does not itself follow their thresholds. A comparison of the two devices against each other from VDDL draws the strong-inversion current of the weaker one at the highest VDDL, several microamperes for a 0.42/20 um device, against the 100 nA of detector_present.
-
-We made three attempts, and the third is in this layout:
-1. Sizes of the present detector. 20 sets of the diodes (one or two, L of 2 to 16 um), XMABSENT, XMSENSE and the keeper were run on the schematic at every corner and crossing. The best set that kept the release between 0.8 and 1.4 V and the currents under 90 nA left the falling threshold 0.43 V below an estimate of the 50 ns level after the change (its schematic figure plus 30 mV) at the worst corner, against 0.55 V for the committed sizes, so no sag point would have changed.
-2. A reference current. A self-biased loop of 5 V NMOS in weak inversion with a triode NMOS as its resistor, a PMOS mirror and a start-up inverter was to bias a PMOS and an NMOS sense on VDDL. In our probes the loop either ran at 0.8 to 2.8 uA, set by its start-up device, or did not start (0.1 nA). It was not carried further.
-3. The decode and shifter change above, which lowered the 50 ns level by 0.05 to 0.18 V and meets the row at ff_hot and at ff, 125 C, 4.5 V.
-
-The first two were design probes on the schematic that are not kept. brownout_wrong_drive stays in signoff/pending with these figures. A brown-out detector with its own reference current changes the architecture, and it needs the review that the plan asks for such changes.
-
+Before the senses, the first detector alone asserted HOLD at 0.36 to 0.81 V of falling VDDL, and 15 of the 50 points missed after the decode change. Three attempts stayed within that topology and are kept here for the record: sizes of the first detector (20 sets, the best still 0.43 V below the 50 ns level at the worst corner), a self-biased loop of 5 V NMOS with a triode NMOS as its resistor (it ran at 0.8 to 2.8 uA, set by its start-up device, or did not start), and the decode and shifter change, which lowered the 50 ns level by 0.05 to 0.18 V. The first two were design probes on the schematic that are not kept.

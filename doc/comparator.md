@@ -10,7 +10,7 @@ sustim_comparator gives the sign of V_rest at the end of a stimulation cycle. It
 | CMP_EN | VDDL | 1 turns the bias and the preamplifier on |
 | CMP_STROBE | VDDL | rising edge fires the latch, 0 holds it in reset |
 | CMP_OUT | VDDL | 1 when INP was above INN at the strobe, 0 in reset |
-| HOLD | VDDH | from the VDDL-presence detector, holds the comparator disabled and in reset |
+| HOLD | VDDH | from the VDDL detector, holds the comparator disabled and in reset |
 | VDDH, VDDL, VSS | | supplies |
 
 In the measure step CMP_EN rises, CMP_STROBE rises 3 us later and stays high through the update tick, and CMP_OUT is read at the end of that tick. The latch decides within a few nanoseconds of the strobe and holds its result with no static current until CMP_STROBE falls.

@@ -2,7 +2,7 @@
 
 ## Design
 
-sustim_stimulator is the release 1 top. It contains one channel (two legs, E0 and E1, and the VDDL-presence detector) and the residual-voltage comparator, whose inputs are joined to E0 and E1. The detector's HOLD output drives the hold NMOS of all six level shifters, the four of the legs and the two of the comparator, so with VDDL absent every switch is off and the comparator is disabled and in reset. The controller (stim_ctrl, below) is not part of the cell in release 1. It runs in the benches as a Verilog model through d_cosim and drives the six VDDL inputs.
+sustim_stimulator is the release 1 top. It contains one channel (two legs, E0 and E1, and the VDDL detector with its brown-out senses) and the residual-voltage comparator, whose inputs are joined to E0 and E1. The detector's HOLD output drives the hold NMOS of all six level shifters, the four of the legs and the two of the comparator, so with VDDL absent every switch is off and the comparator is disabled and in reset. The controller (stim_ctrl, below) is not part of the cell in release 1. It runs in the benches as a Verilog model through d_cosim and drives the six VDDL inputs.
 
 | port | domain | function |
 |---|---|---|
@@ -24,7 +24,7 @@ The connections between the two cells are drawn in the stimulator's own cell:
 - HOLD leaves the comparator on metal3 to a metal4 riser left of the channel, which runs up to the channel's metal4 HOLD trunk and along it to the channel's HOLD port;
 - VDDL runs from the left end of the channel's VDDL strap down a metal4 riser to the comparator's VDDL rail.
 
-The stimulator measures 55713 um2 (signoff run in the eight-core .ci/run under Timing). drc, lvs and pex pass, and the extracted netlist has 195 transistors (115 of the channel and 80 of the comparator), counted in that run's extracted netlists. It had 285 (187 and 98) before every group of parallel fingers was drawn as the fewest gates that the latch-up rules and matching allow (Leg and channel note, Layout; Comparator note, Layout). It measured 47616 um2 before, and the growth is the channel's taller switches.
+The stimulator measures 68511 um2 (`signoff run signoff/sustim.toml --only drc,lvs` on the layout of commit dc19d6c). drc, lvs and pex pass, and the extracted netlist has 223 transistors (143 of the channel and 80 of the comparator), counted with `signoff extract` on the same layout. It had 195 (115 and 80) and measured 55713 um2 before the brown-out senses, whose detector sits over the middle of the channel (Leg and channel note, Layout), and 285 (187 and 98) before every group of parallel fingers was drawn as the fewest gates that the latch-up rules and matching allow (Comparator note, Layout).
 
 ## Idle current
 
@@ -32,11 +32,11 @@ In the idle state both legs are low (EN = 1, POL = 0, both electrodes held at VS
 
 | corner | idle_ua | of which VDDH | row idle |
 |---|---|---|---|
-| tt | 0.0020 | 0.0020 | at most 1 uA, met |
-| ss_cold | 0.0005 | 0.0005 | met |
-| ff_hot | 0.119 | 0.116 | met |
+| tt | 0.0022 (0.0020) | 0.0021 | at most 1 uA, met |
+| ss_cold | 0.0006 (0.0005) | 0.0005 | met |
+| ff_hot | 0.128 (0.119) | 0.125 | met |
 
-The figures are from the spec check of the eight-core .ci/run under Timing, on the extracted stimulator (idle_ua and vddh_ua of each corner's run.log). The ff_hot figure is below the 0.2 uA that the idle table of the architecture expected, and VDDH carries almost all of it. Over the crossings (`signoff sim signoff/crossings.toml idle stimulator_powerup --corner X`, run in this step on this layout) the highest is 0.146 uA at sf, 125 C (0.171 uA on the layout of 285 transistors). tests/test_idle.sh checks the bench on a stand-in with a known resistor on each supply and input (14 cases, including each supply just inside and just past 1 uA, a flipped VDDL term and a bench that leaves the inputs out).
+The figures are from `signoff sim signoff/sustim.toml idle ...` on the extracted stimulator of commit dc19d6c (idle_ua and vddh_ua of each corner's run.log), with the figures before the brown-out senses in brackets, from the last step's eight-core .ci/run. In idle the senses' bias is off, so the detector adds only leakage, 9 nA at ff_hot. The ff_hot figure is below the 0.2 uA that the idle table of the architecture expected, and VDDH carries almost all of it. Over the crossings (`signoff sim signoff/crossings.toml ... idle stimulator_powerup --corner X`, run in this step on this layout) the highest is 0.162 uA at sf, 125 C (0.146 uA before the senses, 0.171 uA on the layout of 285 transistors). tests/test_idle.sh checks the bench on a stand-in with a known resistor on each supply and input (14 cases, including each supply just inside and just past 1 uA, a flipped VDDL term and a bench that leaves the inputs out).
 
 ## Power-up
 
@@ -44,13 +44,13 @@ benches/stimulator_powerup.sp is the channel's power-up bench on the whole stimu
 
 | corner | electrode_nc | supply_ua | largest switch gate drive |
 |---|---|---|---|
-| tt | 4.5e-5 | 0.0060 | 2.2 uV |
-| ss_cold | 4.4e-5 | 0.0019 | 3.9 uV |
-| ff_hot | 4.0e-5 | 0.082 | 2.1 uV |
+| tt | 4.5e-5 | 0.0059 | 2.4 uV |
+| ss_cold | 0.0091 | 0.0015 | 30.7 uV |
+| ff_hot | 4.0e-5 | 0.084 | 2.9 uV |
 
-The figures are from the spec check of the eight-core .ci/run under Timing, on the extracted stimulator. Over the crossings, in the same runs, the highest supply current is 0.133 uA at sf, 125 C and the largest load charge 4.7e-5 nC (0.177 uA at sf, -40 C on the layout of 285 transistors).
+The figures are from the same runs on the extracted stimulator of commit dc19d6c. At ss_cold the load charge grew from 4.4e-5 nC before the brown-out senses to 0.0091 nC, still a hundredth of the row. A probe of that run put nearly all of it in the first 10 us, with a peak of 165 uA through Rs at 4.0 us, while VDDH passed about 1.8 V; the path was not traced. Over the crossings, in the same runs, the highest supply current is 0.137 uA at sf, 125 C and the largest load charge 0.0027 nC at fs, -40 C, the other crossings 5.6e-5 nC or less.
 
-The opposite order was probed once: VDDL at the corner's level first, then the same VDDH ramp, with both EN inputs at 0 (electrodes floating) or at VDDL (both legs low). At tt, ss_cold and ff_hot the load took at most 4.4e-5 nC and VDDH drew at most 0.137 uA at the end of the run. The probe was a copy of the bench run with signoff sim on the extracted stimulator, and it is not kept.
+The opposite order was probed once, on the layout before the brown-out senses: VDDL at the corner's level first, then the same VDDH ramp, with both EN inputs at 0 (electrodes floating) or at VDDL (both legs low). At tt, ss_cold and ff_hot the load took at most 4.4e-5 nC and VDDH drew at most 0.137 uA at the end of the run. The probe was a copy of the bench run with signoff sim on the extracted stimulator, and it is not kept. With the senses, the detector bench's start-up run covers the same order on the detector alone (own row detector_start).
 
 tests/test_powerup.sh runs the bench on the channel's power-up stand-in inside a stimulator stand-in whose comparator inputs would load E0 if they were driven, with cases past each limit, a comparator enabled by mistake, a missing channel and a garbled deck.
 
