@@ -1,4 +1,4 @@
-sustim VDDL-presence detector, thresholds, supply currents, brown-out senses and recovery
+sustim VDDL detector, thresholds, supply currents, brown-out senses and recovery
 .param vdd=5 vddl=1.8
 .param rise=200u fall=1m tstep=100n fine=2n
 .param period=5u ontime=1u edge=10n wake_start=5u

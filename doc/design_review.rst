@@ -102,7 +102,7 @@ The last column names the test or run that covers a finding, or the later step o
    * - U1
      - A VDDL sag does not hold the bridge. With VDDL at 0.7 V for 50 us at tt, HOLD stayed low and one leg followed broken logic, and at ss_cold a sag to 1.0 V left a switch on for more than 50 ns after its input turned it off. The detector asserts HOLD only at 0.36 to 0.82 V of falling VDDL, while the shifters need 0.81 to 1.18 V to follow POL within 50 ns.
      - high
-     - Fixed in two steps. The decode PMOS are 0.25 um long and wider and the shifter loads 2 um long, which lowered the 50 ns level to 0.67 to 1.07 V. The detector then got two replica senses with a bias of its own (V1), which assert HOLD at 0.83 to 1.22 V of falling VDDL, 0.10 to 0.18 V above that level at every corner and crossing. HOLD is also a third input of each leg's low-side NOR, because at sf, -40 C a held LS5 left the low-side switch on while VDDL still drove the shifter's input.
+     - Fixed in two steps. The decode PMOS are 0.25 um long and wider and the shifter loads 2 um long, which lowered the 50 ns level to 0.67 to 1.07 V. The detector then got two replica senses with a bias of its own (V1), which assert HOLD at 0.88 to 1.22 V of falling VDDL, 0.11 to 0.27 V above that level at every corner and crossing. HOLD is also a third input of each leg's low-side NOR, because at sf, -40 C a held LS5 left the low-side switch on while VDDL still drove the shifter's input.
      - own rows brownout_wrong_drive (slow sags to 1.4, 1.2, 1.0, 0.7 and 0.4 V, and fast sags to the same levels in 1 us at four phases of the PWM period) and brownout_supply in signoff run at tt, ss_cold and ff_hot, and at the nine crossings in make characterise, all met (Leg and channel note, VDDL brown-out); the shifters' 50 ns level from benches/long/shifter.sp beside the detector's assert_v in the same note; tests/test_brownout.sh and tests/test_shifter_long.sh
    * - U2
      - device_rows accepted nf=2 on a device line and drew one gate of the full width, so extraction did not match the schematic.
@@ -117,7 +117,7 @@ The last column names the test or run that covers a finding, or the later step o
    * - V1
      - A detector biased at nanoamperes is too slow for the sags its rows judge. At ss, -40 C and 4.5 V a 0.42/60 um NMOS replica at 15 nA switched 1.15 us after VDDL passed the shifters' 50 ns level on a sag to 0.7 V in 1 us, and 3.9 us after it at 6 nA, while POL0 edges come 1 and 4 us apart. The slow ramp of the detector bench would still report the margin as met.
      - high
-     - The senses are biased only while the bridge is active, which each leg's high-side shifter signals on the VDDH side through a timer of about 40 us, and in idle the detector is the first one, at nanoamperes. The bias is a 0.42/20 um PMOS with the whole of VDDH across its gate, 3.7 uA at tt, so the replicas have the shifter path's own lengths (a 1.8 V PMOS of 0.25 um, a 5 V NMOS of 0.5 um) and switch within about 20 ns. It needs no start-up path. The active current is 6 to 22 uA, not the fraction of a microampere that the plan expected, which costs 2 to 3 points of efficiency.
+     - The senses are biased only while the bridge is active, which each leg's high-side shifter signals on the VDDH side through a timer of about 40 us, and in idle the detector is the first one, at nanoamperes. The bias is two 0.42/20 um PMOS in series with the whole of VDDH across their gates, 1.9 uA at tt, so the replicas have the shifter path's own lengths (a 1.8 V PMOS of 0.25 um, a 5 V NMOS of 0.5 um) and switch 15 to 50 ns after VDDL passes their slow-ramp threshold at 0.92 V/us. It needs no start-up path. The active current is 4 to 14 uA, not the fraction of a microampere that the plan expected, which costs about 2.5 points of efficiency.
      - own rows detector_active, detector_start and detector_recover, and detector_absent, detector_present and detector_release measured in idle, at tt, ss_cold and ff_hot in signoff run and at the nine crossings; assert_v at 2 mV/us, 0.09 and 0.92 V/us in the detector bench, and the fast sags of the brown-out bench; assert_v against a staircase of held levels in tests/test_detector_levels.sh (outside CI); tests/test_detector.sh
    * - V2
      - The reopened budget still missed 60 minutes on two cores of the slow machine. From the recorded runs the calibration items alone were 2,650 to 2,900 s of the two-core spec check, and with about 180 devices and the flipped-sign fault's one item the two-core run came to 72 to 84 min there, while a faster machine would pass a 60 min bar with no change.
