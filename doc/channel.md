@@ -269,6 +269,8 @@ Every sag level, slow and fast, is met at every corner and crossing. The table g
 
 The locked corners are from the runs of the Results, and the crossings from those of Crossings, on the layout of commit dc19d6c. In all, 0 of the 50 points miss, against 16 before the senses. The largest wrong drive is 22.7 mV (fs, -40 C, sag to 1.2 V). The held levels draw at most 1.54 uA from VDDH (tt, 0.6 V), where the first detector's ABSENT node sits near its threshold, against the row's 10 uA.
 
+After a VDDL lost for long enough, the timer runs down and the detector returns to idle, so VDDL coming back is released by the first detector's idle release, which at sf, -40 C (1.01 V) lies below the shifters' 50 ns level (1.07 V). The first PWM edge then wakes the senses, which hold the bridge again until VDDL passes their active release. A probe of this case on the schematic at sf, -40 C (a copy of the brown-out deck with VDDL at 0 for 100 us and back at 0.018 V/us while leg 0 switches, not kept) gave 2.9 mV of wrong drive, with 20 us at 0 V too. No row runs it.
+
 On the way to this layout the crossings found one miss that the locked corners did not: at sf, -40 C, sags to 1.0 and 0.4 V left the low-side switch on with 5.0 V of drive while HOLD was high, because HOLD held LS5 while the NOR read LS5B (HOLD in the leg, above). With HOLD as a third input of the NOR, both are met.
 
 ### Earlier attempts
