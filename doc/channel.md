@@ -61,17 +61,17 @@ The keeper sets the release threshold. At L = 2 um it reached 1.375 V at fs, -40
 
 Each sense is a replica of the weaker kind of device in the shifter path, at that device's own length, and carries its bias only above the VDDL at which its kind stops the shifters following within 50 ns. At sf and ss, -40 C that is the 1.8 V PMOS of the decode, which pulls the shifter inputs up with the whole of VDDL across its gate. At fs, -40 C it is the 5 V NMOS input of the shifter. XMRP and XMRN were sized on the schematic, at every corner and crossing, to trip 0.1 V or more above the shifters' 50 ns level while the release stays within 1.4 V (own row detector_release) and under the lowest VDDL of 1.62 V.
 
-The bias is not the self-biased loop that the architecture gives as an example. It is two 0.42/20 um PMOS in series, 20 um being the longest gate that the kit's models take, with the whole of VDDH across their gates. Their overdrive of about 4 V makes the current follow VDDH and the hole mobility, not the thresholds, as the shifters' PMOS loads do, which the shifter inputs fight. The senses therefore trip higher at 5.5 V, where the shifters need more VDDL. A plain current source also has no start-up path to turn off and cannot fail to start. Its spread over the corners and crossings is about 3 times, from the lowest at ss, 125 C and 4.5 V to the highest at ff, -40 C and 5.5 V. A sense biased at nanoamperes is microseconds late on a sag of 1 V/us (design review V1), so the replicas are short and the bias is microamperes. The active current is 4 to 14 uA, against the fraction of a microampere that the architecture expected, and it costs about 2 points of efficiency (Results).
+The bias is not the self-biased loop that the architecture gives as an example. It is two 0.42/20 um PMOS in series, 20 um being the longest gate that the kit's models take, with the whole of VDDH across their gates. Their overdrive of about 4 V makes the current follow VDDH and the hole mobility, not the thresholds, as the shifters' PMOS loads do, which the shifter inputs fight. The senses therefore trip higher at 5.5 V, where the shifters need more VDDL. A plain current source also has no start-up path to turn off and cannot fail to start. Its spread over the corners and crossings is about 3 times, from the lowest at ss, 125 C and 4.5 V to the highest at ff, -40 C and 5.5 V. A sense biased at nanoamperes is microseconds late on a sag of 1 V/us (design review V1), so the replicas are short and the bias is microamperes. The active current is 4 to 14 uA, against the fraction of a microampere that the architecture expected, and it costs about 2.5 points of efficiency (Results).
 
 ### Activity timer
 
 The senses are biased only while the bridge is active, which each leg tells on the VDDH side. A 0.42/0.5 um PMOS in each leg pulls WAKE up to VDDH while that leg's high-side shifter is on, once every PWM period of a phase. XMTD lets WAKE down again through the 10/20 um NMOS capacitor XMTC in about 40 us, and an inverter gives ACTB, which gates the bias. XMTD discharges only while HOLD is low or VDDL is absent. A sag that the senses catch therefore keeps them biased until VDDL is back above their release, while a lost VDDL lets the detector fall back to idle, where the power-up path holds HOLD. In idle the long keeper XMTKEEP holds WAKE at VSS against the wake devices' leakage. Without it, in a probe with the first sizes of the bias that is not kept, WAKE drifted up at 125 C and the detector drew 32 to 42 uA in idle.
 
-WAKE floats between wake pulses, and the timer with its keeper is a latch. With a 0.15 pF capacitor and a 0.42/4 um keeper, the transient flipped it to idle within one 100 ns step as the senses tripped, so HOLD stayed low through a sag (extracted channel at ss_cold, sag to 0.4 V, and again on the schematic at sf, -40 C with a 0.42/20 um keeper). At a 10 ns step the same runs were met. No current in the circuit can move WAKE by volts in 100 ns, so the flip is the integrator's, but the benches run at 100 ns, and a capacitor four times as large against the long keeper removes it at every corner.
+WAKE floats between wake pulses, and the timer with its keeper is a latch. With a 0.15 pF capacitor and a 0.42/4 um keeper, the transient flipped it to idle within one 100 ns step as the senses tripped, so HOLD stayed low through a sag (extracted channel at ss_cold, sag to 0.4 V, and again on the schematic at sf, -40 C with a 0.42/20 um keeper). At a 10 ns step the first of these runs was met. Between wake pulses no device can move WAKE by volts in 100 ns, so the flip is the integrator's, but the benches run at 100 ns. With a capacitor four times as large against the long keeper, no run at any corner or crossing flipped.
 
 ### HOLD in the leg
 
-HOLD pulls each shifter's output low through a 0.42/0.5 um NMOS. That is the state that turns the switch off, and with VDDL absent the shifter's inputs are both off, so the latch follows. The senses assert HOLD at up to 1.22 V of VDDL, where the decode still drives a shifter input. At sf, -40 C the low-side shifter's input then kept LS5B low while HOLD held LS5 low, and the low-side NOR, which reads LS5B, kept the switch on after POL0 had turned it off (brown-out sags to 1.0 and 0.4 V, 5.0 V of drive). HOLD is therefore a third input of the NOR, at the top of its PMOS stack, so the switch is off whatever the shifter holds. The high side needs no such input, because its NAND reads HS5, the node that HOLD pulls low.
+HOLD pulls each shifter's output low through a 0.42/0.5 um NMOS. That is the state that turns the switch off, and with VDDL absent the shifter's inputs are both off, so the latch follows. The senses assert HOLD at up to 1.24 V of VDDL, where the decode still drives a shifter input. At sf, -40 C the low-side shifter's input then kept LS5B low while HOLD held LS5 low, and the low-side NOR, which reads LS5B, kept the switch on after POL0 had turned it off (brown-out sags to 1.0 and 0.4 V, 5.0 V of drive). HOLD is therefore a third input of the NOR, at the top of its PMOS stack, so the switch is off whatever the shifter holds. The high side needs no such input, because its NAND reads HS5, the node that HOLD pulls low.
 
 ## Layout
 
