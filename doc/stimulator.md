@@ -48,7 +48,7 @@ benches/stimulator_powerup.sp is the channel's power-up bench on the whole stimu
 | ss_cold | 0.0091 | 0.0015 | 30.7 uV |
 | ff_hot | 4.0e-5 | 0.084 | 2.9 uV |
 
-The figures are from the same runs on the extracted stimulator of commit dc19d6c. At ss_cold the load charge grew from 4.4e-5 nC before the brown-out senses to 0.0091 nC, still a hundredth of the row. A probe of that run put nearly all of it in the first 10 us, with a peak of 165 uA through Rs at 4.0 us, while VDDH passed about 1.8 V; the path was not traced. Over the crossings, in the same runs, the highest supply current is 0.137 uA at sf, 125 C and the largest load charge 0.0027 nC at fs, -40 C, the other crossings 5.6e-5 nC or less.
+The figures are from the same runs on the extracted stimulator of commit dc19d6c. At ss_cold the load charge grew from 4.4e-5 nC before the brown-out senses to 0.0091 nC, still a hundredth of the row. A probe of that run put nearly all of it in the first 10 us, with a peak of 165 uA through Rs at 4.0 us. At that moment VDDH was about 1.8 V, HOLD only 0.85 V and PRESENT 0.73 V, and both legs' high-side gates fell to about 0 V for some 100 ns, so both PMOS switches conducted weakly and the two electrodes rose together to 1.8 V with a small difference between them. Below about 2 V of VDDH the detector's latch is not yet defined at ss_cold. Why HOLD lags VDDH there by more than before the senses (whose HOLD now also drives the third NOR inputs) was not traced. Over the crossings, in the same runs, the highest supply current is 0.137 uA at sf, 125 C and the largest load charge 0.0027 nC at fs, -40 C, the other crossings 5.6e-5 nC or less.
 
 The opposite order was probed once, on the layout before the brown-out senses: VDDL at the corner's level first, then the same VDDH ramp, with both EN inputs at 0 (electrodes floating) or at VDDL (both legs low). At tt, ss_cold and ff_hot the load took at most 4.4e-5 nC and VDDH drew at most 0.137 uA at the end of the run. The probe was a copy of the bench run with signoff sim on the extracted stimulator, and it is not kept. With the senses, the detector bench's start-up run covers the same order on the detector alone (own row detector_start).
 
