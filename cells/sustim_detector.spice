@@ -19,7 +19,9 @@ XMPRESENTP PRESENT ABSENT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42 m=1
 XMPRESENTN PRESENT ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 m=1
 
 * OUTPUT
-XMHOLDP HOLD PRESENT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 m=1
+* The pull-up is wide so that HOLD follows VDDH early in its ramp, through
+* the long HOLD trunks to the legs and the comparator.
+XMHOLDP HOLD PRESENT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 m=1
 XMHOLDN HOLD PRESENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 
 * BROWN-OUT REFERENCE
