@@ -40,7 +40,7 @@ The latch is between two nodes, ABSENT and PRESENT.
 | XMABSENT | 0.42 / 1 | PMOS with VDDL on its gate, pulls ABSENT up from the diodes while VDDL is absent |
 | XMKEEP | 0.42 / 3 | keeper, holds ABSENT at VDDH with no current in the diodes |
 | XMPRESENTP, XMPRESENTN | 0.42 / 8, 1 / 0.5 | inverter from ABSENT to PRESENT, skewed so that ABSENT and the keeper win the race at power-up |
-| XMHOLDP, XMHOLDN | 1 / 0.5, 0.42 / 0.5 | inverter from PRESENT to HOLD |
+| XMHOLDP, XMHOLDN | 4 / 0.5, 0.42 / 0.5 | inverter from PRESENT to HOLD, its pull-up wide so that HOLD follows VDDH early in the ramp through the long HOLD trunks |
 
 While VDDH ramps with VDDL at 0, PRESENT starts at 0, so the keeper turns on as soon as VDDH passes a PMOS threshold and ABSENT and HOLD follow VDDH. Once VDDL rises past about 1 V, XMSENSE overcomes the keeper and the latch turns over. With VDDL present the diodes leave XMABSENT's source within a PMOS threshold of VDDL, so the only steady current is what two long diodes pass at that voltage. If VDDL is lost, XMABSENT pulls ABSENT up through the diodes and the latch turns back.
 
@@ -89,21 +89,21 @@ The logic rows of the leg and of the detector are drawn by sustim::device_rows (
 
 ## Results
 
-Unless noted, every figure is from `signoff sim -j 6 signoff/sustim.toml efficiency switching powerup leakage idle stimulator_powerup detector brownout brownout_hold` on the extracted layouts of commit dc19d6c, run in this step with cores 2 to 7 shared by other runs. The figures in brackets, before the brown-out detector, are from the spec check of the eight-core .ci/run of the last step.
+Unless noted, every figure is from `signoff sim -j 6 signoff/sustim.toml efficiency switching powerup leakage idle stimulator_powerup detector brownout brownout_hold` on the extracted layouts of commit 4c6f2c2, run in this step with cores 2 to 7 shared by other runs. The figures in brackets, before the brown-out detector, are from the spec check of the eight-core .ci/run of the last step.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| efficiency, load 1, duty 0.2 | 92.83% (95.05%) | 93.36% (95.59%) | 92.00% (94.57%) | at least 80% |
-| charge through load 1 at power-up | 1.8e-8 nC | 6.7e-7 nC | 3.8e-8 nC | at most 1 nC |
+| efficiency, load 1, duty 0.2 | 92.86% (95.05%) | 93.37% (95.59%) | 92.04% (94.57%) | at least 80% |
+| charge through load 1 at power-up | 1.9e-8 nC | 1.8e-6 nC | 3.8e-8 nC | at most 1 nC |
 | VDDH current at the end of power-up | 0.005 uA | 0.001 uA | 0.071 uA | at most 10 uA |
-| largest switch gate drive after the power-up ramp | 2 uV | 5 uV | 3 uV | at most 0.6 V (own row) |
+| largest switch gate drive after the power-up ramp | 2 uV | 29 uV | 3 uV | at most 0.6 V (own row) |
 | leakage into an electrode, both switches off | 0.23 nA | 0.03 nA | 50.0 nA | at most 10 nA (stretch row, missed) |
 | dead time, NMOS off to PMOS on | 10.7 ns | 10.8 ns | 10.4 ns | 5 to 30 ns (own row) |
 | dead time, PMOS off to NMOS on | 11.0 ns | 9.8 ns | 12.3 ns | 5 to 30 ns (own row) |
 | POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.1 ns | 13.0 ns | 9.3 ns | at most 50 ns (own row) |
 | POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 9.2 ns | 10.3 ns | 8.2 ns | at most 50 ns (own row) |
 
-The efficiency fell by 2.2 to 2.6 points, which is the detector's bias while the bridge is active (6 to 9 uA at these corners) over a cycle of about 300 us, with the timer's 40 us after the last pulse. The first sizes of the bias drew half as much again and cost about 3 points.
+The efficiency fell by 2.2 to 2.5 points, which is the detector's bias while the bridge is active (6 to 9 uA at these corners) over a cycle of about 300 us, with the timer's 40 us after the last pulse. The first sizes of the bias drew half as much again and cost about 3 points.
 
 The dead time is measured between the gate drive of one switch falling below 0.6 V and that of the other rising above it. 0.6 V is below the threshold of either switch at every corner, so the figure is the interval in which neither switch can conduct.
 
@@ -187,21 +187,21 @@ No row limits these figures. The injected charge is collected by the double ring
 
 ## Crossings
 
-The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector brownout brownout_hold idle stimulator_powerup --corner NAME` on the extracted layouts. The table is from those runs on the layout of commit dc19d6c, one crossing at a time on cores 2 to 7 (`-j 6`), all nine crossings included. The detector's figures at every corner are under VDDL brown-out.
+The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector brownout brownout_hold idle stimulator_powerup --corner NAME` on the extracted layouts. The table is from those runs on the layout of commit 4c6f2c2, one crossing at a time on cores 2 to 7 (`-j 6`), all nine crossings included. The detector's figures at every corner are under VDDL brown-out.
 
 | crossing | efficiency | dead time rise / fall | load charge at power-up | VDDH current after power-up | switch drive after power-up | leakage |
 |---|---|---|---|---|---|---|
-| ss, 125 C, 4.5 V | 92.39% | 16.87 / 18.96 ns | 1.6e-7 nC | 0.010 uA | 1 uV | 8.1 nA |
-| ff, 125 C, 4.5 V | 91.93% | 13.14 / 14.81 ns | 2.2e-8 nC | 0.048 uA | 2 uV | 34.0 nA |
-| sf, -40 C, 5.0 V | 93.04% | 8.07 / 7.91 ns | 1.5e-6 nC | 0.082 uA | 4 uV | 0.08 nA |
-| sf, 125 C, 5.0 V | 92.19% | 12.24 / 15.56 ns | 4.7e-9 nC | 0.113 uA | 4 uV | 90.2 nA |
-| fs, -40 C, 5.0 V | 92.91% | 8.47 / 7.54 ns | 5.4e-6 nC | 0.0005 uA | 1 uV | 0.08 nA |
-| fs, 125 C, 5.0 V | 92.35% | 13.48 / 14.70 ns | 9.3e-9 nC | 0.013 uA | 1 uV | 4.3 nA |
-| ff, -40 C, 5.5 V | 92.42% | 5.73 / 6.30 ns | 8.2e-8 nC | 0.009 uA | 2 uV | 0.34 nA |
-| ss, -40 C, 4.5 V, passives low | 93.36% | 10.81 / 9.80 ns | 6.7e-7 nC | 0.001 uA | 5 uV | 0.03 nA |
-| ff, 125 C, 5.5 V, passives high | 92.00% | 10.36 / 12.34 ns | 3.8e-8 nC | 0.071 uA | 3 uV | 50.0 nA |
+| ss, 125 C, 4.5 V | 92.37% | 16.87 / 18.96 ns | 1.6e-7 nC | 0.010 uA | 1 uV | 8.1 nA |
+| ff, 125 C, 4.5 V | 91.90% | 13.14 / 14.81 ns | 2.2e-8 nC | 0.048 uA | 2 uV | 34.0 nA |
+| sf, -40 C, 5.0 V | 93.04% | 8.07 / 7.91 ns | 2.3e-6 nC | 0.082 uA | 4 uV | 0.08 nA |
+| sf, 125 C, 5.0 V | 92.18% | 12.24 / 15.56 ns | 4.4e-9 nC | 0.113 uA | 4 uV | 90.2 nA |
+| fs, -40 C, 5.0 V | 92.90% | 8.47 / 7.54 ns | 1.0e-5 nC | 0.0004 uA | 21 uV | 0.08 nA |
+| fs, 125 C, 5.0 V | 92.33% | 13.48 / 14.70 ns | 9.4e-9 nC | 0.013 uA | 1 uV | 4.3 nA |
+| ff, -40 C, 5.5 V | 92.42% | 5.73 / 6.30 ns | 9.4e-8 nC | 0.009 uA | 1 uV | 0.34 nA |
+| ss, -40 C, 4.5 V, passives low | 93.37% | 10.81 / 9.80 ns | 1.8e-6 nC | 0.001 uA | 29 uV | 0.03 nA |
+| ff, 125 C, 5.5 V, passives high | 92.04% | 10.36 / 12.34 ns | 3.8e-8 nC | 0.071 uA | 3 uV | 50.0 nA |
 
-Every binding row and every own row is met at every crossing, except the stretch row leakage. The least efficiency is 91.93% (ff, 125 C, 4.5 V) against 80%, 2.4 points below the 94.32% before the brown-out senses. The dead times stay between 5.73 ns (ff, -40 C, 5.5 V) and 18.96 ns (ss, 125 C, 4.5 V).
+Every binding row and every own row is met at every crossing, except the stretch row leakage. The least efficiency is 91.90% (ff, 125 C, 4.5 V) against 80%, 2.4 points below the 94.32% before the brown-out senses. The dead times stay between 5.73 ns (ff, -40 C, 5.5 V) and 18.96 ns (ss, 125 C, 4.5 V).
 
 Each sf and fs corner was also run at both ends of the supply range (`--at vdd=4.5 --at vddl=1.62` and `--at vdd=5.5 --at vddl=1.98`, in build/crossings/supply). On the layout with the detector's first sizes (the bridge is the same) the efficiency stayed between 93.93 and 96.02%, and the dead times between 6.36 ns (fs, -40 C, 5.5 V) and 15.45 ns. These supply runs were not repeated for the bridge after the decode change. With the brown-out senses, the detector, brownout and brownout_hold benches were run at the same eight points (`signoff sim signoff/crossings.toml detector brownout brownout_hold --corner X --at vdd=V --at vddl=L`, on the layout of commit dc19d6c). Every row is met: the largest wrong drive is 33 mV (sf, 125 C, 4.5 V), the idle release lies between 0.83 V (sf, 125 C, 4.5 V) and 1.29 V (fs, -40 C, 5.5 V), the release with the bridge active is 1.29 V or less, and the active current lies between 4.8 and 12.1 uA. The senses trip 0.02 to 0.04 V lower at 4.5 V and as much higher at 5.5 V, as their bias follows VDDH; the shifters' 50 ns level was not searched at these points. On the layout before it the detector's release came to 1.29 V at fs, -40 C, 5.5 V, 0.11 V inside its own row and 0.33 V below the lowest VDDL, and to 0.83 V at sf, 125 C, 4.5 V, 0.03 V inside its row.
 
@@ -233,18 +233,18 @@ The shifter bench searches, on the extracted leg with HOLD low, for the lowest V
 
 | corner | 50 ns level | 1 us level | assert_v, 2 mV/us | 0.09 V/us | 0.92 V/us | assert_v above the 50 ns level | release, active | release / renew, idle | current, active | current, idle, VDDL absent / present | recovery |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.86 V | 0.79 V | 1.038 V | 1.033 V | 1.009 V | 0.18 V | 1.070 V | 1.069 / 0.589 V | 7.4 uA | 0.08 / 1.1 nA | 0.39 us |
-| ss_cold | 1.04 V | 0.96 V | 1.155 V | 1.151 V | 1.129 V | 0.11 V | 1.178 V | 1.152 / 0.502 V | 6.2 uA | 0.04 / 0.07 nA | 0.59 us |
-| ff_hot | 0.68 V | 0.60 V | 0.951 V | 0.946 V | 0.924 V | 0.27 V | 0.990 V | 0.988 / 0.485 V | 9.2 uA | 6.5 / 37.0 nA | 0.29 us |
-| ss, 125 C, 4.5 V | 0.78 V | 0.71 V | 0.950 V | 0.941 V | 0.903 V | 0.17 V | 0.999 V | 1.000 / 0.466 V | 4.2 uA | 0.75 / 2.5 nA | 0.37 us |
-| ff, 125 C, 4.5 V | 0.68 V | 0.60 V | 0.878 V | 0.872 V | 0.845 V | 0.20 V | 0.912 V | 0.912 / 0.408 V | 6.0 uA | 4.5 / 9.8 nA | 0.27 us |
-| sf, -40 C, 5.0 V | 1.07 V | 0.91 V | 1.215 V | 1.211 V | 1.187 V | 0.15 V | 1.242 V | 1.014 / 0.519 V | 9.9 uA | 0.05 / 0.09 nA | 0.54 us |
-| sf, 125 C, 5.0 V | 0.71 V | 0.55 V | 0.881 V | 0.876 V | 0.852 V | 0.17 V | 0.914 V | 0.869 / 0.357 V | 6.6 uA | 11.7 / 14.9 nA | 0.28 us |
-| fs, -40 C, 5.0 V | 1.04 V | 1.01 V | 1.212 V | 1.207 V | 1.182 V | 0.18 V | 1.261 V | 1.261 / 0.807 V | 9.0 uA | 0.04 / 0.27 nA | 0.57 us |
-| fs, 125 C, 5.0 V | 0.82 V | 0.76 V | 1.065 V | 1.057 V | 1.024 V | 0.24 V | 1.119 V | 1.119 / 0.616 V | 6.1 uA | 0.58 / 19.6 nA | 0.38 us |
-| ff, -40 C, 5.5 V | 0.98 V | 0.85 V | 1.139 V | 1.137 V | 1.123 V | 0.16 V | 1.172 V | 1.124 / 0.694 V | 13.7 uA | 0.05 / 0.69 nA | 0.39 us |
+| tt | 0.86 V | 0.79 V | 1.038 V | 1.033 V | 1.009 V | 0.18 V | 1.070 V | 1.069 / 0.589 V | 7.4 uA | 0.082 / 1.1 nA | 0.40 us |
+| ss_cold | 1.04 V | 0.96 V | 1.155 V | 1.151 V | 1.129 V | 0.11 V | 1.178 V | 1.152 / 0.502 V | 6.2 uA | 0.036 / 0.073 nA | 0.59 us |
+| ff_hot | 0.68 V | 0.60 V | 0.951 V | 0.946 V | 0.924 V | 0.27 V | 0.990 V | 0.989 / 0.485 V | 9.2 uA | 6.5 / 38.0 nA | 0.33 us |
+| ss, 125 C, 4.5 V | 0.78 V | 0.71 V | 0.950 V | 0.941 V | 0.904 V | 0.17 V | 0.999 V | 1.000 / 0.466 V | 4.2 uA | 0.75 / 2.5 nA | 0.42 us |
+| ff, 125 C, 4.5 V | 0.68 V | 0.60 V | 0.878 V | 0.872 V | 0.846 V | 0.20 V | 0.912 V | 0.912 / 0.408 V | 6.0 uA | 4.5 / 10.0 nA | 0.30 us |
+| sf, -40 C, 5.0 V | 1.07 V | 0.91 V | 1.215 V | 1.211 V | 1.187 V | 0.15 V | 1.242 V | 1.014 / 0.519 V | 9.9 uA | 0.046 / 0.096 nA | 0.55 us |
+| sf, 125 C, 5.0 V | 0.71 V | 0.55 V | 0.881 V | 0.876 V | 0.853 V | 0.17 V | 0.914 V | 0.869 / 0.357 V | 6.6 uA | 11.7 / 14.9 nA | 0.29 us |
+| fs, -40 C, 5.0 V | 1.04 V | 1.01 V | 1.212 V | 1.207 V | 1.183 V | 0.18 V | 1.261 V | 1.261 / 0.807 V | 9.0 uA | 0.04 / 0.27 nA | 0.49 us |
+| fs, 125 C, 5.0 V | 0.82 V | 0.76 V | 1.065 V | 1.057 V | 1.025 V | 0.24 V | 1.119 V | 1.119 / 0.616 V | 6.1 uA | 0.58 / 20.1 nA | 0.47 us |
+| ff, -40 C, 5.5 V | 0.98 V | 0.85 V | 1.139 V | 1.136 V | 1.124 V | 0.16 V | 1.172 V | 1.124 / 0.694 V | 13.7 uA | 0.049 / 0.7 nA | 0.39 us |
 
-The two crossings with the passives opposite to the transistors give the figures of ss_cold and ff_hot. The detector's figures are from the runs of the Results and of Crossings above on the layout of commit dc19d6c. The shifters' levels are from `signoff sim signoff/crossings.toml shifter --corner X` and the same with `--at allowed=1e-6`, run in this step on the leg of that layout, whose shifters are those of the last step with the WAKE device on HS5B and the third NOR input (the levels agree with the last step's table to its 10 mV). "release, active" is where HOLD falls again after the 2 mV/us ramp down to 0.3 V, which also turned the first detector's latch over, so it is the higher of the two releases. "release / renew, idle" are the detector bench's idle thresholds, and the release is the own row detector_release (0.8 to 1.4 V). The idle currents are the own rows detector_absent and detector_present (at most 100 nA), and "current, active" is detector_active (at most 25 uA).
+The two crossings with the passives opposite to the transistors give the figures of ss_cold and ff_hot. The detector's figures are from the runs of the Results and of Crossings above on the layout of commit 4c6f2c2. The shifters' levels are from `signoff sim signoff/crossings.toml shifter --corner X` and the same with `--at allowed=1e-6`, run in this step on the leg of that layout, whose shifters are those of the last step with the WAKE device on HS5B and the third NOR input (the levels agree with the last step's table to its 10 mV). "release, active" is where HOLD falls again after the 2 mV/us ramp down to 0.3 V, which also turned the first detector's latch over, so it is the higher of the two releases. "release / renew, idle" are the detector bench's idle thresholds, and the release is the own row detector_release (0.8 to 1.4 V). The idle currents are the own rows detector_absent and detector_present (at most 100 nA), and "current, active" is detector_active (at most 25 uA).
 
 The falling threshold lies 0.11 to 0.27 V above the 50 ns level on the slow ramp, and 0.09 to 0.24 V above it at 0.92 V/us, so at the brown-out bench's fast slope the senses switch 15 to 50 ns after VDDL passes the slow-ramp threshold. The release with the bridge active stays below 1.27 V at every corner, 0.35 V under the lowest VDDL of 1.62 V. The margin is least at ss_cold.
 
@@ -256,18 +256,18 @@ Every sag level, slow and fast, is met at every corner and crossing. The table g
 
 | corner | 1.4 V | 1.2 V | 1.0 V | 0.7 V | 0.4 V | held levels, largest VDDH current |
 |---|---|---|---|---|---|---|
-| tt | 0.2* | 0.2* | 1.5 | 4.5 | 6.2 | 1.54 uA |
-| ss_cold | 0.2* | 0.2* | 5.8 | 12.0 | 1.8 | 0.007 uA |
-| ff_hot | 0.3* | 0.3* | 0.3* | 1.0 | 5.8 | 0.26 uA |
-| ss, 125 C, 4.5 V | 0.2* | 0.2* | 0.2* | 7.0 | 4.0 | 0.04 uA |
-| ff, 125 C, 4.5 V | 0.2* | 0.2* | 0.2* | 3.3 | 1.8 | 0.13 uA |
-| sf, -40 C, 5.0 V | 0.2* | 0.7 | 15.4 | 10.0 | 1.3 | 0.008 uA |
-| sf, 125 C, 5.0 V | 0.2* | 0.2* | 0.2* | 1.8 | 3.2 | 0.31 uA |
-| fs, -40 C, 5.0 V | 0.2* | 22.7 | 17.4 | 10.0 | 8.3 | 0.02 uA |
-| fs, 125 C, 5.0 V | 0.2* | 0.2* | 3.1 | 1.9 | 6.5 | 0.41 uA |
-| ff, -40 C, 5.5 V | 0.3* | 0.3* | 2.6 | 3.2 | 2.0 | 0.07 uA |
+| tt | 0.2* | 0.2* | 1.5 | 4.1 | 5.1 | 1.5 uA |
+| ss_cold | 0.2* | 0.2* | 4.6 | 8.2 | 1.8 | 0.007 uA |
+| ff_hot | 0.3* | 0.3* | 0.3* | 15.4 | 4.5 | 0.26 uA |
+| ss, 125 C, 4.5 V | 0.2* | 0.2* | 0.2* | 3.1 | 2.7 | 0.041 uA |
+| ff, 125 C, 4.5 V | 0.2* | 0.2* | 0.2* | 2.7 | 3.2 | 0.13 uA |
+| sf, -40 C, 5.0 V | 0.2* | 4.7 | 10.1 | 11.7 | 1.3 | 0.0077 uA |
+| sf, 125 C, 5.0 V | 0.2* | 0.2* | 0.2* | 2.2 | 4.0 | 0.31 uA |
+| fs, -40 C, 5.0 V | 0.2* | 21.8 | 7.8 | 5.0 | 13.2 | 0.02 uA |
+| fs, 125 C, 5.0 V | 0.2* | 0.2* | 2.8 | 6.2 | 6.5 | 0.41 uA |
+| ff, -40 C, 5.5 V | 0.3* | 0.3* | 3.8 | 3.2 | 2.0 | 0.071 uA |
 
-The locked corners are from the runs of the Results, and the crossings from those of Crossings, on the layout of commit dc19d6c. In all, 0 of the 50 points miss, against 16 before the senses. The largest wrong drive is 22.7 mV (fs, -40 C, sag to 1.2 V). The held levels draw at most 1.54 uA from VDDH (tt, 0.6 V), where the first detector's ABSENT node sits near its threshold, against the row's 10 uA.
+The locked corners are from the runs of the Results, and the crossings from those of Crossings, on the layout of commit 4c6f2c2. In all, 0 of the 50 points miss, against 16 before the senses. The largest wrong drive is 21.8 mV (fs, -40 C, sag to 1.2 V). The held levels draw at most 1.54 uA from VDDH (tt, 0.6 V), where the first detector's ABSENT node sits near its threshold, against the row's 10 uA.
 
 After a VDDL lost for long enough, the timer runs down and the detector returns to idle, so VDDL coming back is released by the first detector's idle release, which at sf, -40 C (1.01 V) lies below the shifters' 50 ns level (1.07 V). The first PWM edge then wakes the senses, which hold the bridge again until VDDL passes their active release. A probe of this case on the schematic at sf, -40 C (a copy of the brown-out deck with VDDL at 0 for 100 us and back at 0.018 V/us while leg 0 switches, not kept) gave 2.9 mV of wrong drive, with 20 us at 0 V too. No row runs it.
 

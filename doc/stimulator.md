@@ -34,9 +34,9 @@ In the idle state both legs are low (EN = 1, POL = 0, both electrodes held at VS
 |---|---|---|---|
 | tt | 0.0022 (0.0020) | 0.0021 | at most 1 uA, met |
 | ss_cold | 0.0006 (0.0005) | 0.0005 | met |
-| ff_hot | 0.128 (0.119) | 0.125 | met |
+| ff_hot | 0.129 (0.119) | 0.126 | met |
 
-The figures are from `signoff sim signoff/sustim.toml idle ...` on the extracted stimulator of commit dc19d6c (idle_ua and vddh_ua of each corner's run.log), with the figures before the brown-out senses in brackets, from the last step's eight-core .ci/run. In idle the senses' bias is off, so the detector adds only leakage, 9 nA at ff_hot. The ff_hot figure is below the 0.2 uA that the idle table of the architecture expected, and VDDH carries almost all of it. Over the crossings (`signoff sim signoff/crossings.toml ... idle stimulator_powerup --corner X`, run in this step on this layout) the highest is 0.162 uA at sf, 125 C (0.146 uA before the senses, 0.171 uA on the layout of 285 transistors). tests/test_idle.sh checks the bench on a stand-in with a known resistor on each supply and input (14 cases, including each supply just inside and just past 1 uA, a flipped VDDL term and a bench that leaves the inputs out).
+The figures are from `signoff sim signoff/sustim.toml idle ...` on the extracted stimulator of commit 4c6f2c2 (idle_ua and vddh_ua of each corner's run.log), with the figures before the brown-out senses in brackets, from the last step's eight-core .ci/run. In idle the senses' bias is off, so the detector adds only leakage, 10 nA at ff_hot. The ff_hot figure is below the 0.2 uA that the idle table of the architecture expected, and VDDH carries almost all of it. Over the crossings (`signoff sim signoff/crossings.toml ... idle stimulator_powerup --corner X`, run in this step on this layout) the highest is 0.162 uA at sf, 125 C (0.146 uA before the senses, 0.171 uA on the layout of 285 transistors). tests/test_idle.sh checks the bench on a stand-in with a known resistor on each supply and input (14 cases, including each supply just inside and just past 1 uA, a flipped VDDL term and a bench that leaves the inputs out).
 
 ## Power-up
 
@@ -44,11 +44,11 @@ benches/stimulator_powerup.sp is the channel's power-up bench on the whole stimu
 
 | corner | electrode_nc | supply_ua | largest switch gate drive |
 |---|---|---|---|
-| tt | 4.5e-5 | 0.0059 | 2.4 uV |
-| ss_cold | 0.0091 | 0.0015 | 30.7 uV |
+| tt | 4.5e-5 | 0.0059 | 1.6 uV |
+| ss_cold | 4.4e-5 | 0.0015 | 34.3 uV |
 | ff_hot | 4.0e-5 | 0.084 | 2.9 uV |
 
-The figures are from the same runs on the extracted stimulator of commit dc19d6c. At ss_cold the load charge grew from 4.4e-5 nC before the brown-out senses to 0.0091 nC, still a hundredth of the row. A probe of that run put nearly all of it in the first 10 us, with a peak of 165 uA through Rs at 4.0 us. At that moment VDDH was about 1.8 V, HOLD only 0.85 V and PRESENT 0.73 V, and both legs' high-side gates fell to about 0 V for some 100 ns, so both PMOS switches conducted weakly and the two electrodes rose together to 1.8 V with a small difference between them. Below about 2 V of VDDH the detector's latch is not yet defined at ss_cold. Why HOLD lags VDDH there by more than before the senses (whose HOLD now also drives the third NOR inputs) was not traced. Over the crossings, in the same runs, the highest supply current is 0.137 uA at sf, 125 C and the largest load charge 0.0027 nC at fs, -40 C, the other crossings 5.6e-5 nC or less.
+The figures are from the same runs on the extracted stimulator of commit 4c6f2c2. With the brown-out senses and the detector's first HOLD pull-up of 1 um, the load charge at ss_cold grew from 4.4e-5 nC to 0.0091 nC (0.0027 nC at fs, -40 C), still a hundredth of the row. A probe of that run put nearly all of it in the first 10 us, with a peak of 165 uA through Rs at 4.0 us. At that moment VDDH was about 1.8 V, HOLD only 0.85 V and PRESENT 0.73 V, and both legs' high-side gates fell to about 0 V for some 100 ns, so both PMOS switches conducted weakly and the two electrodes rose together to 1.8 V with a small difference between them. The schematic did not show it (5e-5 nC), so the HOLD trunks' wiring, which now also reaches the third NOR inputs, slowed HOLD. A 4 um pull-up brought the charge back to 4.4e-5 nC at ss_cold and 7.2e-5 nC at fs, -40 C. Over the crossings, in the same runs, the highest supply current is 0.137 uA at sf, 125 C and the largest load charge 7.2e-5 nC at fs, -40 C.
 
 The opposite order was probed once, on the layout before the brown-out senses: VDDL at the corner's level first, then the same VDDH ramp, with both EN inputs at 0 (electrodes floating) or at VDDL (both legs low). At tt, ss_cold and ff_hot the load took at most 4.4e-5 nC and VDDH drew at most 0.137 uA at the end of the run. The probe was a copy of the bench run with signoff sim on the extracted stimulator, and it is not kept. With the senses, the detector bench's start-up run covers the same order on the detector alone (own row detector_start).
 
