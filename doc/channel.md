@@ -225,7 +225,7 @@ The detector bench gives the falling threshold in three ways, all with the wake 
 
 tests/test_brownout.sh checks both measures on ideal stand-ins: each judged switch as the largest drive in turn, just under and just over 0.6 V, a drive inside the 50 ns and one 4 ns after it, a drive on a switch that is on, a drive in one fast sag only, HOLD peaks that differ between two fast sags in both orders, the load charge and the held current against hand values within 0.5%, and copies of both decks with one planted mistake each. tests/test_shifter_long.sh checks the shifter search on a stand-in leg with known levels and delays. tests/test_detector_levels.sh compares assert_v once with a second method on the schematic: VDDL comes down a staircase of levels 10 mV apart, each held 20 us with the wake pulses running, and the step at which HOLD rises must lie within 15 mV of assert_v. At tt, ss_cold, ff_hot and sf and fs at -40 C the two agreed within 5 mV (the staircase's half step), and a copy that took active_release_v for assert_v missed by 35 mV at tt, so a swapped edge is caught (run in this step on the schematic of commit dc19d6c, outside CI).
 
-The brown-out bench's 100 ns step was compared once with 10 ns on the extracted channel (`bash tests/test_brownout.sh --step`, outside CI, in this step on the layout before the last change of the bias). At ff_hot with sags to 0.7 V the wrong drive came to 4.2 mV against 7.1 mV and the load charge to 12.441 nC against 12.435 nC. At ss_cold with sags to 0.4 V the wrong drive came to 1.6 mV against 6.2 mV, within a tenth of its distance from the row, but the load charge moved by 1.3% (6.362 against 6.278 nC), over the 1% that the check allows. The load charge has no row, and it moves with the instant at which HOLD stops the pulses. This is a listed miss of the step check, kept as it is.
+The brown-out bench's 100 ns step was compared once with 10 ns on the extracted channel (`bash tests/test_brownout.sh --step`, outside CI, in this step on the layout of commit 4c6f2c2). At ff_hot with sags to 0.7 V the wrong drive came to 15.4 mV against 6.6 mV and the load charge to 12.391 nC against 12.381 nC. At ss_cold with sags to 0.4 V the wrong drive came to 1.8 mV against 9.8 mV and the load charge to 6.347 nC against 6.334 nC. Both are within the check's limits (a tenth of the wrong drive's distance from the row, 1% of the load charge). On the layout before the last change of the bias, the ss_cold load charge had moved by 1.3%, over the 1%. The load charge has no row, and it moves with the instant at which HOLD stops the pulses.
 
 ### Where the shifters stop following
 
