@@ -112,8 +112,8 @@ The leakage is almost all in the off 96 um low-side NMOS with its electrode at V
 | figure | value | run |
 |---|---|---|
 | area of sustim_leg | 13287 um2 (12657 um2 before the WAKE device and the third NOR input, 8668 um2 with rows of 12 gates) | signoff run (lvs) |
-| area of sustim_detector | 7544 um2 (1192 um2 for the first detector alone) | signoff run (lvs) |
-| area of sustim_channel | 48352 um2, against the stretch row's 5000 um2 (36379 um2 before the brown-out senses, 28947 um2 with rows of 12 gates) | signoff run (lvs) |
+| area of sustim_detector | 8264 um2 (1192 um2 for the first detector alone) | signoff run (lvs) |
+| area of sustim_channel | 49314 um2, against the stretch row's 5000 um2 (36379 um2 before the brown-out senses, 28947 um2 with rows of 12 gates) | signoff run (lvs) |
 | devices of the extracted channel | 143: 56 in each leg and 31 in the detector (115 before the brown-out senses, 187 with rows of 12 gates) | signoff extract of the same layout |
 | shortest dead time | 5.73 ns at ff, -40 C (NMOS off to PMOS on), 5.70 ns before | own row deadtime_rise_temperature |
 | longest dead time | 18.96 ns at ss, 125 C (PMOS off to NMOS on), 18.27 ns before | own row deadtime_fall_temperature and the ss_hot crossing |

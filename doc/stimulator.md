@@ -24,7 +24,7 @@ The connections between the two cells are drawn in the stimulator's own cell:
 - HOLD leaves the comparator on metal3 to a metal4 riser left of the channel, which runs up to the channel's metal4 HOLD trunk and along it to the channel's HOLD port;
 - VDDL runs from the left end of the channel's VDDL strap down a metal4 riser to the comparator's VDDL rail.
 
-The stimulator measures 68511 um2 (`signoff run signoff/sustim.toml --only drc,lvs` on the layout of commit dc19d6c). drc, lvs and pex pass, and the extracted netlist has 223 transistors (143 of the channel and 80 of the comparator), counted with `signoff extract` on the same layout. It had 195 (115 and 80) and measured 55713 um2 before the brown-out senses, whose detector sits over the middle of the channel (Leg and channel note, Layout), and 285 (187 and 98) before every group of parallel fingers was drawn as the fewest gates that the latch-up rules and matching allow (Comparator note, Layout).
+The stimulator measures 69487 um2 (the eight-core .ci/run under Timing, on the layout of commit 4c6f2c2). drc, lvs and pex pass, and the extracted netlist has 223 transistors (143 of the channel and 80 of the comparator), counted with `signoff extract` on the same layout. It had 195 (115 and 80) and measured 55713 um2 before the brown-out senses, whose detector sits over the middle of the channel (Leg and channel note, Layout), and 285 (187 and 98) before every group of parallel fingers was drawn as the fewest gates that the latch-up rules and matching allow (Comparator note, Layout).
 
 ## Idle current
 
@@ -189,28 +189,28 @@ These are the CALIBRATION STEP CHECK of benches/long/run.sh on the layout of 195
 
 ### Results
 
-From the spec check of the eight-core .ci/run under Timing, on the extracted stimulator of 195 transistors, from each item's run.log (its 12 cycle lines and its figures).
+From the spec check of the eight-core .ci/run under Timing (With the brown-out senses), on the extracted stimulator of 223 transistors, from each item's run.log (its 12 cycle lines and its figures).
 
 | corner | load | phase-1 duty | V_rest, cycles 8 to 12, mV | N2 in cycles 7 to 12 | n2_final | vrest_mv | run_seconds |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 0.2 | -35.8 8.4 -35.8 8.4 -35.8 | 12, 13 | 12 | 35.8 | 138 |
-| tt | 2 | 0.2 | 52.6 5.6 -44.9 -0.1 52.6 | 11 to 13 | 12 | 52.6 | 150 |
-| tt | 3 | 0.2 | -24.8 -2.1 28.4 4.7 -25.0 | 15 to 17 | 16 | 28.4 | 143 |
-| ss_cold | 1 | 0.2 | -33.7 6.2 -33.6 6.2 -33.6 | 12, 13 | 12 | 33.7 | 127 |
-| ss_cold | 2 | 0.2 | 47.0 4.9 -39.5 -0.3 47.0 | 11 to 13 | 12 | 47.0 | 128 |
-| ss_cold | 3 | 0.2 | 15.9 -7.0 15.8 -7.0 15.8 | 15, 16 | 16 | 15.9 | 135 |
-| ff_hot | 1 | 0.2 | -38.2 10.3 -38.2 10.3 -38.2 | 12, 13 | 12 | 38.2 | 143 |
-| ff_hot | 2 | 0.2 | 57.9 6.2 -49.2 -0.0 57.9 | 11 to 13 | 12 | 57.9 | 144 |
-| ff_hot | 3 | 0.2 | -8.8 14.9 -10.2 14.7 -10.2 | 16, 17 | 16 | 14.9 | 154 |
-| tt | 3 | 0.8 | 5.8 -19.4 5.8 -19.4 5.8 | 43, 44 | 44 | 19.4 | 214 |
-| ss_cold | 3 | 0.8 | -16.0 7.7 -16.0 7.7 -16.0 | 42, 43 | 42 | 16.0 | 225 |
-| ff_hot | 3 | 0.8 | -6.7 19.9 -6.7 19.9 -6.7 | 44, 45 | 44 | 19.9 | 231 |
+| tt | 1 | 0.2 | -36.0 8.0 -36.0 8.0 -36.0 | 12, 13 | 12 | 36.0 | 182 |
+| tt | 2 | 0.2 | 52.3 5.5 -44.7 -0.2 52.3 | 11 to 13 | 12 | 52.3 | 172 |
+| tt | 3 | 0.2 | -24.9 -2.2 28.1 4.6 -25.0 | 15 to 17 | 16 | 28.1 | 189 |
+| ss_cold | 1 | 0.2 | -33.6 6.1 -33.6 6.1 -33.6 | 12, 13 | 12 | 33.6 | 163 |
+| ss_cold | 2 | 0.2 | 46.4 4.3 -40.8 -0.8 46.4 | 11 to 13 | 12 | 46.4 | 176 |
+| ss_cold | 3 | 0.2 | 15.8 -7.1 15.7 -7.1 15.8 | 15, 16 | 16 | 15.8 | 181 |
+| ff_hot | 1 | 0.2 | -38.0 10.4 -38.0 10.4 -38.0 | 12, 13 | 12 | 38.0 | 181 |
+| ff_hot | 2 | 0.2 | 57.4 5.7 -49.7 -0.6 57.4 | 11 to 13 | 12 | 57.4 | 179 |
+| ff_hot | 3 | 0.2 | -8.8 14.9 -10.2 14.7 -10.2 | 16, 17 | 16 | 14.9 | 188 |
+| tt | 3 | 0.8 | 8.5 -16.5 8.5 -16.5 8.5 | 43, 44 | 44 | 16.5 | 273 |
+| ss_cold | 3 | 0.8 | -14.8 9.0 -14.8 9.0 -14.8 | 42, 43 | 42 | 14.8 | 272 |
+| ff_hot | 3 | 0.8 | -6.8 19.8 -6.7 19.8 -6.7 | 44, 45 | 44 | 19.8 | 270 |
 
-Every item of vrest and vrest_duty_high is met, at most 57.9 mV against 75 mV, in line with the 46, 48 and 37 mV of the behavioural model. The figures moved by at most 0.4 mV at loads 1 and 2 from those of the layout with 285 transistors (35.8 against 36.0 mV at tt, load 1; 57.9 against 57.8 mV at ff_hot, load 2). At load 3 they moved more, by up to 10.8 mV at tt and duty 0.8 (19.4 against 30.2 mV), because there one count of N2 moves V_rest by about 25 mV and the dither settled one count higher (43 and 44 against 42 to 44). At load 2 the loop settles into a three-count dither (11, 12, 13), because a residual within a millivolt of zero (-0.3 to 0.0 mV in cycle 11) is decided by the comparator's own offset rather than by its sign. One pulse there moves V_rest by about 50 mV, so the worst cycle lies one pulse from the balance.
+Every item of vrest and vrest_duty_high is met, at most 57.4 mV against 75 mV, in line with the 46, 48 and 37 mV of the behavioural model. Against the layout of 195 transistors before the brown-out senses, the figures moved by at most 0.6 mV at loads 1 and 2 (46.4 against 47.0 mV at ss_cold, load 2) and at load 3 and duty 0.2, and every N2 pattern stayed the same. At load 3 and duty 0.8 they moved by up to 2.9 mV (16.5 against 19.4 mV at tt), where one count of N2 moves V_rest by about 25 mV. At load 2 the loop settles into a three-count dither (11, 12, 13), because a residual within a millivolt of zero (-0.8 to -0.2 mV in cycle 11) is decided by the comparator's own offset rather than by its sign. One pulse there moves V_rest by about 50 mV, so the worst cycle lies one pulse from the balance.
 
 A probe of the middle of the duty range on the layout of 285 transistors, `signoff sim signoff/crossings.toml calibration --corner ff_hot --at load=1,2 --at duty=0.6`, gave 31.1 mV at load 1 and 46.5 mV at load 2, with N2 ending at 26 in both.
 
-Under the flipped-sign fault (tests/faults/calibration_sign.patch) the faults check of the same .ci/run ran the one item of the own row vrest_fault_point, tt and load 1. N2 ran 48, 56, 60, 62 and then 63 from cycle 5, vrest_mv was 887.8 mV, and the run took 263 s on the check's two jobs. The check caught the fault by spec:vrest_fault_point, which is the item of vrest at tt and load 1: the spec check ran that item once for both rows (one folder tt_load_1 among the twelve of its calibration runs), and the 40 offset samples at tt likewise once for offset and offset_fault_point (120 folders).
+Under the flipped-sign fault (tests/faults/calibration_sign.patch) the faults check of the same .ci/run ran the one item of the own row vrest_fault_point, tt and load 1. N2 ran 48, 56, 60, 62 and then 63 from cycle 5, vrest_mv was 883.4 mV (887.8 mV before the brown-out senses), and the run took 298 s on the check's two jobs. The check caught the fault by spec:vrest_fault_point, which is the item of vrest at tt and load 1: the spec check ran that item once for both rows (one folder tt_load_1 among the twelve of its calibration runs), and the 40 offset samples at tt likewise once for offset and offset_fault_point (120 folders).
 
 ### Tests
 
@@ -225,7 +225,7 @@ The suite gives 22 passed, 0 failed in 54 s.
 
 ## Timing
 
-The four figures of the architecture's Time budget were taken on one machine in one session, on 2026-12-24: eight cores (AMD EPYC, one thread each). The slow machine is the one that made 0fdf24f, on which the whole .ci/run took 45.9 min.
+The four figures of the architecture's Time budget were taken on one machine in one session, on 2026-12-24: eight cores (AMD EPYC, one thread each). The slow machine is the one that made 0fdf24f, on which the whole .ci/run took 45.9 min. The figures on the netlist with the brown-out senses, from a later session, are in the last subsection.
 
 ### One run
 
@@ -263,3 +263,25 @@ The eight-core run scales to 30.4 min, within the 45 min of the Time budget. The
 - the build, the own tests and check-guard, 363 s, and drc, lvs and pex, about 95 s.
 
 The next lever is the comparator: 44 of its 80 extracted devices are unit fingers and dummies of the input pair and the two mirrors, kept for the tap ring's reach (LU.3) and for matching. At the slope of the two speed runs above (0.182 against 0.282 s per active period for 195 against 285 transistors), merging down to the review's count of 174 devices (every multi-unit device as one) would take 11 to 13% off a calibration run. Applied to the calibration and fault runs, that brings the scaled two-core run to about 62 min, so it alone does not bring it under 60 min. After that comes the calibration bench's cost per active period at the same netlist.
+
+### With the brown-out senses
+
+The four figures were taken again on 2026-12-24 and 25, in the session of the brown-out detector, on an eight-core machine of the same kind (AMD EPYC). The two-core run was made on commit 122cd37, whose detector had 29 devices, a bias of one 0.42/20 um PMOS and a 1 um HOLD pull-up, against 31 devices, two PMOS in series and 4 um in the netlist of commit 4c6f2c2 that the other three figures used (22515c3 differs from it in the notes only). Its spec check met every row.
+
+| figure | run | result |
+|---|---|---|
+| speed, the layout of 285 transistors (307ad04), alone on core 7 | `taskset -c 7 signoff sim -j 1 signoff/crossings.toml calibration --corner ss_cold --at load=3` in a worktree of 307ad04 | 206.53 s (192.05 s in the last step's session), so this machine is 412.7 / 206.53 = 1.998 times as fast as the slow one |
+| the same run on 4c6f2c2 (223 transistors) | the same command, just after, the machine otherwise idle | 164.04 s, 0.241 s per active period over the same 682 (N2 16 8 12 14 15 16 15 16 15 16 15 16), V_rest 15.8 mV against 14.9 mV |
+| .ci/run, eight cores, clean clone, empty HOME | 22515c3 | make test 1011 s, signoff run 910 s (spec 596 s, faults 314 s), scaled 2020 s (33.7 min) |
+| .ci/run held to two cores (`taskset -c 0,1`), clean clone, empty HOME | 122cd37 | make test 2362 s, signoff run 2174 s (spec 1774 s, faults 399 s), scaled 4720 s (78.7 min) |
+
+In the session of the last step the layout of 195 transistors took 124.05 s against 192.05 s for the old one, a ratio of 0.646. Here the layout of 223 transistors takes 164.04 s against 206.53 s, 0.794, so the brown-out senses cost about 23% per active period for 14% more transistors. The detector's timer and senses run through every phase, and the stimulator's timesteps follow their edges as well as the bridge's.
+
+During the two-core run, cores 2 to 7 ran the crossings, the shifter searches, the brown-out step check and the own tests of this step, niced, for most of its length. Of its scaled 78.7 min:
+- the spec check, 3545 s, of which the twelve calibration runs about 2318 s (2320 s of run_seconds on two cores, 157 to 272 s each);
+- the faults check, 797 s;
+- the build, the own tests and check-guard, 376 s.
+
+The two-core run stays over the 60 minutes of CI and signoff/pending lists it as budget:ci_two_cores. The eight-core run scales to 33.7 min, within the 45 min of the Time budget. The next levers are those above, the comparator's 44 unit fingers and dummies and the calibration bench's cost per active period, and now also the detector's 31 devices, of which the bias, senses and timer are active through every calibration cycle. A calibration bench that held the detector in idle would not test the stimulator as it runs, so that lever is not taken.
+
+Both .ci/run of this session passed on clean clones with an empty HOME and ended SIGNOFF PASS, since no row but the stretch rows and budget:ci_two_cores is open, with 864 own tests passed and the faults check catching all three faults: calibration_sign by spec:vrest_fault_point (883.4 mV), input_pair_mismatch by spec:offset_fault_point (72.1 mV) and guard_ring_removed by make check-guard (one miss in the leg, two in the channel). The eight-core run had the machine to itself.
