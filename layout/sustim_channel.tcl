@@ -19,6 +19,23 @@ proc channel::flip_box {box x y} {
     return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
 }
 
+# One net from the detector's right end to both legs' outer ends: a metal3
+# stub from each pin, out to a drop point past the detector's pin by
+# detector_reach and before leg 0's pin by leg_reach. Returns the drop points.
+proc channel::pin_stubs {detector_pin leg_pin detector_reach leg_reach x y mirror} {
+    lassign [flip_box $detector_pin $x $y] dx1 dy1 dx2 dy2
+    sustim::paint_box metal3 [list $dx1 $dy1 [expr {$dx2 + $detector_reach}] $dy2]
+    set drops [list [list [expr {$dx2 + $detector_reach}] [expr {($dy1 + $dy2) / 2}]]]
+    lassign $leg_pin px1 py1 px2 py2
+    set stub [list [expr {$px1 - $leg_reach}] $py1 $px2 $py2]
+    sustim::paint_box metal3 $stub
+    lappend drops [list [lindex $stub 0] [expr {($py1 + $py2) / 2}]]
+    lassign [mirror_box $stub $mirror] mx1 my1 mx2 my2
+    sustim::paint_box metal3 [list $mx1 $my1 $mx2 $my2]
+    lappend drops [list $mx2 [expr {($my1 + $my2) / 2}]]
+    return $drops
+}
+
 proc channel::draw {} {
     variable gap
     variable bar_current
@@ -93,17 +110,8 @@ proc channel::draw {} {
     # A metal4 trunk above the channel carries HOLD from the detector's
     # right end to the HOLD pins at the two legs' outer ends. HOLD is also
     # a port, for the comparator's shifters in the stimulator.
-    lassign [flip_box [lindex [dict get $detector HOLD] 1] $detector_x $detector_y] hx1 hy1 hx2 hy2
-    set hold_y [expr {($hy1 + $hy2) / 2}]
-    sustim::paint_box metal3 [list $hx1 $hy1 [expr {$hx2 + 0.7}] $hy2]
-    set drops [list [list [expr {$hx2 + 0.7}] $hold_y]]
-    lassign [dict get $ports HOLD] - pin
-    lassign $pin px1 py1 px2 py2
-    sustim::paint_box metal3 [list [expr {$px1 - 1.0}] $py1 $px2 $py2]
-    lappend drops [list [expr {$px1 - 1.0}] [expr {($py1 + $py2) / 2}]]
-    lassign [mirror_box [list [expr {$px1 - 1.0}] $py1 $px2 $py2] $mirror] mx1 my1 mx2 my2
-    sustim::paint_box metal3 [list $mx1 $my1 $mx2 $my2]
-    lappend drops [list $mx2 [expr {($my1 + $my2) / 2}]]
+    set drops [pin_stubs [lindex [dict get $detector HOLD] 1] [lindex [dict get $ports HOLD] 1] \
+        0.7 1.0 $detector_x $detector_y $mirror]
 
     # detector VDDL, on metal3 to the leg's VDDL riser
     lassign [flip_box [lindex [dict get $detector VDDL] 1] $detector_x $detector_y] dx1 dy1 dx2 dy2
@@ -131,16 +139,8 @@ proc channel::draw {} {
     # trunk above the VDDL strap. The legs' drops lie outside the HOLD
     # trunk's ends and the detector's right of its HOLD drop.
     set wake_y [expr {$level + 1.85}]
-    lassign [flip_box [lindex [dict get $detector WAKE] 1] $detector_x $detector_y] wx1 wy1 wx2 wy2
-    sustim::paint_box metal3 [list $wx1 $wy1 [expr {$wx2 + 1.8}] $wy2]
-    set wake_drops [list [list [expr {$wx2 + 1.8}] [expr {($wy1 + $wy2) / 2}]]]
-    lassign [dict get $ports WAKE] - pin
-    lassign $pin px1 py1 px2 py2
-    sustim::paint_box metal3 [list [expr {$px1 - 2.1}] $py1 $px2 $py2]
-    lappend wake_drops [list [expr {$px1 - 2.1}] [expr {($py1 + $py2) / 2}]]
-    lassign [mirror_box [list [expr {$px1 - 2.1}] $py1 $px2 $py2] $mirror] mx1 my1 mx2 my2
-    sustim::paint_box metal3 [list $mx1 $my1 $mx2 $my2]
-    lappend wake_drops [list $mx2 [expr {($my1 + $my2) / 2}]]
+    set wake_drops [pin_stubs [lindex [dict get $detector WAKE] 1] [lindex [dict get $ports WAKE] 1] \
+        1.8 2.1 $detector_x $detector_y $mirror]
     foreach drop $wake_drops {
         lassign $drop x y
         sustim::via_at metal3 metal4 $x $y 0.72 0.34

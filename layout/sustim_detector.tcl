@@ -50,12 +50,11 @@ proc detector::draw {} {
 
     # LABELS
     set reach [expr {[dict get $rows right] + 1.0}]
-    set y [dict get $track_y HOLD]
-    sustim::label -layer metal3 -name HOLD -port 1 \
-        -box [lmap value [list [expr {$reach - 0.5}] [expr {$y - 0.17}] [expr {$reach + 0.17}] [expr {$y + 0.17}]] {sustim::snap $value}]
-    set y [dict get $track_y WAKE]
-    sustim::label -layer metal3 -name WAKE -port 2 \
-        -box [lmap value [list [expr {$reach - 0.5}] [expr {$y - 0.17}] [expr {$reach + 0.17}] [expr {$y + 0.17}]] {sustim::snap $value}]
+    foreach net {HOLD WAKE} port {1 2} {
+        set y [dict get $track_y $net]
+        sustim::label -layer metal3 -name $net -port $port \
+            -box [lmap value [list [expr {$reach - 0.5}] [expr {$y - 0.17}] [expr {$reach + 0.17}] [expr {$y + 0.17}]] {sustim::snap $value}]
+    }
     sustim::label -layer metal2 -name VDDH -port 3 -box [lmap value $vddh {sustim::snap $value}]
     set y [dict get $track_y VDDL]
     sustim::label -layer metal3 -name VDDL -port 4 \

@@ -82,14 +82,15 @@ EOF
 }
 
 # COMPARE
-# compare CORNER FIGURE passes when the staircase brackets the bench's FIGURE
-# within the tolerance
+# compare CORNER passes when the staircase brackets the bench's assert_v
+# within the tolerance, and keeps the staircase's level in CORNER.trip
 compare() {
-    local corner=$1 figure=$2 out=$work/$1.bench.log folder assert top trip
+    local corner=$1 out=$work/$1.bench.log folder assert top trip
+    rm -f "$work/$corner.trip"
     (cd "$root" && signoff sim $config detector --schematic --corner "$corner") > "$out" 2>&1
-    assert=$(grep -o "[ ,]$figure=[-+.0-9eE]*" "$out" | head -1 | cut -d= -f2)
+    assert=$(grep -o "[ ,]assert_v=[-+.0-9eE]*" "$out" | head -1 | cut -d= -f2)
     if [ -z "$assert" ]; then
-        report fail "$corner: no $figure in the bench's output ($out)"
+        report fail "$corner: no assert_v in the bench's output ($out)"
         return
     fi
     folder=$root/build/signoff/crossings.sim.detector/spec/detector/$corner
@@ -100,30 +101,32 @@ compare() {
         report fail "$corner: the staircase run failed ($work/$corner/run.log)"
         return
     fi
+    echo "$trip" > "$work/$corner.trip"
     if python3 -c "import sys; sys.exit(abs($trip - $assert) * 1000 > $tolerance_mv)"; then
-        report pass "$corner: $figure $assert V, staircase $trip V"
+        report pass "$corner: assert_v $assert V, staircase $trip V"
     else
-        report fail "$corner: $figure $assert V, staircase $trip V, more than $tolerance_mv mV apart"
+        report fail "$corner: assert_v $assert V, staircase $trip V, more than $tolerance_mv mV apart"
     fi
 }
 
 mkdir -p "$work"
+rm -f "$work"/*.trip "$work"/*.bench.log
 for corner in ${*:-tt ss_cold ff_hot sf_cold fs_cold}; do
-    compare "$corner" assert_v
+    compare "$corner"
 done
 
 # The rising threshold lies a hysteresis above, so a bench that took the
-# wrong edge must miss at a corner where the hysteresis exceeds the tolerance.
-folder=$work/swapped
-compare_swapped() {
-    local out
-    out=$(compare "$1" active_release_v)
-    case $out in
-        PASS*) report fail "swapped edge not caught: $out" ;;
-        *) report pass "swapped edge caught: ${out#FAIL }" ;;
-    esac
-}
-compare_swapped tt
+# wrong edge must miss at tt, where the hysteresis exceeds the tolerance. The
+# bench's run and the staircase of tt above serve for it.
+release=$(grep -o "[ ,]active_release_v=[-+.0-9eE]*" "$work/tt.bench.log" 2>/dev/null | head -1 | cut -d= -f2)
+trip=$(cat "$work/tt.trip" 2>/dev/null)
+if [ -z "$release" ] || [ -z "$trip" ]; then
+    report fail "swapped edge: no active_release_v or staircase at tt"
+elif python3 -c "import sys; sys.exit(abs($trip - $release) * 1000 <= $tolerance_mv)"; then
+    report pass "swapped edge caught: active_release_v $release V, staircase $trip V, more than $tolerance_mv mV apart"
+else
+    report fail "swapped edge not caught: active_release_v $release V, staircase $trip V"
+fi
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
