@@ -6,7 +6,9 @@ namespace eval leg {
     variable schematic [file join $root cells sustim_leg.spice]
 
     variable rails {VDDH VDDL VSS}
-    variable separation 20.0     ;# logic to bridge switches (design review R4)
+    variable separation 20.0     ;# 1.8 V logic and level shifters to bridge switches (design review R4)
+    variable ring_gap 3.0        ;# logic rings to the switches' collector rings
+    variable overhang 2.5        ;# logic rings past the rows' last column, at most
     variable switch_current 8.0  ;# average per switch, mA
     variable rail_current 15.0   ;# VDDH, VSS and E at duty 0.8 (review case S4)
     variable collector 2.0       ;# mA injected, and um of collector ring and strap (review T2)
@@ -41,6 +43,8 @@ proc leg::draw {} {
     variable schematic
     variable rails
     variable separation
+    variable ring_gap
+    variable overhang
     variable switch_current
     variable rail_current
     variable collector
@@ -68,16 +72,30 @@ proc leg::draw {} {
     cellname delete sustim_scratch
 
     # LOGIC
+    # The drivers end the rows, so the switches sit a ring gap past the
+    # logic rings, and the gate tracks run on to their columns.
+    set inset 0.0
+    dict for {polarity name} $switches {
+        set shape [dict get $shapes $name]
+        lassign [dict get $shape extension] ex1
+        lassign [dict get $shape outer bbox] ox1
+        set inset [expr {max($inset, $ex1 - $ox1)}]
+    }
+    set reach [expr {$overhang + $ring_gap + $inset + 1.6}]
     set exits [dict create EN left POL left HOLD left WAKE left]
     dict for {polarity name} $switches {
         dict set exits [dict get $devices $name gate] right
     }
     set rows [sustim::device_rows -schematic $schematic -subcircuit sustim_leg -rails $rails \
-        -skip [dict values $switches] -exits $exits -reach [expr {$separation + 1.6}]]
+        -skip [dict values $switches] -exits $exits -reach $reach]
     set rings [dict get $rows rings]
     set track_y [dict get $rows tracks]
     lassign [dict get $rows channel] channel_low channel_high
-    set switch_x [expr {[dict get $rows right] + $separation}]
+    set rings_right [tcl::mathfunc::max {*}[lmap ring [dict values $rings] {lindex [dict get $ring bbox] 2}]]
+    if {$rings_right > [dict get $rows right] + $overhang} {
+        error "sustim_leg: the logic rings end [expr {$rings_right - [dict get $rows right]}] um past the rows, more than $overhang"
+    }
+    set switch_x [expr {[dict get $rows right] + $overhang + $ring_gap + $inset - 0.2}]
 
     # SWITCHES
     set stacks [dict create]
@@ -103,6 +121,26 @@ proc leg::draw {} {
         set ty [dict get $track_y $net]
         sustim::vertical metal2 $column [expr {($ey1 + $ey2) / 2}] [expr {$ty + ($ty > $ey1 ? 0.2 : -0.2)}]
         sustim::via2_at $column $ty
+    }
+
+    # SEPARATION
+    # The 1.8 V devices and the level shifters stay the separation away from
+    # the switches (design review R4); the interlock and drivers come closer.
+    set far 0
+    dict for {name shape} [dict get $rows placed] {
+        if {[dict get $devices $name voltage] ne "lv" && ![string match XM?SHIFT* $name]} {
+            continue
+        }
+        incr far
+        dict for {polarity stack} $stacks {
+            set distance [sustim::box_distance [dict get $shape bbox] [dict get $stack core]]
+            if {$distance < $separation} {
+                error "sustim_leg: $name lies $distance um from the $polarity switch, under $separation"
+            }
+        }
+    }
+    if {!$far} {
+        error "sustim_leg: no 1.8 V device or level shifter found to keep from the switches"
     }
 
     # ELECTRODE

@@ -162,6 +162,15 @@ proc sustim::union_boxes {boxes} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+# The shortest distance between two boxes, 0 where they touch or overlap.
+proc sustim::box_distance {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0.0, $bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max(0.0, $by1 - $ay2, $ay1 - $by2)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
 # One schematic device as a switch array, PMOS with the gate pin below.
 # W is the width of all fingers together, and is divided as a real number
 # because a line may give it as a whole number (W=3 fingers=2).
@@ -243,12 +252,35 @@ proc sustim::ring_drop {side rail} {
 # PLACEMENT
 # Devices of one voltage go in two rows, PMOS above the channel with their
 # gates facing down and NMOS below with gates facing up. Every pin drops to
-# the channel on its own metal2 column, so no two columns share an x.
-proc sustim::place_block {devices shapes names cursor rails subcircuit} {
+# the channel on its own metal2 column, so no two columns share an x. Each
+# row is packed on its own, in the schematic's order: a device takes the
+# leftmost place past its row's end where its gate, drain and source riser
+# find free columns, so the rows overlap in x and the short devices of one
+# row fill in under the long gates of the other.
+
+# The lowest x from low up to high that lies a slot or more from every
+# taken column, or {} if there is none. taken is sorted.
+proc sustim::free_column {taken low high} {
+    variable slot
+    set x $low
+    foreach column $taken {
+        if {$column <= $x - $slot + 0.0001} {
+            continue
+        }
+        if {$column >= $x + $slot - 0.0001} {
+            break
+        }
+        set x [snap [expr {$column + $slot}]]
+    }
+    return [expr {$x <= $high + 0.0001 ? $x : {}}]
+}
+
+proc sustim::place_block {devices shapes names cursor rails subcircuit taken} {
     variable slot
     variable row_gap
     variable well_gap
 
+    set step 0.05
     set ends [dict create p $cursor n $cursor]
     set bodies [dict create p {} n {}]
     set placed [dict create]
@@ -268,35 +300,55 @@ proc sustim::place_block {devices shapes names cursor rails subcircuit} {
         dict set bodies $row $body
         lassign [dict get $shape gate] gx1 - gx2
         lassign [dict get $shape drain] rx1 - rx2
+        set riser_needed [expr {[dict get $device source] ni $rails}]
 
-        # leftmost origin that clears the row and the last column
-        set x [expr {[dict get $ends $row] - $bx1}]
-        set gate_low [expr {$gx1 + 0.17}]
-        set drain_low [expr {$rx1 + 0.17}]
-        set need [expr {$cursor - min($gate_low, $drain_low)}]
-        set x [expr {max($x, $need)}]
+        # leftmost origin past the row's end with free columns
+        set base [snap [expr {[dict get $ends $row] - $bx1}]]
+        set found 0
+        for {set attempt 0} {$attempt < 20000} {incr attempt} {
+            set x [snap [expr {$base + $attempt * $step}]]
+            set gate_x [free_column $taken [expr {$x + $gx1 + 0.17}] [expr {$x + $gx2 - 0.17}]]
+            if {$gate_x eq {}} {
+                continue
+            }
+            set own [lsort -real [concat $taken $gate_x]]
+            set drain_x [free_column $own [expr {max($x + $rx1 + 0.17, $gate_x + $slot)}] [expr {$x + $rx2 - 0.17}]]
+            if {$drain_x eq {}} {
+                continue
+            }
+            set right [expr {$x + $bx2}]
+            if {$riser_needed} {
+                set own [lsort -real [concat $own $drain_x]]
+                set riser [free_column $own [snap [expr {max($right + 0.45, $drain_x + $slot)}]] [expr {$right + 0.45 + $slot}]]
+                if {$riser eq {}} {
+                    continue
+                }
+            }
+            set found 1
+            break
+        }
+        if {!$found} {
+            error "$subcircuit: $name finds no free columns for its gate and drain"
+        }
 
         set columns {}
-        set gate_x [expr {max($x + $gate_low, $cursor)}]
-        set drain_x [expr {max($x + $drain_low, $gate_x + $slot)}]
-        if {$drain_x > $x + $rx2 - 0.17} {
-            error "$subcircuit: $name is too narrow for its gate and drain columns"
-        }
         lappend columns [list [dict get $device gate] gate $gate_x $row $name]
         lappend columns [list [dict get $device drain] drain $drain_x $row $name]
-        set right [expr {$x + $bx2}]
-        if {[dict get $device source] ni $rails} {
-            set riser [expr {max($right + 0.45, $drain_x + $slot)}]
+        if {$riser_needed} {
             lappend columns [list [dict get $device source] source $riser $row $name]
             set right [expr {$riser + 0.3}]
             dict set risers $name $right
         }
+        foreach column $columns {
+            lappend taken [lindex $column 2]
+        }
+        set taken [lsort -real $taken]
         lappend pins {*}$columns
-        set cursor [expr {[lindex $columns end 2] + $slot}]
         dict set ends $row [expr {$right + $row_gap}]
         dict set placed $name $x
     }
-    return [list $placed $pins [expr {max([dict get $ends p], [dict get $ends n], $cursor)}] $risers]
+    set end [expr {max([dict get $ends p], [dict get $ends n], [lindex $taken end] + $slot)}]
+    return [list $placed $pins $end $risers $taken]
 }
 
 # TRACKS
@@ -378,6 +430,7 @@ proc sustim::device_rows_draw {parameters} {
 
     # BLOCKS
     set cursor 0.0
+    set taken {}
     set xs [dict create]
     set risers [dict create]
     set pins {}
@@ -393,7 +446,7 @@ proc sustim::device_rows_draw {parameters} {
             continue
         }
         set start $cursor
-        lassign [place_block $devices $shapes $names $cursor $rails $subcircuit] placed columns cursor edges
+        lassign [place_block $devices $shapes $names $cursor $rails $subcircuit $taken] placed columns cursor edges taken
         set xs [dict merge $xs $placed]
         set risers [dict merge $risers $edges]
         lappend pins {*}$columns
