@@ -1,9 +1,10 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON = $(or $(PYTHON_EXE),python3)
 CELLS = sustim_detector sustim_leg sustim_channel sustim_comparator sustim_stimulator
 LIBRARY = $(wildcard lib/sustim/*.tcl)
 
-.PHONY: all layouts model test own-tests check-guard signoff characterise clean
+.PHONY: all layouts pictures model test own-tests check-guard signoff characterise clean
 
 all: layouts model
 
@@ -21,6 +22,10 @@ build/gds/sustim_leg.gds: cells/sustim_leg.spice
 build/gds/sustim_comparator.gds: cells/sustim_comparator.spice
 build/gds/sustim_channel.gds: build/gds/sustim_leg.gds build/gds/sustim_detector.gds
 build/gds/sustim_stimulator.gds: build/gds/sustim_channel.gds build/gds/sustim_comparator.gds
+
+# PICTURES
+pictures: layouts
+	$(PYTHON) doc/pictures/render.py doc/pictures $(CELLS:%=build/gds/%.gds)
 
 # MODEL
 model: build/model/stim_ctrl.so
@@ -40,7 +45,8 @@ own-tests: all
 	bash tests/run.sh
 
 # Every cell is checked before the target fails, so one run lists all misses.
-# The comparator must also lie 20 um or more from the bridge switches.
+# The comparator and every 1.8 V transistor must also lie 20 um or more
+# from the bridge switches.
 check-guard: layouts
 	@mkdir -p build/guard
 	@status=0; for cell in $(CELLS); do \

@@ -2,185 +2,209 @@ lappend auto_path [file normalize [file join [file dirname [info script]] .. lib
 package require sustim
 
 namespace eval channel {
-    variable gap 2.0             ;# between the two legs' rail ends
+    variable gap 4.0             ;# between the two legs' pin ends, for the HOLD and WAKE bridges
     variable bar_current 15.0    ;# VDDH and VSS bars, mA (review case S4)
-    variable switch_clearance 20.0  ;# detector devices above the switches (design review R4)
+    variable switch_clearance 20.0  ;# detector devices to the switches (design review R4)
+    variable riser 0.6           ;# metal4 width of the detector's risers
+    variable pitch 1.4           ;# between metal4 risers
 }
 
-# Leg 1 is the mirror image of leg 0 about x = mirror.
-proc channel::mirror_box {box mirror} {
+# FLOORPLAN
+# Leg 0 is the mirror image of leg 1, with its switches at the channel's
+# left end and its pins facing leg 1's across the gap. Both legs' logic
+# sits high, and the detector fills the space under it in the middle.
+
+# A box of the leg in the channel: leg 0 is flipped about x = 0 and moved
+# right by shift, leg 1 only moved.
+proc channel::place_box {box leg shift} {
     lassign $box x1 y1 x2 y2
-    return [list [expr {2 * $mirror - $x2}] $y1 [expr {2 * $mirror - $x1}] $y2]
+    if {$leg == 0} {
+        return [list [expr {$shift - $x2}] $y1 [expr {$shift - $x1}] $y2]
+    }
+    return [list [expr {$x1 + $shift}] $y1 [expr {$x2 + $shift}] $y2]
 }
 
-# The detector is drawn upside down with its origin at x, y.
-proc channel::flip_box {box x y} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
-}
-
-# One net from the detector's right end to both legs' outer ends: a metal3
-# stub from each pin, out to a drop point past the detector's pin by
-# detector_reach and before leg 0's pin by leg_reach. Returns the drop points.
-proc channel::pin_stubs {detector_pin leg_pin detector_reach leg_reach x y mirror} {
-    lassign [flip_box $detector_pin $x $y] dx1 dy1 dx2 dy2
-    sustim::paint_box metal3 [list $dx1 $dy1 [expr {$dx2 + $detector_reach}] $dy2]
-    set drops [list [list [expr {$dx2 + $detector_reach}] [expr {($dy1 + $dy2) / 2}]]]
-    lassign $leg_pin px1 py1 px2 py2
-    set stub [list [expr {$px1 - $leg_reach}] $py1 $px2 $py2]
-    sustim::paint_box metal3 $stub
-    lappend drops [list [lindex $stub 0] [expr {($py1 + $py2) / 2}]]
-    lassign [mirror_box $stub $mirror] mx1 my1 mx2 my2
-    sustim::paint_box metal3 [list $mx1 $my1 $mx2 $my2]
-    lappend drops [list $mx2 [expr {($my1 + $my2) / 2}]]
-    return $drops
+proc channel::read_floor {path} {
+    if {[catch {open $path} handle]} {
+        error "sustim_channel: the leg's floorplan cannot be read: $handle"
+    }
+    set floor [read $handle]
+    close $handle
+    foreach key {free switches} {
+        if {[catch {dict get $floor $key}]} {
+            error "sustim_channel: the leg's floorplan $path has no $key"
+        }
+    }
+    return $floor
 }
 
 proc channel::draw {} {
     variable gap
     variable bar_current
     variable switch_clearance
+    variable riser
+    variable pitch
 
     set ports [sustim::cell_ports sustim_leg.mag {EN POL HOLD WAKE E VDDH VDDL VSS}]
     set detector [sustim::cell_ports sustim_detector.mag {HOLD WAKE VDDH VDDL VSS}]
+    set floor [read_floor sustim_leg.floor]
     sustim::new_cell sustim_channel
 
     # LEGS
-    set right [lindex [dict get $ports bbox] 2]
-    set mirror [expr {$right + $gap / 2}]
+    lassign [dict get $ports bbox] lx1 - lx2
+    set shift0 $lx2
+    set shift1 [sustim::snap [expr {$lx2 - 2 * $lx1 + $gap}]]
+    set shifts [list $shift0 $shift1]
     box values 0um 0um 0um 0um
-    getcell sustim_leg child 0 0 parent 0 0
+    getcell sustim_leg h child 0 0 parent ${shift0}um 0um
     identify X0
-    set origin [sustim::snap [expr {2 * $mirror}]]
-    getcell sustim_leg h child 0 0 parent ${origin}um 0um
+    box values 0um 0um 0um 0um
+    getcell sustim_leg child 0 0 parent ${shift1}um 0um
     identify X1
+    set middle [expr {$lx2 - $lx1 + $gap / 2}]
+
+    # a leg's port box in the channel
+    set pin [list apply {{ports shifts name leg} {
+        channel::place_box [lindex [dict get $ports $name] 1] $leg [lindex $shifts $leg]
+    }} $ports $shifts]
+
+    # BRIDGES
+    # HOLD and WAKE run on the same tracks in both legs, so a metal3 bridge
+    # joins each pair of pins across the gap; the VDDL rails meet there too.
+    set bridges [dict create]
+    foreach name {HOLD WAKE} {
+        lassign [{*}$pin $name 0] x1 y1
+        lassign [{*}$pin $name 1] - - x2 y2
+        set bridge [list $x1 $y1 $x2 $y2]
+        sustim::paint_box metal3 $bridge
+        dict set bridges $name $bridge
+    }
+    lassign [{*}$pin VDDL 0] x1 y1
+    lassign [{*}$pin VDDL 1] - - x2 y2
+    set vddl_rail [list $x1 $y1 $x2 $y2]
+    sustim::paint_box metal2 $vddl_rail
 
     # SUPPLY BARS
-    # Each bar joins the two legs' supply strips over the switches.
-    set bars [dict create]
-    foreach name {VDDH VSS} {
-        lassign [dict get $ports $name] layer box
-        set other [mirror_box $box $mirror]
-        lassign $box x1 y1 x2 y2
-        lassign $other - - ox2
-        set height [expr {max($bar_current, $y2 - $y1)}]
-        if {$name eq "VDDH"} {
-            set bar [list $x1 [expr {$y2 - 1.2}] $ox2 [expr {$y2 - 1.2 + $height}]]
-        } else {
-            set bar [list $x1 [expr {$y1 + 1.2 - $height}] $ox2 [expr {$y1 + 1.2}]]
-        }
-        sustim::paint_box metal3 $bar
-        dict set bars $name $bar
+    # Each bar joins the two legs' supply strips across the whole channel,
+    # VDDH above the legs and VSS below them and the detector.
+    set vddh_pins [list [{*}$pin VDDH 0] [{*}$pin VDDH 1]]
+    set vss_pins [list [{*}$pin VSS 0] [{*}$pin VSS 1]]
+    set left [lindex [lindex $vddh_pins 0] 0]
+    set right [lindex [lindex $vddh_pins 1] 2]
+    # The VDDH bar clears the legs' rails, so that vias may land on VDDL,
+    # and metal3 tabs reach it from the legs' VDDH strips.
+    set top [lindex [lindex $vddh_pins 0] 3]
+    set vddh_bar [list $left [expr {$top + 0.6}] $right [expr {$top + 0.6 + $bar_current}]]
+    sustim::paint_box metal3 $vddh_bar
+    foreach box $vddh_pins {
+        lassign $box x1 y1 x2
+        sustim::paint_box metal3 [list $x1 $y1 $x2 [lindex $vddh_bar 1]]
     }
 
     # DETECTOR
-    # The detector is wider than a leg's logic, so it sits over the middle
-    # of the channel, flipped so that its VDDH rail faces the VDDH bar, with
-    # its devices the switches' clearance above the legs. A metal3 tab joins
-    # the rail to the bar.
-    lassign [dict get $ports VDDL] - rail
+    # Centred under the two legs' logic, its VDDH rail at the top.
+    lassign [dict get $floor free] fx1 fy1 fx2 fy2
     lassign [dict get $detector bbox] dbx1 dby1 dbx2 dby2
-    lassign [dict get $detector VDDH] - detector_rail
-    lassign $detector_rail drx1 dry1 drx2 dry2
-    set leg_top [lindex [dict get $ports bbox] 3]
-    set detector_x [sustim::snap [expr {$mirror - ($dbx1 + $dbx2) / 2}]]
-    set detector_y [sustim::snap [expr {$leg_top + $switch_clearance - 2.2 + $dry1}]]
+    set detector_x [sustim::snap [expr {$middle - ($dbx1 + $dbx2) / 2}]]
+    set detector_y [sustim::snap [expr {$fy2 - $dby2}]]
+    set outline [sustim::shift_box [dict get $detector bbox] $detector_x $detector_y]
+    set room [list [lindex [place_box [dict get $floor free] 0 $shift0] 0] [lindex [place_box [dict get $floor free] 1 $shift1] 2]]
+    if {[lindex $outline 0] < [lindex $room 0] || [lindex $outline 2] > [lindex $room 1]} {
+        error "sustim_channel: the detector ($outline) is wider than the room under the logic ($room)"
+    }
+    foreach leg {0 1} shift $shifts {
+        foreach core [dict get $floor switches] {
+            set distance [sustim::box_distance $outline [place_box $core $leg $shift]]
+            if {$distance < $switch_clearance} {
+                error "sustim_channel: the detector lies $distance um from a switch of leg $leg, under $switch_clearance"
+            }
+        }
+    }
     box values 0um 0um 0um 0um
-    getcell sustim_detector v child 0 0 parent ${detector_x}um ${detector_y}um
+    getcell sustim_detector child 0 0 parent ${detector_x}um ${detector_y}um
     identify XDETECT
-    set detector_top [lindex [flip_box [dict get $detector bbox] $detector_x $detector_y] 3]
-    lassign [flip_box $detector_rail $detector_x $detector_y] rx1 ry1 rx2 ry2
-    lassign [dict get $bars VDDH] bx1 - bx2 by2
-    if {$ry1 < $by2} {
-        error "sustim_channel: the detector's VDDH rail at $ry1 dips into the VDDH bar"
+    set detector_pin [list apply {{detector x y name} {
+        sustim::shift_box [lindex [dict get $detector $name] 1] $x $y
+    }} $detector $detector_x $detector_y]
+
+    # VSS bar, under the lower of the legs and the detector, with a metal3
+    # tab up to each leg's VSS strip and to the detector's VSS rail
+    set lowest [expr {min([lindex [lindex $vss_pins 0] 1], [lindex $outline 1] - 1.0)}]
+    set vss_bar [list $left [expr {$lowest + 1.2 - $bar_current}] $right [expr {$lowest + 1.2}]]
+    sustim::paint_box metal3 $vss_bar
+    foreach box $vss_pins {
+        lassign $box x1 y1 x2
+        sustim::paint_box metal3 [list $x1 [lindex $vss_bar 3] $x2 [expr {$y1 + 1.2}]]
     }
-    set tab [list [expr {max($rx1, $bx1)}] [expr {$by2 - 1.0}] [expr {min($rx2, $bx2)}] $ry2]
-    sustim::paint_box metal3 $tab
-    sustim::via_stack -from metal2 -to metal3 -box [list [lindex $tab 0] $ry1 [lindex $tab 2] $ry2]
+    lassign [{*}$detector_pin VSS] vx1 vy1 vx2 vy2
+    sustim::paint_box metal3 [list $vx1 [expr {[lindex $vss_bar 3] - 1.0}] $vx2 $vy2]
+    sustim::via_stack -from metal2 -to metal3 -box [list $vx1 $vy1 $vx2 $vy2]
 
-    # detector VSS, on a metal4 riser from the leg's VSS rail
-    lassign [flip_box [lindex [dict get $detector VSS] 1] $detector_x $detector_y] vx1 vy1 vx2 vy2
-    set column [expr {$vx1 + 0.6}]
-    set bottom [expr {[lindex [dict get $ports bbox] 1] + 0.6}]
-    sustim::via_at metal2 metal4 $column $bottom 0.6 0.6
-    sustim::via_at metal2 metal4 $column [expr {($vy1 + $vy2) / 2}] 0.6 0.6
-    sustim::vertical metal4 $column $bottom [expr {($vy1 + $vy2) / 2}] 0.6
-
-    # HOLD
-    # A metal4 trunk above the channel carries HOLD from the detector's
-    # right end to the HOLD pins at the two legs' outer ends. HOLD is also
-    # a port, for the comparator's shifters in the stimulator.
-    set drops [pin_stubs [lindex [dict get $detector HOLD] 1] [lindex [dict get $ports HOLD] 1] \
-        0.7 1.0 $detector_x $detector_y $mirror]
-
-    # detector VDDL, on metal3 to the leg's VDDL riser
-    lassign [flip_box [lindex [dict get $detector VDDL] 1] $detector_x $detector_y] dx1 dy1 dx2 dy2
-    set riser [expr {([lindex $rail 0] + [lindex $rail 2]) / 2}]
-    sustim::paint_box metal3 [list [expr {$riser - 1.0}] $dy1 $dx2 $dy2]
-
-    # VDDL STRAP
-    # The two VDDL rails sit at the far ends and are joined above the VDDH
-    # bar and the detector.
-    lassign [dict get $ports VDDL] layer box
-    set other [mirror_box $box $mirror]
-    set level [expr {max([lindex [dict get $bars VDDH] 3], $detector_top) + 1.0}]
-    foreach end [list $box $other] {
-        lassign $end x1 y1 x2 y2
-        set middle [expr {($x1 + $x2) / 2}]
-        sustim::via_stack -from metal2 -to metal3 -box [lmap value $end {sustim::snap $value}]
-        sustim::paint_box metal3 [list [expr {$middle - 1.0}] $y1 [expr {$middle + 1.0}] [expr {$level + 1.2}]]
+    # DETECTOR PINS
+    # HOLD and WAKE run on metal3 stubs out of the detector's right end to
+    # metal4 risers, up to their legs' tracks and left along them to the
+    # bridges. The net on the higher track takes the outer riser, so no
+    # riser crosses the other net's run. VDDH rises past both to the bar.
+    lassign [{*}$detector_pin HOLD] - - pin_right
+    set order [lsort -real -index 1 [list [list HOLD [lindex [dict get $bridges HOLD] 1]] [list WAKE [lindex [dict get $bridges WAKE] 1]]]]
+    set column [expr {$pin_right + $pitch}]
+    set landing [dict create HOLD [expr {$middle - $gap / 2 + 1.0}] WAKE [expr {$middle + $gap / 2 - 1.0}]]
+    foreach entry $order {
+        set name [lindex $entry 0]
+        lassign [{*}$detector_pin $name] px1 py1 px2 py2
+        set y [expr {($py1 + $py2) / 2}]
+        sustim::paint_box metal3 [list $px1 $py1 [expr {$column + 0.36}] $py2]
+        sustim::via_at metal3 metal4 $column $y 0.72 0.34
+        lassign [dict get $bridges $name] - by1 - by2
+        set track [expr {($by1 + $by2) / 2}]
+        sustim::vertical metal4 $column $y [expr {$track + 0.17}] $riser
+        set end [dict get $landing $name]
+        sustim::horizontal metal4 $track [expr {$end - 0.17}] $column 0.34
+        sustim::via_at metal3 metal4 $end $track 0.72 0.34
+        dict set landing $name [list $end $track]
+        set column [expr {$column + $pitch}]
     }
-    set strap [list [lindex $box 0] $level [lindex $other 2] [expr {$level + 1.2}]]
-    sustim::paint_box metal3 $strap
-    dict set bars VDDL $strap
+    lassign [{*}$detector_pin VDDH] - ry1 rx2 ry2
+    set y [expr {($ry1 + $ry2) / 2}]
+    sustim::paint_box metal2 [list [expr {$rx2 - 0.5}] $ry1 [expr {$column + $riser / 2}] $ry2]
+    sustim::via_at metal2 metal4 $column $y $riser $riser
+    sustim::vertical metal4 $column $y [expr {[lindex $vddh_bar 1] + 1.0}] $riser
+    sustim::via_at metal3 metal4 $column [expr {[lindex $vddh_bar 1] + 0.7}] $riser $riser
 
-    # WAKE
-    # Both legs' WAKE pins and the detector's, on metal4 drops to a metal3
-    # trunk above the VDDL strap. The legs' drops lie outside the HOLD
-    # trunk's ends and the detector's right of its HOLD drop.
-    set wake_y [expr {$level + 1.85}]
-    set wake_drops [pin_stubs [lindex [dict get $detector WAKE] 1] [lindex [dict get $ports WAKE] 1] \
-        1.8 2.1 $detector_x $detector_y $mirror]
-    foreach drop $wake_drops {
-        lassign $drop x y
-        sustim::via_at metal3 metal4 $x $y 0.72 0.34
-        sustim::vertical metal4 $x $y $wake_y 0.6
-        sustim::via_at metal3 metal4 $x $wake_y 0.6 0.6
-    }
-    set ends [lsort -real [lmap drop $wake_drops {lindex $drop 0}]]
-    sustim::horizontal metal3 $wake_y [expr {[lindex $ends 0] - 0.3}] [expr {[lindex $ends end] + 0.3}] 0.6
-
-    # hold trunk
-    # The pads at the pins are a track high, since the other net's stub may
-    # pass under them on the next track.
-    set trunk [expr {$level + 3.0}]
-    foreach drop $drops {
-        lassign $drop x y
-        sustim::via_at metal3 metal4 $x $y 0.72 0.34
-        sustim::vertical metal4 $x $y [expr {$trunk + 0.3}] 0.6
-    }
-    set ends [lsort -real [lmap drop $drops {lindex $drop 0}]]
-    sustim::horizontal metal4 $trunk [expr {[lindex $ends 0] - 0.3}] [expr {[lindex $ends end] + 0.3}] 0.6
+    # VDDL, from the detector's left pin up a metal4 riser to the height of
+    # the legs' VDDL rails and along to leg 0's, over its 1.8 V rows
+    lassign [{*}$detector_pin VDDL] lx1 ly1 - ly2
+    set y [expr {($ly1 + $ly2) / 2}]
+    set column [expr {$lx1 + 0.3}]
+    sustim::via_at metal3 metal4 $column $y 0.72 0.34
+    lassign [{*}$pin VDDL 0] rx1 ry1 rx2 ry2
+    set rail_y [expr {($ry1 + $ry2) / 2}]
+    set drop [expr {$rx2 - 2.0}]
+    sustim::vertical metal4 $column $y [expr {$rail_y + $riser / 2}] $riser
+    sustim::horizontal metal4 $rail_y [expr {$column - $riser / 2}] [expr {$drop + $riser / 2}] $riser
+    sustim::via_at metal2 metal4 $drop $rail_y $riser $riser
 
     # PORTS
+    # HOLD and VDDL come down on metal4 past the VSS bar, for the comparator.
+    set pad_y [expr {[lindex $vss_bar 1] - 1.0}]
+    lassign [dict get $landing HOLD] hold_x hold_y
+    sustim::vertical metal4 $hold_x $hold_y [expr {$pad_y - 0.5}] $riser
+    sustim::vertical metal4 $drop $rail_y [expr {$pad_y - 0.5}] $riser
     set index 0
     foreach {name leg port} {EN0 0 EN POL0 0 POL EN1 1 EN POL1 1 POL E0 0 E E1 1 E} {
-        lassign [dict get $ports $port] layer box
-        if {$leg} {
-            set box [mirror_box $box $mirror]
-        }
+        set layer [lindex [dict get $ports $port] 0]
+        set box [{*}$pin $port $leg]
         sustim::paint_box $layer $box
         sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
     }
-    set middle [expr {([lindex $ends 0] + [lindex $ends end]) / 2}]
-    set box [list [expr {$middle - 1.0}] [expr {$trunk - 0.3}] [expr {$middle + 1.0}] [expr {$trunk + 0.3}]]
-    sustim::label -layer metal4 -name HOLD -port [incr index] -box [lmap value $box {sustim::snap $value}]
-    foreach name {VDDH VDDL VSS} {
-        set bar [dict get $bars $name]
-        lassign $bar x1 y1 x2 y2
-        set middle [expr {($x1 + $x2) / 2}]
-        set box [list [expr {$middle - 1.0}] $y1 [expr {$middle + 1.0}] $y2]
-        sustim::label -layer metal3 -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
+    foreach name {HOLD VDDH VDDL VSS} {
+        switch $name {
+            HOLD {set box [list [expr {$hold_x - $riser / 2}] [expr {$pad_y - 0.5}] [expr {$hold_x + $riser / 2}] $pad_y]; set layer metal4}
+            VDDL {set box [list [expr {$drop - $riser / 2}] [expr {$pad_y - 0.5}] [expr {$drop + $riser / 2}] $pad_y]; set layer metal4}
+            VDDH {set box [list [expr {$middle - 1.0}] [lindex $vddh_bar 1] [expr {$middle + 1.0}] [lindex $vddh_bar 3]]; set layer metal3}
+            VSS {set box [list [expr {$middle - 1.0}] [lindex $vss_bar 1] [expr {$middle + 1.0}] [lindex $vss_bar 3]]; set layer metal3}
+        }
+        sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
     }
 }
 

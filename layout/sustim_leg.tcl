@@ -98,6 +98,12 @@ proc leg::draw {} {
     set switch_x [expr {[dict get $rows right] + $overhang + $ring_gap + $inset - 0.2}]
 
     # SWITCHES
+    # The PMOS stack's top is level with the logic rings' and the NMOS stack
+    # hangs below it, so the space under the logic is free down to the
+    # leg's bottom (the channel puts the detector there).
+    set logic_top [expr {max([lindex [dict get $rings hvp bbox] 3], [lindex [dict get $rings lvp bbox] 3])}]
+    set logic_bottom [expr {min([lindex [dict get $rings hvn bbox] 1], [lindex [dict get $rings lvn bbox] 1])}]
+    lassign [dict get $shapes [dict get $switches p] outer bbox] - py1 - py2
     set stacks [dict create]
     dict for {polarity name} $switches {
         set shape [dict get $shapes $name]
@@ -105,9 +111,9 @@ proc leg::draw {} {
         lassign [dict get $shape outer bbox] - oy1 - oy2
         set x [expr {$switch_x + 0.2 - $ex1}]
         if {$polarity eq "p"} {
-            set y [expr {$channel_high + 0.4 - $oy1}]
+            set y [expr {$logic_top - $oy2}]
         } else {
-            set y [expr {$channel_low - 0.4 - $oy2}]
+            set y [expr {$logic_top - ($py2 - $py1) - 0.8 - $oy2}]
         }
         set stack [switch_stack [dict get $devices $name] $x $y]
         dict set stacks $polarity $stack
@@ -171,24 +177,30 @@ proc leg::draw {} {
         set stack [dict get $stacks $polarity]
         dict set stacks $polarity extent [sustim::union_boxes [list [dict get $stack bbox] [dict get $stack outer bbox]]]
     }
-    set top [expr {max([lindex [dict get $stacks p extent] 3], [lindex [dict get $rings hvp bbox] 3], [lindex [dict get $rings lvp bbox] 3]) + 1.0}]
-    set bottom [expr {min([lindex [dict get $stacks n extent] 1], [lindex [dict get $rings hvn bbox] 1], [lindex [dict get $rings lvn bbox] 1]) - 1.0}]
+    set top [expr {max([lindex [dict get $stacks p extent] 3], $logic_top) + 1.0}]
+    set bottom [expr {min([lindex [dict get $stacks n extent] 1], $logic_bottom) - 1.0}]
     set riser [sustim::snap [expr {$ex2 + 0.5}]]
     set right [expr {max([lindex [dict get $stacks p outer bbox] 2], $riser + $collector) + 1.5}]
     set left_hv [lindex [dict get $rings hvp bbox] 0]
     set lvp [dict get $rings lvp bbox]
     set vddh [list $left_hv $top $right [expr {$top + 1.2}]]
     set vddl [list [lindex $lvp 0] $top [lindex $lvp 2] [expr {$top + 1.2}]]
-    set vss [list [lindex [dict get $rings lvn bbox] 0] [expr {$bottom - 1.2}] $right $bottom]
-    foreach box [list $vddh $vddl $vss] {
+    # The logic's VSS rail runs under its rings to the PMOS collector
+    # column, which carries it down to the switches' VSS rail.
+    lassign [dict get $stacks p outer sides left] cx1 - cx2
+    set collector_column [expr {($cx1 + $cx2) / 2}]
+    set logic_vss [list [lindex [dict get $rings lvn bbox] 0] [expr {$logic_bottom - 2.2}] \
+        [expr {$collector_column + $collector / 2}] [expr {$logic_bottom - 1.0}]]
+    set vss [list [expr {$collector_column - $collector / 2}] [expr {$bottom - 1.2}] $right $bottom]
+    foreach box [list $vddh $vddl $logic_vss $vss] {
         sustim::paint_box metal2 $box
     }
 
     # ring taps to rails
     sustim::ring_drop [dict get $rings hvp sides top] $vddh
     sustim::ring_drop [dict get $rings lvp sides top] $vddl
-    sustim::ring_drop [dict get $rings hvn sides bottom] $vss
-    sustim::ring_drop [dict get $rings lvn sides bottom] $vss
+    sustim::ring_drop [dict get $rings hvn sides bottom] $logic_vss
+    sustim::ring_drop [dict get $rings lvn sides bottom] $logic_vss
     sustim::ring_drop [dict get $stacks p inner sides top] $vddh
     sustim::ring_drop [dict get $stacks n inner sides bottom] $vss
 
@@ -224,6 +236,16 @@ proc leg::draw {} {
     sustim::paint_box metal1 [list $cx1 $cy1 [lindex $tap 2] [lindex $tap 3]]
     sustim::via_stack -from metal1 -to metal2 -box [lmap value $tap {sustim::snap $value}] -current $collector
     sustim::vertical metal2 $column $cy1 $top $collector
+
+    # FLOORPLAN
+    # The channel fills the box under the logic, between the leg's left end
+    # and the PMOS collector column, and keeps its own devices clear of the
+    # switches, so both go to sustim_leg.floor beside the .mag.
+    set free [list [lindex [dict get $rings lvn bbox] 0] [expr {$bottom - 1.2}] \
+        [expr {$collector_column - $collector / 2 - 1.0}] [expr {$logic_bottom - 3.2}]]
+    set handle [open sustim_leg.floor w]
+    puts $handle [list free $free switches [list [dict get $stacks p core] [dict get $stacks n core]]]
+    close $handle
 
     # LABELS
     set ports {EN POL HOLD WAKE E VDDH VDDL VSS}

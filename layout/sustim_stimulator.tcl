@@ -3,7 +3,9 @@ package require sustim
 
 namespace eval stimulator {
     variable spacing 6.1         ;# channel's lower edge to the comparator's upper edge
-    variable gap_track 3.2       ;# input jogs, below the channel's VSS bar
+    variable vddl_track 2.2      ;# VDDL jog, below the channel's VSS bar
+    variable hold_track 3.1      ;# HOLD jog
+    variable gap_track 4.5       ;# input jogs
     variable left_hold 3.8       ;# HOLD riser, left of the channel's input pins and the comparator
     variable left_vddl 6.8       ;# VDDL riser, left of the channel's input pins and the comparator
     variable supply_width 1.0
@@ -11,6 +13,8 @@ namespace eval stimulator {
 
 proc stimulator::draw {} {
     variable spacing
+    variable vddl_track
+    variable hold_track
     variable gap_track
     variable left_hold
     variable left_vddl
@@ -62,10 +66,13 @@ proc stimulator::draw {} {
 
     # VDDH AND VSS
     # Each runs on a metal4 column from its bar in the channel to the
-    # comparator's rail, VSS across the comparator, which has no metal4.
-    foreach {name column} [list VDDH [expr {$e0x2 + 0.6}] VSS [expr {$e1x1 - 0.6}]] {
+    # comparator's rail, VDDH at the rail's left end, down past the
+    # channel's left leg, and VSS at its right end and across the
+    # comparator, which has no metal4.
+    foreach {name end} {VDDH 0 VSS 2} {
         lassign [lindex [dict get $channel $name] 1] - by1 - by2
-        lassign [sustim::shift_box [lindex [dict get $comparator $name] 1] {*}$place] - ry1 - ry2
+        lassign [sustim::shift_box [lindex [dict get $comparator $name] 1] {*}$place] rx1 ry1 rx2 ry2
+        set column [expr {$end == 0 ? $rx1 + 2.0 : $rx2 - 2.0}]
         set top [expr {($by1 + $by2) / 2}]
         set bottom [expr {($ry1 + $ry2) / 2}]
         sustim::via_at metal3 metal4 $column $top $supply_width $supply_width
@@ -73,37 +80,36 @@ proc stimulator::draw {} {
         sustim::via_at metal2 metal4 $column $bottom $supply_width $supply_width
     }
 
-    # HOLD
-    # From the comparator's HOLD pin on metal3 to a metal4 riser left of the
-    # channel and the comparator, which runs up to the channel's HOLD trunk
-    # and along it to the channel's HOLD port.
-    lassign [sustim::shift_box [lindex [dict get $comparator HOLD] 1] {*}$place] - hy1 hx2 hy2
-    lassign [lindex [dict get $channel HOLD] 1] tx1 ty1 - ty2
+    # HOLD AND VDDL
+    # The channel brings both down on metal4 pads under its VSS bar. Each
+    # drops to a metal3 track of its own above the input jogs, runs left to
+    # a metal4 riser left of the comparator, and down to the comparator's pin.
     lassign [lindex [dict get $channel EN0] 1] edge
     set edge [expr {min($edge, [lindex [sustim::shift_box [dict get $comparator bbox] {*}$place] 0])}]
-    set pin_y [expr {($hy1 + $hy2) / 2}]
-    set trunk_y [expr {($ty1 + $ty2) / 2}]
-    set riser [expr {$edge - $left_hold}]
-    sustim::horizontal metal3 $pin_y $riser $hx2 0.34
-    sustim::via_at metal3 metal4 $riser $pin_y 0.6 0.6
-    sustim::vertical metal4 $riser $pin_y $trunk_y 0.6
-    sustim::horizontal metal4 $trunk_y [expr {$riser - 0.3}] [expr {$tx1 + 0.3}] [expr {$ty2 - $ty1}]
-
-    # VDDL
-    # From the left end of the channel's VDDL strap down a metal4 riser to
-    # the comparator's VDDL rail.
-    lassign [lindex [dict get $channel VDDL] 1] - vy1 - vy2
-    set strap_y [expr {($vy1 + $vy2) / 2}]
-    set column [expr {$edge - $left_vddl}]
-    sustim::horizontal metal3 $strap_y $column 1.0 1.0
-    sustim::via_at metal3 metal4 $column $strap_y $supply_width $supply_width
-    lassign [sustim::shift_box [lindex [dict get $comparator VDDL] 1] {*}$place] lx1 ly1 lx2 ly2
-    set rail_y [expr {($ly1 + $ly2) / 2}]
-    sustim::vertical metal4 $column $strap_y $rail_y $supply_width
-    sustim::via_at metal3 metal4 $column $rail_y $supply_width $supply_width
-    set joint [expr {$lx1 + 2.0}]
-    sustim::horizontal metal3 $rail_y $column $joint $supply_width
-    sustim::via_at metal2 metal3 $joint $rail_y $supply_width $supply_width
+    foreach {name track_y riser} [list HOLD [expr {$bar_bottom - $hold_track}] [expr {$edge - $left_hold}] \
+            VDDL [expr {$bar_bottom - $vddl_track}] [expr {$edge - $left_vddl}]] {
+        lassign [lindex [dict get $channel $name] 1] px1 py1 px2 py2
+        set column [expr {($px1 + $px2) / 2}]
+        sustim::vertical metal4 $column $py2 [expr {$track_y - 0.3}] [expr {$px2 - $px1}]
+        sustim::via_at metal3 metal4 $column $track_y 0.6 0.6
+        sustim::horizontal metal3 $track_y [expr {$riser - 0.3}] [expr {$column + 0.3}] 0.6
+        sustim::via_at metal3 metal4 $riser $track_y 0.6 0.6
+        if {$name eq "HOLD"} {
+            lassign [sustim::shift_box [lindex [dict get $comparator HOLD] 1] {*}$place] - hy1 hx2 hy2
+            set pin_y [expr {($hy1 + $hy2) / 2}]
+            sustim::vertical metal4 $riser $track_y $pin_y 0.6
+            sustim::via_at metal3 metal4 $riser $pin_y 0.6 0.6
+            sustim::horizontal metal3 $pin_y $riser $hx2 0.34
+        } else {
+            lassign [sustim::shift_box [lindex [dict get $comparator VDDL] 1] {*}$place] lx1 ly1 lx2 ly2
+            set rail_y [expr {($ly1 + $ly2) / 2}]
+            sustim::vertical metal4 $riser $track_y $rail_y $supply_width
+            sustim::via_at metal3 metal4 $riser $rail_y $supply_width $supply_width
+            set joint [expr {$lx1 + 2.0}]
+            sustim::horizontal metal3 $rail_y $riser $joint $supply_width
+            sustim::via_at metal2 metal3 $joint $rail_y $supply_width $supply_width
+        }
+    }
 
     # PORTS
     set index 0

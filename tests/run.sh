@@ -47,6 +47,7 @@ start_suite powerup bash tests/test_powerup.sh
 start_suite leakage bash tests/test_leakage.sh
 start_suite idle bash tests/test_idle.sh
 start_suite spacing bash tests/test_spacing.sh
+start_suite pictures bash tests/test_pictures.sh
 start_suite deadtime bash tests/test_deadtime.sh
 start_suite detector bash tests/test_detector.sh
 start_suite brownout bash tests/test_brownout.sh

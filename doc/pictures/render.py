@@ -9,16 +9,18 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# sky130 GDS layer/datatype, fill colour, drawn in this order
+# sky130 GDS layer/datatype, colour and KLayout dither pattern (0 solid,
+# 1 outline only, higher numbers hatched), drawn in this order
 LAYERS = [
-    ("nwell", 64, 20, 0x9999FF),
-    ("diff", 65, 20, 0x00CC66),
-    ("tap", 65, 44, 0x006633),
-    ("hvi", 75, 20, 0xFFCC00),
-    ("poly", 66, 20, 0xFF3333),
-    ("met1", 68, 20, 0x3366FF),
-    ("met2", 69, 20, 0xCC33CC),
-    ("met3", 70, 20, 0x33CCCC),
+    ("nwell", 64, 20, 0x9999FF, 1),
+    ("hvi", 75, 20, 0xFFCC00, 1),
+    ("diff", 65, 20, 0x00CC66, 0),
+    ("tap", 65, 44, 0x006633, 0),
+    ("poly", 66, 20, 0xFF3333, 0),
+    ("met1", 68, 20, 0x3366FF, 5),
+    ("met2", 69, 20, 0xCC33CC, 9),
+    ("met3", 70, 20, 0x33CCCC, 13),
+    ("met4", 71, 20, 0xFF9900, 5),
 ]
 PIXELS_PER_UM = 6
 MAX_PIXELS = 2400
@@ -50,12 +52,12 @@ def render(source, outdir):
     view.set_config("text-visible", "false")
     index = view.load_layout(source, False)
     view.clear_layers()
-    for name, layer, datatype, colour in LAYERS:
+    for name, layer, datatype, colour, pattern in LAYERS:
         props = lay.LayerProperties()
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 5 if name in ("nwell", "hvi") else 1
+        props.dither_pattern = pattern
         props.transparent = False
         props.name = name
         view.insert_layer(view.end_layers(), props)
