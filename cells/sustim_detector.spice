@@ -20,8 +20,11 @@ XMPRESENTN PRESENT ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 m=1
 
 * OUTPUT
 * The pull-up is wide so that HOLD follows VDDH early in its ramp, through
-* the long HOLD trunks to the legs and the comparator.
-XMHOLDP HOLD PRESENT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 m=1
+* the long HOLD trunks to the legs and the comparator. It is two gates of
+* 2 um, and the timer capacitor two of 5 um, so that the detector's rows
+* stay about as low as the room under the legs' logic.
+XMHOLDP1 HOLD PRESENT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 m=1
+XMHOLDP2 HOLD PRESENT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 m=1
 XMHOLDN HOLD PRESENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 
 * BROWN-OUT REFERENCE
@@ -73,7 +76,8 @@ XMTD WAKE ND TSTACK VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 m=1
 XMTDS TSTACK PRESENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 XMTDA TSTACK ABSENT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 XMTKEEP WAKE ACTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 m=1
-XMTC VSS WAKE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=10 m=1
+XMTC1 VSS WAKE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=5 m=1
+XMTC2 VSS WAKE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=5 m=1
 XMACTP ACTB WAKE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.42 m=1
 XMACTN ACTB WAKE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 m=1
 

@@ -85,21 +85,22 @@ proc channel::draw {} {
     sustim::paint_box metal2 $vddl_rail
 
     # SUPPLY BARS
-    # Each bar joins the two legs' supply strips across the whole channel,
-    # VDDH above the legs and VSS below them and the detector.
+    # Each bar joins the two legs' supply strips across the whole channel
+    # on two layers, half the rail current's width each (1 mA per um of
+    # each layer): VDDH on metal3 and metal4 just under the legs' top rails,
+    # over their PMOS rows, and VSS on metal2 and metal3 under the legs and
+    # the detector.
     set vddh_pins [list [{*}$pin VDDH 0] [{*}$pin VDDH 1]]
     set vss_pins [list [{*}$pin VSS 0] [{*}$pin VSS 1]]
     set left [lindex [lindex $vddh_pins 0] 0]
     set right [lindex [lindex $vddh_pins 1] 2]
-    # The VDDH bar clears the legs' rails, so that vias may land on VDDL,
-    # and metal3 tabs reach it from the legs' VDDH strips.
-    set top [lindex [lindex $vddh_pins 0] 3]
-    set vddh_bar [list $left [expr {$top + 0.6}] $right [expr {$top + 0.6 + $bar_current}]]
-    sustim::paint_box metal3 $vddh_bar
-    foreach box $vddh_pins {
-        lassign $box x1 y1 x2
-        sustim::paint_box metal3 [list $x1 $y1 $x2 [lindex $vddh_bar 1]]
+    set height [expr {$bar_current / 2}]
+    set rails [lindex [{*}$pin VDDL 0] 1]
+    set vddh_bar [list $left [expr {$rails - 0.6 - $height}] $right [expr {$rails - 0.6}]]
+    foreach layer {metal3 metal4} {
+        sustim::paint_box $layer $vddh_bar
     }
+    sustim::via_stack -from metal3 -to metal4 -box $vddh_bar -current $bar_current
 
     # DETECTOR
     # Centred under the two legs' logic, its VDDH rail at the top.
@@ -127,18 +128,23 @@ proc channel::draw {} {
         sustim::shift_box [lindex [dict get $detector $name] 1] $x $y
     }} $detector $detector_x $detector_y]
 
-    # VSS bar, under the lower of the legs and the detector, with a metal3
-    # tab up to each leg's VSS strip and to the detector's VSS rail
-    set lowest [expr {min([lindex [lindex $vss_pins 0] 1], [lindex $outline 1] - 1.0)}]
-    set vss_bar [list $left [expr {$lowest + 1.2 - $bar_current}] $right [expr {$lowest + 1.2}]]
-    sustim::paint_box metal3 $vss_bar
+    # VSS bar, its top level with the lower of the legs' VSS rails and the
+    # detector's, and metal tabs from the others down to it
+    lassign [{*}$detector_pin VSS] vx1 vy1 vx2 vy2
+    set leg_rail [expr {[lindex [lindex $vss_pins 0] 1] + 1.2}]
+    set bar_top [expr {min($leg_rail, $vy2)}]
+    set vss_bar [list $left [expr {$bar_top - $height}] $right $bar_top]
+    foreach layer {metal2 metal3} {
+        sustim::paint_box $layer $vss_bar
+    }
+    sustim::via_stack -from metal2 -to metal3 -box $vss_bar -current $bar_current
     foreach box $vss_pins {
         lassign $box x1 y1 x2
-        sustim::paint_box metal3 [list $x1 [lindex $vss_bar 3] $x2 [expr {$y1 + 1.2}]]
+        foreach layer {metal2 metal3} {
+            sustim::paint_box $layer [list $x1 [expr {$bar_top - 0.5}] $x2 [expr {$y1 + 1.2}]]
+        }
     }
-    lassign [{*}$detector_pin VSS] vx1 vy1 vx2 vy2
-    sustim::paint_box metal3 [list $vx1 [expr {[lindex $vss_bar 3] - 1.0}] $vx2 $vy2]
-    sustim::via_stack -from metal2 -to metal3 -box [list $vx1 $vy1 $vx2 $vy2]
+    sustim::paint_box metal2 [list $vx1 [expr {$bar_top - 0.5}] $vx2 $vy2]
 
     # DETECTOR PINS
     # HOLD and WAKE run on metal3 stubs out of the detector's right end to
@@ -171,25 +177,32 @@ proc channel::draw {} {
     sustim::vertical metal4 $column $y [expr {[lindex $vddh_bar 1] + 1.0}] $riser
     sustim::via_at metal3 metal4 $column [expr {[lindex $vddh_bar 1] + 0.7}] $riser $riser
 
-    # VDDL, from the detector's left pin up a metal4 riser to the height of
-    # the legs' VDDL rails and along to leg 0's, over its 1.8 V rows
+    # VDDL
+    # From the bridge of the legs' VDDL rails down the gap on metal2, under
+    # both bars' metal4, to just above the detector. There a metal3 run
+    # goes left to a metal4 drop onto the detector's VDDL pin, and a metal4
+    # drop in the middle runs on down over the detector to the port.
+    lassign $vddl_rail - ry1 - ry2
+    set rail_y [expr {($ry1 + $ry2) / 2}]
+    set drop $middle
+    set above [expr {[lindex $outline 3] + 0.5}]
+    sustim::vertical metal2 $drop $rail_y [expr {$above - 0.3}] 0.6
+    sustim::via_at metal2 metal3 $drop $above 0.6 0.6
     lassign [{*}$detector_pin VDDL] lx1 ly1 - ly2
     set y [expr {($ly1 + $ly2) / 2}]
     set column [expr {$lx1 + 0.3}]
+    sustim::horizontal metal3 $above [expr {$column - 0.3}] [expr {$drop + 0.3}] 0.6
+    sustim::via_at metal3 metal4 $column $above 0.6 0.6
+    sustim::vertical metal4 $column $above $y $riser
     sustim::via_at metal3 metal4 $column $y 0.72 0.34
-    lassign [{*}$pin VDDL 0] rx1 ry1 rx2 ry2
-    set rail_y [expr {($ry1 + $ry2) / 2}]
-    set drop [expr {$rx2 - 2.0}]
-    sustim::vertical metal4 $column $y [expr {$rail_y + $riser / 2}] $riser
-    sustim::horizontal metal4 $rail_y [expr {$column - $riser / 2}] [expr {$drop + $riser / 2}] $riser
-    sustim::via_at metal2 metal4 $drop $rail_y $riser $riser
+    sustim::via_at metal3 metal4 $drop $above 0.6 0.6
 
     # PORTS
     # HOLD and VDDL come down on metal4 past the VSS bar, for the comparator.
     set pad_y [expr {[lindex $vss_bar 1] - 1.0}]
     lassign [dict get $landing HOLD] hold_x hold_y
     sustim::vertical metal4 $hold_x $hold_y [expr {$pad_y - 0.5}] $riser
-    sustim::vertical metal4 $drop $rail_y [expr {$pad_y - 0.5}] $riser
+    sustim::vertical metal4 $drop $above [expr {$pad_y - 0.5}] $riser
     set index 0
     foreach {name leg port} {EN0 0 EN POL0 0 POL EN1 1 EN POL1 1 POL E0 0 E E1 1 E} {
         set layer [lindex [dict get $ports $port] 0]
@@ -201,7 +214,7 @@ proc channel::draw {} {
         switch $name {
             HOLD {set box [list [expr {$hold_x - $riser / 2}] [expr {$pad_y - 0.5}] [expr {$hold_x + $riser / 2}] $pad_y]; set layer metal4}
             VDDL {set box [list [expr {$drop - $riser / 2}] [expr {$pad_y - 0.5}] [expr {$drop + $riser / 2}] $pad_y]; set layer metal4}
-            VDDH {set box [list [expr {$middle - 1.0}] [lindex $vddh_bar 1] [expr {$middle + 1.0}] [lindex $vddh_bar 3]]; set layer metal3}
+            VDDH {set box [list [expr {$middle - 1.0}] [lindex $vddh_bar 1] [expr {$middle + 1.0}] [lindex $vddh_bar 3]]; set layer metal4}
             VSS {set box [list [expr {$middle - 1.0}] [lindex $vss_bar 1] [expr {$middle + 1.0}] [lindex $vss_bar 3]]; set layer metal3}
         }
         sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]

@@ -68,14 +68,17 @@ proc stimulator::draw {} {
     # Each runs on a metal4 column from its bar in the channel to the
     # comparator's rail, VDDH at the rail's left end, down past the
     # channel's left leg, and VSS at its right end and across the
-    # comparator, which has no metal4.
+    # comparator, which has no metal4. The VDDH bar has metal4 of its own.
     foreach {name end} {VDDH 0 VSS 2} {
-        lassign [lindex [dict get $channel $name] 1] - by1 - by2
+        lassign [dict get $channel $name] layer box
+        lassign $box - by1 - by2
         lassign [sustim::shift_box [lindex [dict get $comparator $name] 1] {*}$place] rx1 ry1 rx2 ry2
         set column [expr {$end == 0 ? $rx1 + 2.0 : $rx2 - 2.0}]
         set top [expr {($by1 + $by2) / 2}]
         set bottom [expr {($ry1 + $ry2) / 2}]
-        sustim::via_at metal3 metal4 $column $top $supply_width $supply_width
+        if {$layer ne "metal4"} {
+            sustim::via_at $layer metal4 $column $top $supply_width $supply_width
+        }
         sustim::vertical metal4 $column $top $bottom $supply_width
         sustim::via_at metal2 metal4 $column $bottom $supply_width $supply_width
     }
