@@ -77,7 +77,10 @@ XMGNN GN GNDRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=9 m=1
 XMGNP GN GNDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 m=1
 
 * SWITCHES
+* The NMOS is 1 um long, at the width that keeps the on-resistance of 96 um
+* at 0.5 um (ff, 125 C), because off with its electrode at VDDH it leaks a
+* tenth as much per um (leakage row; Leg and channel note, Leakage).
 XMPSW E GP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=24 m=5
-XMNSW E GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=24 m=4
+XMNSW E GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=21.4 m=8
 
 .ends sustim_leg

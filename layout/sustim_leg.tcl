@@ -179,7 +179,9 @@ proc leg::draw {} {
     }
     set top [expr {max([lindex [dict get $stacks p extent] 3], $logic_top) + 1.0}]
     set bottom [expr {min([lindex [dict get $stacks n extent] 1], $logic_bottom) - 1.0}]
-    set riser [sustim::snap [expr {$ex2 + 0.5}]]
+    # The NMOS collector rises right of the strap, and over its own ring
+    # where the NMOS stack is the wider.
+    set riser [sustim::snap [expr {max($ex2 + 0.5, [lindex [dict get $stacks n outer sides right] 0])}]]
     set right [expr {max([lindex [dict get $stacks p outer bbox] 2], $riser + $collector) + 1.5}]
     set left_hv [lindex [dict get $rings hvp bbox] 0]
     set lvp [dict get $rings lvp bbox]
