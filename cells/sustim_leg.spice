@@ -74,7 +74,10 @@ XMGPP GP GPDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=15 m=1
 XMGNDRIVEN GNDRIVE GNNOR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 m=1
 XMGNDRIVEP GNDRIVE GNNOR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6 m=1
 XMGNN GN GNDRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=9 m=1
-XMGNP GN GNDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 m=1
+* GN's pull-up is two gates of 10 um, so that the PMOS row is no taller than
+* the 15 um gates of GP's pull-up and GPHIGH.
+XMGNP1 GN GNDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 m=1
+XMGNP2 GN GNDRIVE VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 m=1
 
 * SWITCHES
 * The NMOS is 1 um long, at the width that keeps the on-resistance of 96 um

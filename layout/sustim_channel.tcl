@@ -137,7 +137,9 @@ proc channel::draw {} {
     foreach layer {metal2 metal3} {
         sustim::paint_box $layer $vss_bar
     }
-    sustim::via_stack -from metal2 -to metal3 -box $vss_bar -current $bar_current
+    # the cuts stay under the legs' own, at their VSS rails
+    set cuts [expr {min($bar_top, [lindex [lindex $vss_pins 0] 1] - 0.3)}]
+    sustim::via_stack -from metal2 -to metal3 -box [lreplace $vss_bar 3 3 $cuts] -current $bar_current
     foreach box $vss_pins {
         lassign $box x1 y1 x2
         foreach layer {metal2 metal3} {

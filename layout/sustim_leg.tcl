@@ -244,7 +244,7 @@ proc leg::draw {} {
     # and the PMOS collector column, and keeps its own devices clear of the
     # switches, so both go to sustim_leg.floor beside the .mag.
     set free [list [lindex [dict get $rings lvn bbox] 0] [expr {$bottom - 1.2}] \
-        [expr {$collector_column - $collector / 2 - 1.0}] [expr {$logic_bottom - 3.2}]]
+        [expr {$collector_column - $collector / 2 - 1.0}] [expr {$logic_bottom - 2.7}]]
     set handle [open sustim_leg.floor w]
     puts $handle [list free $free switches [list [dict get $stacks p core] [dict get $stacks n core]]]
     close $handle
