@@ -22,12 +22,12 @@ sustim channel electrode excursions and drain junction charge, load 3
 * side of every switch unit gets the extracted layout's area and perimeter
 * (um2 and um, as the kit sets scale=1e-6). Zero gives the bare schematic.
 * The figures are the electrode-side totals of the extracted sustim_leg divided
-* by the units: 13.92 um2 and 97.16 um over the four 24 um NMOS gates, 20.88 um2
-* and 145.74 um over the five PMOS gates. They must follow the unit width: in a
+* by the units: 24.824 um2 and 173.52 um over the eight 21.4 um NMOS gates, 20.88
+* um2 and 145.74 um over the five PMOS gates. They must follow the unit width: in a
 * transient probe the 8 um units' 1.16 um2 and 8.29 um on a 24 um gate gave no
 * junction current at all, while the area or the perimeter of a 24 um gate
 * alone gave milliamperes at -0.8 V. Why the kit's model drops it was not traced.
-.param junction_area_n=3.48 junction_perimeter_n=24.29
+.param junction_area_n=3.103 junction_perimeter_n=21.69
 .param junction_area_p=4.176 junction_perimeter_p=29.148
 .csparam area_n={junction_area_n}
 .csparam perimeter_n={junction_perimeter_n}

@@ -284,4 +284,83 @@ test device_rows-short-strap "only a gate strap too short for two columns runs o
     set widths
 } -result {1.040 0.160 1.380 0.000}
 
+# PACKING
+# Each row is packed on its own, so short NMOS fill in under a long PMOS
+# whose columns lie at its two ends, and no two columns share an x.
+test device_rows-free-column "a column lands a slot or more from every taken column" -body {
+    list [sustim::free_column {} 0.5 3.0] [sustim::free_column {1.0} 0.5 3.0] \
+        [sustim::free_column {1.0} 1.7 3.0] [sustim::free_column {1.0 1.7} 1.0 3.0] \
+        [sustim::free_column {1.0} 0.3 3.0] [sustim::free_column {1.0} 0.35 3.0]
+} -result {0.5 1.7 1.7 2.4 0.3 1.7}
+
+test device_rows-free-column-none "no column is free short of the upper end" -body {
+    list [sustim::free_column {1.0 1.7} 1.0 2.35] [sustim::free_column {1.0 1.7} 1.0 2.4]
+} -result {{} 2.4}
+
+test device_rows-box-distance "distance between boxes, in either order" -body {
+    set a {0 0 1 1}
+    list [sustim::box_distance $a {2 0 3 1}] [sustim::box_distance {2 0 3 1} $a] \
+        [sustim::box_distance $a {4 5 6 7}] [sustim::box_distance {4 5 6 7} $a] \
+        [sustim::box_distance $a {0.5 0.5 2 2}] [sustim::box_distance $a {1 0 2 1}]
+} -result {1.0 1.0 5.0 5.0 0.0 0.0}
+
+# The long PMOS has its source off the rails, so its riser column lies at
+# its right end, which a placer with one cursor for both rows would have
+# had to pass before placing the next NMOS.
+set tucked [schematic tucked {.subckt tucked A B Y Z VDDH VSS
+XMTOP MID B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+XMLONG Y A MID VDDH sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42
+XMN1 Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+XMN2 Z B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+XMP2 Z B VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1
+.ends tucked}]
+set tucked_rows [list -schematic $tucked -subcircuit tucked -rails {VDDH VSS} -exits {A left B left Y right Z right} -reach 1]
+
+test device_rows-packed-under "an NMOS sits under the long PMOS" -body {
+    fresh_cell rows_packed_under
+    set rows [sustim::device_rows {*}$tucked_rows]
+    lassign [dict get $rows placed XMLONG bbox] lx1 - lx2
+    lassign [dict get $rows placed XMN2 bbox] x1 - x2
+    expr {$x1 >= $lx1 && $x2 <= $lx2}
+} -result 1
+
+test device_rows-packed-columns "the packed rows' metal2 columns all differ in x" -body {
+    fresh_cell rows_packed_columns
+    sustim::device_rows {*}$tucked_rows
+    drc_errors
+} -result 0
+
+test device_rows-packed-extracted "the packed rows extract as their schematic" -body {
+    fresh_cell rows_packed_extracted
+    sustim::device_rows {*}$tucked_rows
+    set found {}
+    foreach device [extracted_devices] {
+        lassign [lindex $device 3] drain gate source body
+        lappend found [list [lindex $device 0] [lindex $device 2] [expr {$drain eq $source}]]
+    }
+    lsort $found
+} -result [lsort {{sky130_fd_pr__nfet_g5v0d10v5 0.5 0} {sky130_fd_pr__nfet_g5v0d10v5 0.5 0} {sky130_fd_pr__pfet_g5v0d10v5 0.5 0} {sky130_fd_pr__pfet_g5v0d10v5 0.5 0} {sky130_fd_pr__pfet_g5v0d10v5 8 0}}]
+
+test device_rows-packed-nets "packing keeps the nets: Y joins the long PMOS and XMN1, and the gates A and B differ" -body {
+    fresh_cell rows_packed_nets
+    sustim::device_rows {*}$tucked_rows
+    set ends [dict create]
+    foreach device [extracted_devices] {
+        lassign [lindex $device 3] drain gate source
+        if {[lindex $device 2] == 0.5 && [string match *nfet* [lindex $device 0]]} {
+            dict lappend ends $gate [list $drain $source]
+        } elseif {[lindex $device 2] == 8} {
+            dict lappend ends $gate [list $drain $source]
+        }
+    }
+    set shared {}
+    dict for {gate pairs} $ends {
+        if {[llength $pairs] == 2} {
+            lassign $pairs first second
+            lappend shared [llength [lmap net $first {expr {$net in $second ? $net : [continue]}}]]
+        }
+    }
+    list [dict size $ends] $shared
+} -result {2 1}
+
 cleanupTests

@@ -2,7 +2,7 @@
 
 ## Design
 
-A leg drives one electrode through a 120 um PMOS to VDDH and a 96 um NMOS to VSS, both pfet_g5v0d10v5 and nfet_g5v0d10v5 at L = 0.5 um. The NMOS was 48 um in the first layout. It was doubled because at load 3 and phase-1 duty 0.8 the off-time current enters E1 from VSS through its NMOS, and the drop across that switch sets how far E1 goes below VSS (design review T2). The channel is two legs and the VDDL detector, sharing VDDH, VDDL and VSS, with the electrodes E0 and E1. It also brings the detector's output out as the port HOLD, on its metal4 trunk, so that the stimulator can hold the comparator's shifters with it.
+A leg drives one electrode through a 120 um pfet_g5v0d10v5 at L = 0.5 um to VDDH and a 171.2 um nfet_g5v0d10v5 at L = 1 um to VSS. The NMOS was 48 um at L = 0.5 um in the first layout. It was doubled to 96 um because at load 3 and phase-1 duty 0.8 the off-time current enters E1 from VSS through its NMOS, and the drop across that switch sets how far E1 goes below VSS (design review T2). It is now 1 um long at the width that keeps that on-resistance, because it leaks a tenth as much per um when off (Leakage). The channel is two legs and the VDDL detector, sharing VDDH, VDDL and VSS, with the electrodes E0 and E1. It also brings the detector's output out as the port HOLD, on a metal4 pad under its VSS bar, so that the stimulator can hold the comparator's shifters with it.
 
 | port | domain | function |
 |---|---|---|
@@ -40,7 +40,7 @@ The latch is between two nodes, ABSENT and PRESENT.
 | XMABSENT | 0.42 / 1 | PMOS with VDDL on its gate, pulls ABSENT up from the diodes while VDDL is absent |
 | XMKEEP | 0.42 / 3 | keeper, holds ABSENT at VDDH with no current in the diodes |
 | XMPRESENTP, XMPRESENTN | 0.42 / 8, 1 / 0.5 | inverter from ABSENT to PRESENT, skewed so that ABSENT and the keeper win the race at power-up |
-| XMHOLDP, XMHOLDN | 4 / 0.5, 0.42 / 0.5 | inverter from PRESENT to HOLD, its pull-up wide so that HOLD follows VDDH early in the ramp through the long HOLD trunks |
+| XMHOLDP1, XMHOLDP2, XMHOLDN | 2 / 0.5 each, 0.42 / 0.5 | inverter from PRESENT to HOLD, its pull-up wide so that HOLD follows VDDH early in the ramp through the HOLD wiring, in two gates so that the detector's rows stay low |
 
 While VDDH ramps with VDDL at 0, PRESENT starts at 0, so the keeper turns on as soon as VDDH passes a PMOS threshold and ABSENT and HOLD follow VDDH. Once VDDL rises past about 1 V, XMSENSE overcomes the keeper and the latch turns over. With VDDL present the diodes leave XMABSENT's source within a PMOS threshold of VDDL, so the only steady current is what two long diodes pass at that voltage. If VDDL is lost, XMABSENT pulls ABSENT up through the diodes and the latch turns back.
 
@@ -65,7 +65,7 @@ The bias is not the self-biased loop that the architecture gives as an example. 
 
 ### Activity timer
 
-The senses are biased only while the bridge is active, which each leg tells on the VDDH side. A 0.42/0.5 um PMOS in each leg pulls WAKE up to VDDH while that leg's high-side shifter is on, once every PWM period of a phase. XMTD lets WAKE down again through the 10/20 um NMOS capacitor XMTC in about 40 us, and an inverter gives ACTB, which gates the bias. XMTD discharges only while HOLD is low or VDDL is absent. A sag that the senses catch therefore keeps them biased until VDDL is back above their release, while a lost VDDL lets the detector fall back to idle, where the power-up path holds HOLD. In idle the long keeper XMTKEEP holds WAKE at VSS against the wake devices' leakage. Without it, in a probe with the first sizes of the bias that is not kept, WAKE drifted up at 125 C and the detector drew 32 to 42 uA in idle.
+The senses are biased only while the bridge is active, which each leg tells on the VDDH side. A 0.42/0.5 um PMOS in each leg pulls WAKE up to VDDH while that leg's high-side shifter is on, once every PWM period of a phase. XMTD lets WAKE down again through the NMOS capacitor of two 5/20 um gates (XMTC1 and XMTC2) in about 40 us, and an inverter gives ACTB, which gates the bias. XMTD discharges only while HOLD is low or VDDL is absent. A sag that the senses catch therefore keeps them biased until VDDL is back above their release, while a lost VDDL lets the detector fall back to idle, where the power-up path holds HOLD. In idle the long keeper XMTKEEP holds WAKE at VSS against the wake devices' leakage. Without it, in a probe with the first sizes of the bias that is not kept, WAKE drifted up at 125 C and the detector drew 32 to 42 uA in idle.
 
 WAKE floats between wake pulses, and the timer with its keeper is a latch. With a 0.15 pF capacitor and a 0.42/4 um keeper, the transient flipped it to idle within one 100 ns step as the senses tripped, so HOLD stayed low through a sag (extracted channel at ss_cold, sag to 0.4 V, and again on the schematic at sf, -40 C with a 0.42/20 um keeper). At a 10 ns step the first of these runs was met. Between wake pulses no device can move WAKE by volts in 100 ns, so the flip is the integrator's, but the benches run at 100 ns. With a capacitor four times as large against the long keeper, no run at any corner or crossing flipped.
 
@@ -75,17 +75,39 @@ HOLD pulls each shifter's output low through a 0.42/0.5 um NMOS. That is the sta
 
 ## Layout
 
-The layout scripts read the device list from the schematic, so a change of size or order in cells/sustim_leg.spice is followed by the layout. The devices of each voltage are placed in two rows in the order of the file. PMOS sit above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type (an n+ ring in n-well for PMOS, a p+ ring for NMOS). Every pin drops to the channel on its own metal2 column, and the nets run on metal3 tracks.
+The layout scripts read the device list from the schematic, so a change of size or order in cells/sustim_leg.spice is followed by the layout. The devices of each voltage are placed in two rows in the order of the file. PMOS sit above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type (an n+ ring in n-well for PMOS, a p+ ring for NMOS). Every pin drops to the channel on its own metal2 column, and the nets run on metal3 tracks. The two rows are packed on their own: a device takes the leftmost place past its row's end where its gate, drain and source riser find free columns, so short devices of one row fill in under the long gates of the other (library note, device_rows).
 
-The switches are placed 20 um to the right of the logic (design review R4). Each switch sits in a double ring, its own-type tap ring inside and an opposite-type collector ring outside at the other rail. The collector rings and their metal2 straps to the rails are 2 um wide, for 2 mA of injected current at our rule of 1 mA per um (design review T2). Both switches are rows of 24 um gates, five for the PMOS and four for the NMOS, which is about as tall as a tap ring on either side can reach (LU.2, LU.3). Each gate is one device of the extracted netlist, so the switches went from 24 devices a leg to 9 (rows of 12 gates of 10 and 8 um before). The rows are then only 4.5 and 3.8 um long, too narrow for 15 mA on metal2 and metal3. The electrode strap and both drain buses therefore run on to the right over the rings until the strap is 7.5 um wide, and the source strips to the rails are as wide. The NMOS collector ring rises to VDDH on its metal2 column right of the strap, from a metal1 jog off the bottom of its ring. The gate drivers and the shifters' inputs are single gates too (GNP 20 um, GPP and GPHIGHP 15 um, GNLOWN and the shifter inputs 10 um, GNN 9 um, GNDRIVEP 6 um). GNP sits exactly at the criterion of rules/guard_ring.py and rules/spacing.py, which take a 5 V island with more than 20 um of gate as a switch, so `make check-guard` still finds exactly the four bridge switches of the channel. The margin is zero: a wider GNP would be taken for a switch and would need a collector ring and a test case of its own.
+### Leg
 
-The switches carry 8 mA, so switch_array draws their source buses on metal2 over the rings (doc/library.md), and each source bus runs on to its rail on metal2 and metal3.
+The gate drivers end the leg's 5 V rows, so the switches sit a ring gap of 3 um past the logic rings. The 1.8 V devices and the level shifters, at the other end of the rows, must stay 20 um or more from the switches (design review R4). The leg's script stops if one of them comes closer, and rules/spacing.py checks every 1.8 V transistor of the stimulator against the switches on the GDS (rule spacing.2, run by `make check-guard`). The nearest lies 42.6 um from a switch.
 
-The straps that carry the bridge current (the electrode, the switch sources and the VDDH and VSS bars of the channel) are sized for 15 mA at our own rule of 1 mA per um of width, and their vias at 0.2 mA per cut. The 15 mA is the average over a 400 us cycle at load 3, 5.5 V and duty 0.8, from the behavioural model in doc/calc/strap_current.py (design review S4).
+Each switch sits in a double ring, its own-type tap ring inside and an opposite-type collector ring outside at the other rail. The collector rings and their metal2 straps to the rails are 2 um wide, for 2 mA of injected current at our rule of 1 mA per um (design review T2). The PMOS switch is a row of five 24 um gates and the NMOS a row of eight 21.4 um gates at L = 1 um (Leakage below), about as tall as a tap ring on either side can reach (LU.2, LU.3). Each gate is one device of the extracted netlist. The rows are too narrow for 15 mA on metal2 and metal3, so the electrode strap and both drain buses run on to the right over the rings until the strap is 7.5 um wide, and the source strips to the rails are as wide. The NMOS collector ring rises to VDDH on its metal2 column right of the strap and of its own ring, from a metal1 jog off the bottom of the ring. The gate drivers and the shifters' inputs are single gates too (GPP and GPHIGHP 15 um, GNLOWN and the shifter inputs 10 um, GNN 9 um, GNDRIVEP 6 um), except GN's pull-up, which is two gates of 10 um so that the PMOS row is no taller than the 15 um gates. No logic device now reaches the 20 um of gate at which rules/guard_ring.py and rules/spacing.py take a 5 V island for a switch; GNP as one 20 um gate sat exactly on it.
 
-Leg 1 is the mirror image of leg 0, so the two switch columns meet in the middle of the channel and share the VDDH and VSS bars.
+The PMOS stack's top is level with the logic rings' top and the NMOS stack hangs below it, so the leg is as tall as the two stacks and the logic fills its upper part. The logic's VSS rail runs under the rows to the PMOS collector column, which takes it down to the switches' VSS rail. The box under the logic is left free for the channel, which puts the detector there: the leg's script writes that box and the switch cores to sustim_leg.floor beside its .mag, and the channel's script reads them.
 
-The logic rows of the leg and of the detector are drawn by sustim::device_rows (doc/library.md), which was the leg's own placer and router. device_rows places every device of a cell one after the other along x, so the detector, whose bias and timer devices are up to 20 um long, is 240 um wide, about twice a leg's 120 um of logic. It therefore sits upside down over the middle of the channel, with its devices 20 um above the top of the legs' switch stacks (design review R4), and a metal3 tab joins its VDDH rail to the VDDH bar below. Its VSS comes down on metal4 from leg 0's VSS rail, and its VDDL input joins leg 0's VDDL riser on metal3. HOLD runs on a metal4 trunk above the VDDL strap, down to the HOLD pins at the two legs' outer ends. WAKE runs on a metal3 trunk between the VDDL strap and the HOLD trunk, with metal4 drops outside the HOLD trunk's ends to the WAKE pins beside HOLD. The pads of both drops at the legs are a track high, because the other net's stub passes under them on the next track. Both legs expose HOLD and WAKE on metal3 beside EN and POL, and the channel has no WAKE port.
+The switches carry 8 mA, so switch_array draws their source buses on metal2 over the rings (library note), and each source bus runs on to its rail on metal2 and metal3.
+
+The straps that carry the bridge current (the electrode, the switch sources and the VDDH and VSS bars of the channel) are sized for 15 mA at our own rule of 1 mA per um of width of each layer, and their vias at 0.2 mA per cut. The 15 mA is the average over a 400 us cycle at load 3, 5.5 V and duty 0.8, from the behavioural model in doc/calc/strap_current.py (design review S4).
+
+### Channel
+
+Leg 0 is the mirror image of leg 1 and sits at the left, so the switches are at the channel's two ends and the two legs' 1.8 V ends face each other across a 4 um gap in the middle. HOLD and WAKE run on the same tracks in both legs, so a metal3 bridge across the gap joins each pair of pins, and a metal2 bridge joins the two VDDL rails.
+
+The detector is centred under the two legs' logic, in the box that each leg leaves free, with its VDDH rail at the top. Its devices lie 20 um or more from every switch, which the channel's script checks. Its HOLD and WAKE leave its right end on metal3 stubs to metal4 risers, which go up to their legs' tracks and run left along them to the bridges; the net on the higher track takes the outer riser, so that neither riser crosses the other net's run. Its VDDH rail runs on in metal2 past both risers to a third metal4 riser up to the VDDH bar. VDDL comes from the VDDL bridge down the gap on metal2, under the bar, to just above the detector, and a metal3 run takes it left to a metal4 drop onto the detector's VDDL pin.
+
+The VDDH and VSS bars join the two legs' supply strips across the whole channel, each on two layers of 7.5 um: VDDH on metal3 and metal4 just under the legs' top rails, over their PMOS rows, and VSS on metal2 and metal3 under the legs and the detector, which merge their VSS rails with it. HOLD and VDDL come down on metal4 to pads under the VSS bar, where the stimulator takes them for the comparator. Both legs expose HOLD and WAKE on metal3 beside EN and POL, and the channel has no WAKE port.
+
+The detector's HOLD pull-up is two gates of 2 um and its timer capacitor two of 5/20 um (one of 4 um and one of 10 um before), so that its rows stay about as low as the box under the logic.
+
+### Pictures
+
+doc/pictures/render.py renders a cell's GDS to a PNG under $PYTHON_EXE (`make pictures` renders all five cells into doc/pictures). The pictures before this step are from the GDS of commit 90a9cc0, in doc/pictures/before. Wells and the thick-oxide marker are outlines, diffusion, taps and poly solid, and metal1 to metal4 hatched.
+
+| cell | before (90a9cc0) | after |
+|---|---|---|
+| sustim_leg | ![leg before](pictures/before/sustim_leg.png) | ![leg](pictures/sustim_leg.png) |
+| sustim_channel | ![channel before](pictures/before/sustim_channel.png) | ![channel](pictures/sustim_channel.png) |
+| sustim_stimulator | ![stimulator before](pictures/before/sustim_stimulator.png) | ![stimulator](pictures/sustim_stimulator.png) |
 
 ## Results
 
