@@ -52,8 +52,8 @@ The last column names the test or run that covers a finding, or the later step o
    * - R8
      - The 48 um low-side NMOS leaks 0.65 nA/um at 125 C and 5.5 V, so the leakage stretch row (10 nA) misses at ff_hot.
      - low
-     - None. It is a stretch row, measured, printed and listed as unmet. The 96 um NMOS of T2 roughly doubles the NMOS part of that leakage.
-     - benches/leakage.sp in signoff run: 70.7 nA at ff_hot, 56 nA of it in the NMOS at E = VDDH (35 nA with the 48 um NMOS); signoff prints it as a missed stretch row, and signoff/pending lists it as stretch:leakage with its best figure; the crossings found 121.8 nA at sf, 125 C, which no locked corner covers (doc/channel.md, Crossings)
+     - The low-side NMOS is 1 um long at the width that keeps the on-resistance of the 96 um switch of T2 at ff, 125 C (171.2 um in eight gates of 21.4 um). The kit gives it 0.048 nA/um at ff, 125 C and 5.5 V against 0.52 nA/um at 0.5 um, and E1 stays nearer VSS in the T2 gap. Two other attempts were recorded: 2 um long and 338 um wide, and two 0.5 um switches in series (Leg and channel note, Leakage).
+     - benches/leakage.sp in signoff run of commit 067581b: 8.30 nA at ff_hot, met (50.0 nA with the 96 um switch at 0.5 um, 70.7 nA on the rows of 12 gates); the crossings give 12.4 nA at sf, 125 C, which no locked corner covers and only the 2 um switch would meet (Leg and channel note, Crossings)
    * - R9
      - At load 3 the two switches in series (82 to 112 Ohm) are as large as Rs, so E0 reaches 3.8 V and the efficiency is near 48%.
      - low

@@ -32,9 +32,9 @@ proc stimulator::draw {} {
 
     # COMPARATOR
     # The comparator sits below the channel's VSS bar, its lowest shape,
-    # with its inputs centred between the two electrode straps. The bar
-    # hangs 19 um below the switches' collector rings, so the comparator is
-    # 25 um from them.
+    # with its inputs centred between the two electrode straps, which lie at
+    # the channel's ends, so its transistors are far from the switches
+    # (rules/spacing.py measures it).
     lassign [lindex [dict get $channel E0] 1] e0x1 - e0x2
     lassign [lindex [dict get $channel E1] 1] e1x1 - e1x2
     lassign [lindex [dict get $comparator INP] 1] px1 - px2 ptop

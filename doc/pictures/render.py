@@ -1,6 +1,6 @@
 # Renders the top cell of each GDS given to a PNG of the same name in the
 # output folder, with the layers that show a floorplan: wells, diffusion,
-# taps, poly and metal1 to metal3. Run by `make pictures` under $PYTHON_EXE:
+# taps, poly and metal1 to metal4. Run by `make pictures` under $PYTHON_EXE:
 #   render.py OUTDIR CELL.gds [CELL.gds ...]
 # A missing or unreadable file, or a file without a top cell, fails.
 import os

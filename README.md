@@ -28,7 +28,7 @@ The project needs the sky130A PDK under PDK_ROOT, Magic, netgen, ngspice, KLayou
     make          # every layout, netlist and model, from source
     make test     # our own tests, then signoff run signoff/sustim.toml
 
-Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make check-guard` runs our guard-ring rule script on every built layout and the spacing script on the stimulator, and `make test` includes both. `make characterise` runs the long forms of the benches and the crossings outside CI.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make check-guard` runs our guard-ring rule script on every built layout and the spacing script on the stimulator, and `make test` includes both. `make characterise` runs the long forms of the benches and the crossings outside CI, and `make pictures` renders each cell's GDS to a PNG in doc/pictures with KLayout.
 
 | path | contents |
 |---|---|
@@ -37,7 +37,7 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. `make check-g
 | cells/ | hand-written SPICE schematics |
 | rtl/ | stim_ctrl.v, its Icarus testbench and its d_cosim wrapper for the benches |
 | benches/ | ngspice decks in their short form, and benches/long/ |
-| rules/ | guard_ring.py and spacing.py, our KLayout rule scripts for guard rings and the comparator's distance from the bridge switches |
+| rules/ | guard_ring.py and spacing.py, our KLayout rule scripts for guard rings and for the distance of the comparator and of every 1.8 V transistor from the bridge switches |
 | signoff/ | sustim.toml, the copied limits file, pending, and crossings.toml for the corners outside CI |
 | tests/ | our own tests, tests/cases/ (our inputs), tests/fixtures/ (inputs from elsewhere), tests/faults/ (planted faults) |
-| doc/ | design notes and the design review table |
+| doc/ | design notes, the design review table, and doc/pictures/ with the cell pictures and their generator render.py |

@@ -111,39 +111,87 @@ doc/pictures/render.py renders a cell's GDS to a PNG under $PYTHON_EXE (`make pi
 
 ## Results
 
-Unless noted, every figure is from `signoff sim -j 6 signoff/sustim.toml efficiency switching powerup leakage idle stimulator_powerup detector brownout brownout_hold` on the extracted layouts of commit 4c6f2c2, run in this step with cores 2 to 7 shared by other runs. The figures in brackets, before the brown-out detector, are from the spec check of the eight-core .ci/run of the last step.
+Unless noted, every figure is from `signoff run signoff/sustim.toml` on the extracted layouts of commit 067581b, run in this step (SIGNOFF PASS). The figures in brackets are from the last step, on the layout of commit 4c6f2c2 (`signoff sim -j 6 signoff/sustim.toml ...` there).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| efficiency, load 1, duty 0.2 | 92.86% (95.05%) | 93.37% (95.59%) | 92.04% (94.57%) | at least 80% |
-| charge through load 1 at power-up | 1.9e-8 nC | 1.8e-6 nC | 3.8e-8 nC | at most 1 nC |
-| VDDH current at the end of power-up | 0.005 uA | 0.001 uA | 0.071 uA | at most 10 uA |
-| largest switch gate drive after the power-up ramp | 2 uV | 29 uV | 3 uV | at most 0.6 V (own row) |
-| leakage into an electrode, both switches off | 0.23 nA | 0.03 nA | 50.0 nA | at most 10 nA (stretch row, missed) |
-| dead time, NMOS off to PMOS on | 10.7 ns | 10.8 ns | 10.4 ns | 5 to 30 ns (own row) |
-| dead time, PMOS off to NMOS on | 11.0 ns | 9.8 ns | 12.3 ns | 5 to 30 ns (own row) |
-| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.1 ns | 13.0 ns | 9.3 ns | at most 50 ns (own row) |
-| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 9.2 ns | 10.3 ns | 8.2 ns | at most 50 ns (own row) |
+| efficiency, load 1, duty 0.2 | 92.91% (92.86%) | 93.79% (93.37%) | 91.86% (92.04%) | at least 80% |
+| charge through load 1 at power-up | 2.5e-7 nC (1.9e-8) | 2.5e-6 nC (1.8e-6) | 1.3e-7 nC (3.8e-8) | at most 1 nC |
+| VDDH current at the end of power-up | 0.006 uA (0.005) | 0.001 uA (0.001) | 0.071 uA (0.071) | at most 10 uA |
+| largest switch gate drive after the power-up ramp | 2 uV (2) | 0.4 uV (29) | 3 uV (3) | at most 0.6 V (own row) |
+| leakage into an electrode, both switches off | 0.10 nA (0.23) | 0.04 nA (0.03) | 8.30 nA (50.0) | at most 10 nA (stretch row, now met) |
+| dead time, NMOS off to PMOS on | 10.4 ns (10.7) | 10.8 ns (10.8) | 10.1 ns (10.4) | 5 to 30 ns (own row) |
+| dead time, PMOS off to NMOS on | 11.8 ns (11.0) | 10.5 ns (9.8) | 13.3 ns (12.3) | 5 to 30 ns (own row) |
+| POL0 rising to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 11.8 ns (11.1) | 13.1 ns (13.0) | 10.6 ns (9.3) | at most 50 ns (own row) |
+| POL0 falling to E0, -40 C, VDDH 5.5 V, VDDL 1.62 V | 9.7 ns (9.2) | 10.9 ns (10.3) | 8.7 ns (8.2) | at most 50 ns (own row) |
+| detector current, bridge active | 7.4 uA | 6.2 uA | 9.2 uA | at most 25 uA (own row) |
+| detector release in idle | 1.07 V | 1.15 V | 0.99 V | 0.8 to 1.4 V (own row) |
 
-The efficiency fell by 2.2 to 2.5 points, which is the detector's bias while the bridge is active (6 to 9 uA at these corners) over a cycle of about 300 us, with the timer's 40 us after the last pulse. The first sizes of the bias drew half as much again and cost about 3 points.
-
-The dead time is measured between the gate drive of one switch falling below 0.6 V and that of the other rising above it. 0.6 V is below the threshold of either switch at every corner, so the figure is the interval in which neither switch can conduct.
-
-The leakage is almost all in the off 96 um low-side NMOS with its electrode at VDDH. On the layout of twelve 8 um gates it was 56 of the 71 nA at ff_hot, about 0.59 nA/um. As four 24 um gates the same bench gives 50.0 nA at ff_hot. Neither the share of the NMOS nor the cause of the drop was traced on this layout. With the 48 um NMOS of the first layout the bench gave 35 nA. It is a stretch row and stays missed in release 1 (design review R8), listed in signoff/pending as stretch:leakage with this figure, as is the area as stretch:area.
+The efficiency is the detector's bias while the bridge is active over a cycle of about 300 us, as in the last step, and moves by less than half a point with the longer low-side switch. The dead time is measured between the gate drive of one switch falling below 0.6 V and that of the other rising above it. 0.6 V is below the threshold of either switch at every corner, so the figure is the interval in which neither switch can conduct. The 1 um NMOS has 3.6 times the gate of the 0.5 um one on GN, and the fall dead time (PMOS off to NMOS on) grew by up to 1 ns at these corners; the drivers were not resized.
 
 | figure | value | run |
 |---|---|---|
-| area of sustim_leg | 13287 um2 (12657 um2 before the WAKE device and the third NOR input, 8668 um2 with rows of 12 gates) | signoff run (lvs) |
-| area of sustim_detector | 8264 um2 (1192 um2 for the first detector alone) | signoff run (lvs) |
-| area of sustim_channel | 49314 um2, against the stretch row's 5000 um2 (36379 um2 before the brown-out senses, 28947 um2 with rows of 12 gates) | signoff run (lvs) |
-| devices of the extracted channel | 143: 56 in each leg and 31 in the detector (115 before the brown-out senses, 187 with rows of 12 gates) | signoff extract of the same layout |
-| shortest dead time | 5.73 ns at ff, -40 C (NMOS off to PMOS on), 5.70 ns before | own row deadtime_rise_temperature |
-| longest dead time | 18.96 ns at ss, 125 C (PMOS off to NMOS on), 18.27 ns before | own row deadtime_fall_temperature and the ss_hot crossing |
-| simulation time per PWM period, extracted channel | 0.36 to 0.52 s | seconds_per_period of the efficiency runs at the three corners, six runs at a time on cores 2 to 7 while a two-core .ci/run held cores 0 and 1, so not comparable with the 0.226 to 0.228 s of the last step's CI run |
+| area of sustim_leg | 9747 um2 (13287 um2 before this step) | signoff run of 067581b (lvs) |
+| area of sustim_detector | 4156 um2 (8264 um2) | the same |
+| area of sustim_channel | 21898 um2 (49314 um2), against the stretch row's 5000 um2 | the same |
+| area of sustim_stimulator | 36709 um2 (69487 um2) | the same |
+| devices of the extracted channel | 155: 61 in each leg and 33 in the detector (143 before: 56 and 31) | netlists of the same run |
+| shortest dead time | 6.43 ns at ff, -40 C (NMOS off to PMOS on), 5.73 ns before | own row deadtime_rise_temperature |
+| longest dead time | 20.36 ns at ss, 125 C (PMOS off to NMOS on), 18.96 ns before | own row deadtime_fall_temperature and the ss_hot crossing |
 
-Single gates in the switches and their drivers took the extracted channel from 187 devices to 115 and the whole stimulator from 285 to 195, and the brown-out senses took them to 143 and 223. The time of a calibration run, the figure that sets CI, is compared on one core in the Stimulator note (Timing).
+The longest dead time, 20.4 ns at ss, 125 C and 4.5 V, is further above the 15 ns that the plan aims for at load 3 (design review R4), although inside the 5 to 30 ns of the own rows. The longer low-side gate slows GN's rise. Shortening it would take the fast cold corner, now 6.43 ns, towards 5 ns.
 
-The longest dead time, 19.0 ns at ss, 125 C and 4.5 V, is above the 15 ns that the plan aims for at load 3 (design review R4), although inside the 5 to 30 ns of the own rows. It was 17.1 ns on the layout of rows of 12 gates and 18.3 ns before the third NOR input, whose series PMOS slows GN's rise. Shortening it would take the fast cold corner, now 5.73 ns, below 5 ns.
+## Area
+
+The area row is the bounding box of sustim_channel against 5000 um2 (2500 um2 per electrode), a stretch row. Three attempts were made in this step, each on the layout of the one before, and each was checked with drc and lvs on every cell (`signoff run signoff/sustim.toml --only drc,lvs`) and `make check-guard`. The rows after the third attempt are from the full signoff run of its commit, 98dd720 (SIGNOFF PASS, the leakage row still at 50.0 nA). The layout of 067581b adds the leakage change and a lower PMOS row on top of the third attempt.
+
+| attempt | commit | change | sustim_leg | sustim_channel | sustim_stimulator |
+|---|---|---|---|---|---|
+| before | 90a9cc0 | one placer cursor for both rows, switches 20 um past the drivers, detector 20 um above the switches | 13287 um2 | 49314 um2 | 69487 um2 |
+| 1 | dec85d6 | each row packed on its own with free columns, so the rows overlap in x; switches a 3 um ring gap past the drivers, with the 1.8 V devices and shifters held 20 um away | 10228 um2 | 38379 um2 | 53889 um2 |
+| 2 | aa8a5c6 | switches at the channel's two ends, both legs' logic high with the stacks hanging below, the detector under the logic in the middle, HOLD and WAKE bridged across the gap | 9479 um2 | 29594 um2 | 44395 um2 |
+| 3 | 98dd720 | supply bars on two layers of 7.5 um each, VDDH over the legs' PMOS rows; the detector's widest gates split in two so that it nearly fits under the logic | 9479 um2 | 21962 um2 | 36613 um2 |
+| this step's layout | 067581b | the low-side switch of Leakage; GN's pull-up in two gates, so that the detector fits under the logic | 9747 um2 | 21898 um2 | 36709 um2 |
+
+The first attempt did most for the detector, whose bias and timer gates of 8 to 20 um in its PMOS row now have the short NMOS under them: it went from 240 to 148 um wide. The rows of the leg shortened by a quarter. The second and third attempts are the floorplan: the channel's height is now the two switch stacks and the VSS bar, 84 um, and its width two legs and the 4 um gap, 261 um.
+
+### Floor
+
+The figures below add up what the channel needs before any of the whitespace of a row generator:
+- the four switches in their double rings (own-type tap ring and a 2 um collector ring, design review R4 and T2): 14.4 x 32.5 um for the PMOS and 22.0 x 30.8 um for the eight-gate NMOS of Leakage, 2290 um2 together (1900 um2 with the 96 um NMOS; switch_stack drawn alone in Magic, this step);
+- the electrode straps, 7.5 um wide for 15 mA (design review S4), beside each pair of switches: about 500 um2;
+- the logic's devices without rings, channels or spacing: 474 um2 in each leg and 645 um2 in the detector, 1593 um2 (the bounding boxes of device_array for every device of the schematics, this step).
+
+That is about 4400 um2 of the 5000 um2 before any guard ring of the six logic rows and the detector's, the 5 V rules' spacing between rings of different wells, the routing channels, the rails and the 20 um between the 1.8 V devices and the switches. In the layout of 067581b the logic rows hold their devices at about 10% of their area, so a denser placer could still gain, but not enough: the rings alone, at about 1.5 um around each of the ten logic rows, come to about 2000 um2 more. The row is out of reach with the double rings that design review R4 asks for, and stays listed as stretch:area in signoff/pending with 21898 um2. The `out_of_reach` key with these three records belongs on the row in the locked specification; signoff refuses a second row named area in signoff/sustim.toml, so the records stand here and in the pending row.
+
+The expected figure of this step, under 10000 um2, was not reached. It would take a placer that packs devices in two dimensions within a row and shares rings between rows, which device_rows does not do.
+
+## Leakage
+
+The leakage row is the largest current into an electrode with both of its switches off, the electrode swept from 0 to VDDH, against 10 nA, a stretch row. The study below ran on the schematics, in copies of the project, with `signoff sim signoff/sustim.toml leakage efficiency switching --schematic` at the three corners and `signoff sim signoff/crossings.toml leakage --schematic` at the hot crossings, and with one-device probe decks of the kit's models for the split and the per-um table; the probes are not kept.
+
+At ff_hot the 96 um NMOS at 0.5 um carried all of the 49.8 nA (schematic) with its electrode at VDDH: 40.0 nA from drain to source, 9.8 nA of impact ionisation into the body, 0.2 nA through the junction. At 0 V the off PMOS leaks 2.1 nA out of the electrode. The junction is negligible, and the channel and impact-ionisation parts both fall with the length.
+
+Off leakage per um of width at 125 C, 5.5 V, and on-resistance times width at VGS = 5.5 V and 50 mV, from the kit's models:
+
+| nfet_g5v0d10v5 L | ff, 125 C | tt, 125 C | sf, 125 C, 5.0 V | Ron x W, ff, 125 C | Ron x W, tt, 37 C |
+|---|---|---|---|---|---|
+| 0.5 um | 0.52 nA/um | 0.25 nA/um | 0.94 nA/um | 2.20 kOhm um | 1.78 kOhm um |
+| 0.6 um | 0.33 nA/um | 0.17 nA/um | 0.50 nA/um | 2.44 kOhm um | 1.94 kOhm um |
+| 0.8 um | 0.090 nA/um | 0.053 nA/um | 0.14 nA/um | 3.21 kOhm um | 2.46 kOhm um |
+| 1.0 um | 0.048 nA/um | 0.031 nA/um | 0.072 nA/um | 3.92 kOhm um | 2.92 kOhm um |
+| 2.0 um | 0.017 nA/um | 0.012 nA/um | 0.025 nA/um | 7.75 kOhm um | 5.56 kOhm um |
+
+At the width that keeps the 96 um switch's on-resistance at ff, 125 C (design review T2), a single low-side NMOS leaks 50 nA at 0.5 um, 12.6 nA at 0.8 um, 8.3 nA at 1.0 um (171 um wide) and 5.8 nA at 2 um (338 um wide), at ff_hot; L = 1 um is the knee, past which the width grows faster than the leakage falls. The three attempts, on the leg's schematic:
+
+| attempt | leakage tt / ss_cold / ff_hot | sf, 125 C | efficiency tt / ss_cold / ff_hot | E1 in the T2 gap, ff_hot | gate area per leg |
+|---|---|---|---|---|---|
+| before: 4 x 24 um, L = 0.5 | 0.23 / 0.03 / 49.8 nA | 90.1 nA | 93.2 / 93.4 / 92.1% | -454 mV | 48 um2 |
+| a: 8 x 21.4 um, L = 1 | 0.10 / 0.04 / 8.0 nA | 12.1 nA | 92.8 / 94.5 / 92.2% | -435 mV | 171 um2 |
+| a2: 15 x 22.55 um, L = 2 | 0.11 / 0.07 / 5.2 nA | 7.7 nA | 92.4 / 93.7 / 92.0% | -428 mV | 677 um2 |
+| c: two 8 x 24 um at 0.5 um in series, the middle held at VDDL by a 0.42/2 PMOS | 0.22 / 0.04 / 32.6 nA | 64.9 nA | 92.8 / 93.2 / 92.2% | -444 mV | 193 um2 |
+
+Holding the middle of the stack shuts it at VDDH (0.07 nA) but passes 32.6 nA from VDDL out of the electrode at 0 V; the same stack without the hold leaks 9.6 nA at ff, 125 C and 20.9 nA at sf, 125 C, more than attempt a at the same area. Attempt a keeps the on-resistance at ff, 125 C (22.9 Ohm) and lowers it by 6 to 13% at tt and ss_cold, and the dead times on the schematic moved by -0.07 to +1.0 ns. It is the layout's switch now. On the extracted layout of 067581b the row is met at the three corners, 8.30 nA at ff_hot, and at eight of the nine crossings; sf, 125 C gives 12.4 nA (Crossings). Only attempt a2, at four times the gate area of a, meets that crossing too.
 
 ## Before and after the low-side switch was doubled
 
@@ -192,42 +240,43 @@ The power-up bench was compared once at a 10 ns step on the schematic at tt. The
 
 ## Dead time at load 3
 
-At load 3 the current through Rs is tens of milliamperes, and Rs x Cel is 1 ns, so in each dead time the electrode that was carrying the current is pulled past its rail until a drain junction conducts (design review R4). benches/long/deadtime.sp runs phase 1 at duty 0.8 and then 44 periods of phase 2 at duty 0.2, which brings Vcdl back within 0.1 V of 0. It reads the forward current of each switch's electrode-side junction (BSIM4's ibd) and gives the charge per period, so it runs on the schematic, where the device names are known. The schematic gives the switches no diffusion geometry, and BSIM4 would then use a fixed junction at every temperature, so the bench first sets each unit's drain area and perimeter to the extracted layout's: 3.48 um2 and 24.29 um for each 24 um NMOS gate, and 4.176 um2 and 29.148 um for each PMOS gate (the electrode-side totals of the extracted leg over the five gates). On the rows of 12 gates they were 1.16 um2 and 8.29 um, and 1.45 um2 and 10.29 um. The bench first ran on the single-gate schematic with those old figures, and E1 then fell to -1.57 V at tt with no junction current at all: in transient probes of a 24 um NMOS at -0.8 V, the 8 um units' 1.16 um2 and 8.29 um gave no junction current at all, while the area or the perimeter of a 24 um gate alone (3.48 um2 or 24.29 um) gave 2.3 and 2.6 mA over four gates, both 4.4 mA, and the extracted figures written on the instance line of one gate 1.1 mA. Why the kit's model drops the junction was not traced, and the probes are not kept. The extracted netlists give each device its own area and perimeter and are not affected; the bench's constants must follow the unit width, and nothing checks that they do.
+At load 3 the current through Rs is tens of milliamperes, and Rs x Cel is 1 ns, so in each dead time the electrode that was carrying the current is pulled past its rail until a drain junction conducts (design review R4). benches/long/deadtime.sp runs phase 1 at duty 0.8 and then 44 periods of phase 2 at duty 0.2, which brings Vcdl back within 0.1 V of 0. It reads the forward current of each switch's electrode-side junction (BSIM4's ibd) and gives the charge per period, so it runs on the schematic, where the device names are known. The schematic gives the switches no diffusion geometry, and BSIM4 would then use a fixed junction at every temperature, so the bench first sets each unit's drain area and perimeter to the extracted layout's: 3.103 um2 and 21.69 um for each of the eight 21.4 um NMOS gates (3.48 um2 and 24.29 um for each 24 um gate of the 96 um switch), and 4.176 um2 and 29.148 um for each PMOS gate (the electrode-side totals of the extracted leg over its gates). On the rows of 12 gates they were 1.16 um2 and 8.29 um, and 1.45 um2 and 10.29 um. The bench first ran on the single-gate schematic with those old figures, and E1 then fell to -1.57 V at tt with no junction current at all: in transient probes of a 24 um NMOS at -0.8 V, the 8 um units' 1.16 um2 and 8.29 um gave no junction current at all, while the area or the perimeter of a 24 um gate alone (3.48 um2 or 24.29 um) gave 2.3 and 2.6 mA over four gates, both 4.4 mA, and the extracted figures written on the instance line of one gate 1.1 mA. Why the kit's model drops the junction was not traced, and the probes are not kept. The extracted netlists give each device its own area and perimeter and are not affected; the bench's constants must follow the unit width, and nothing checks that they do.
 
 | figure | tt | ss_cold | ff_hot | ss, 125 C, 4.5 V |
 |---|---|---|---|---|
-| lowest electrode voltage, phase 2 | -900 mV | -982 mV | -801 mV | -761 mV |
-| highest electrode voltage above VDDH, phase 2 | -1606 mV | -1391 mV | -1815 mV | -1773 mV |
-| junction charge per period, phase 2 | 19.3 pC | 12.7 pC | 37.4 pC | 35.4 pC |
-| lowest electrode voltage in the gap | -376 mV | -308 mV | -454 mV | -378 mV |
-| junction charge in the gap | 0.02 pC | 0 pC | 110.0 pC | 16.1 pC |
-| junction charge per cycle | 0.85 nC | 0.56 nC | 1.91 nC | 1.60 nC |
+| lowest electrode voltage, phase 2 | -834 mV (-900) | -925 mV (-982) | -729 mV (-801) | -685 mV (-761) |
+| highest electrode voltage above VDDH, phase 2 | -1626 mV (-1606) | -1418 mV (-1391) | -1828 mV (-1815) | -1779 mV (-1773) |
+| junction charge per period, phase 2 | 24.7 pC (19.3) | 14.2 pC (12.7) | 43.6 pC (37.4) | 43.7 pC (35.4) |
+| lowest electrode voltage in the gap | -348 mV (-376) | -270 mV (-308) | -435 mV (-454) | -371 mV (-378) |
+| junction charge in the gap | 0.01 pC (0.02) | 0 pC (0) | 139.8 pC (110.0) | 26.6 pC (16.1) |
 
-The figures are from the DEAD TIME part of benches/long/run.sh (`make characterise`), run in this step on the single-gate schematic with the junction figures above, with the kit's combined models as signoff uses them. Nothing in the bridge goes above VDDH at load 3, because the floating electrode only swings by about Vcdl. The first phase-2 edges reach -0.76 to -0.98 V, below the -0.5 to -0.66 V of the review. On the rows of 12 gates, the charge per period was largest in the first periods of phase 2 (70 to 185 pC) and fell with Vcdl, the peak junction current at the first edges was 11 to 17 mA, and about 90% of the charge per cycle came from those dead-time spikes; these were not measured again. In the gap E1 sits at -0.45 V at ff_hot, close to the -0.41 V that the review found with the 96 um NMOS (design review T2), with 110 pC through the junctions against 78 pC on the rows of 12 gates. The step was compared once at ff_hot: at 10 ns the charge per period moved by 1.3% (37.83 against 37.36 pC) and the lowest voltage by 0.06 mV (`bash tests/test_deadtime.sh --step`, in this step; 1.7% and 0.013 mV on the rows of 12 gates). The charge that the off NMOS carries in reverse through its channel stays in the bridge and is not counted.
+The figures are for the 1 um low-side switch of eight 21.4 um gates (Leakage), with its electrode-side junction of 3.103 um2 and 21.69 um per gate from the extracted leg of commit 067581b, from the DEAD TIME part of benches/long/run.sh run in this step on the schematic of the working tree; in brackets the 96 um switch at 0.5 um of the step before. The longer switch keeps E1 18 to 38 mV nearer VSS in the gap, because its on-resistance in reverse is a little lower, and its larger junction takes about a quarter more charge at the hot corners. The junction charge per cycle was not summed again.
+
+The figures of the 96 um switch were from the DEAD TIME part of benches/long/run.sh (`make characterise`), run on the single-gate schematic with the junction figures above, with the kit's combined models as signoff uses them. Nothing in the bridge goes above VDDH at load 3, because the floating electrode only swings by about Vcdl. The first phase-2 edges reach -0.76 to -0.98 V, below the -0.5 to -0.66 V of the review. On the rows of 12 gates, the charge per period was largest in the first periods of phase 2 (70 to 185 pC) and fell with Vcdl, the peak junction current at the first edges was 11 to 17 mA, and about 90% of the charge per cycle came from those dead-time spikes; these were not measured again. In the gap E1 sits at -0.45 V at ff_hot, close to the -0.41 V that the review found with the 96 um NMOS (design review T2), with 110 pC through the junctions against 78 pC on the rows of 12 gates. The step was compared once at ff_hot: at 10 ns the charge per period moved by 1.3% (37.83 against 37.36 pC) and the lowest voltage by 0.06 mV (`bash tests/test_deadtime.sh --step`, in this step; 1.7% and 0.013 mV on the rows of 12 gates). The charge that the off NMOS carries in reverse through its channel stays in the bridge and is not counted.
 
 No row limits these figures. The injected charge is collected by the double rings that the guard-ring rule script checks around every switch, and the logic keeps 20 um or more from the switches.
 
 ## Crossings
 
-The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector brownout brownout_hold idle stimulator_powerup --corner NAME` on the extracted layouts. The table is from those runs on the layout of commit 4c6f2c2, one crossing at a time on cores 2 to 7 (`-j 6`), all nine crossings included. The detector's figures at every corner are under VDDL brown-out.
+The locked corners cover tt, ss_cold and ff_hot. signoff/crossings.toml includes the same limits file and adds the crossings that they leave out, as corners of its own, with the channel's own rows that hold at a corner's own point. They run outside CI, in `make characterise`, with `signoff sim signoff/crossings.toml efficiency switching powerup leakage detector brownout brownout_hold idle stimulator_powerup --corner NAME` on the extracted layouts. The table is from those runs on the layout of commit 067581b, one crossing at a time with `-j 3`, all nine crossings included, in this step. The stimulator's idle and power-up benches ran in the same calls. The detector's figures at every corner are under VDDL brown-out.
 
-| crossing | efficiency | dead time rise / fall | load charge at power-up | VDDH current after power-up | switch drive after power-up | leakage |
-|---|---|---|---|---|---|---|
-| ss, 125 C, 4.5 V | 92.37% | 16.87 / 18.96 ns | 1.6e-7 nC | 0.010 uA | 1 uV | 8.1 nA |
-| ff, 125 C, 4.5 V | 91.90% | 13.14 / 14.81 ns | 2.2e-8 nC | 0.048 uA | 2 uV | 34.0 nA |
-| sf, -40 C, 5.0 V | 93.04% | 8.07 / 7.91 ns | 2.3e-6 nC | 0.082 uA | 4 uV | 0.08 nA |
-| sf, 125 C, 5.0 V | 92.18% | 12.24 / 15.56 ns | 4.4e-9 nC | 0.113 uA | 4 uV | 90.2 nA |
-| fs, -40 C, 5.0 V | 92.90% | 8.47 / 7.54 ns | 1.0e-5 nC | 0.0004 uA | 21 uV | 0.08 nA |
-| fs, 125 C, 5.0 V | 92.33% | 13.48 / 14.70 ns | 9.4e-9 nC | 0.013 uA | 1 uV | 4.3 nA |
-| ff, -40 C, 5.5 V | 92.42% | 5.73 / 6.30 ns | 9.4e-8 nC | 0.009 uA | 1 uV | 0.34 nA |
-| ss, -40 C, 4.5 V, passives low | 93.37% | 10.81 / 9.80 ns | 1.8e-6 nC | 0.001 uA | 29 uV | 0.03 nA |
-| ff, 125 C, 5.5 V, passives high | 92.04% | 10.36 / 12.34 ns | 3.8e-8 nC | 0.071 uA | 3 uV | 50.0 nA |
+| crossing | efficiency | dead time rise / fall | load charge at power-up | VDDH current after power-up | switch drive after power-up | leakage | idle current | brown-out wrong drive | detector release |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 125 C, 4.5 V | 92.43% | 16.77 / 20.36 ns | 8.2e-7 nC | 0.010 uA | 2 uV | 2.96 nA | 0.017 uA | 2.9 mV | 1.00 V |
+| ff, 125 C, 4.5 V | 92.06% | 13.12 / 15.85 ns | 1.2e-7 nC | 0.048 uA | 2 uV | 6.89 nA | 0.072 uA | 10.2 mV | 0.91 V |
+| sf, -40 C, 5.0 V | 93.20% | 8.05 / 8.43 ns | 1.8e-6 nC | 0.087 uA | 4 uV | 0.08 nA | 0.001 uA | 22.8 mV | 1.01 V |
+| sf, 125 C, 5.0 V | 92.28% | 12.26 / 16.62 ns | 2.0e-7 nC | 0.113 uA | 4 uV | 12.42 nA | 0.162 uA | 3.4 mV | 0.87 V |
+| fs, -40 C, 5.0 V | 93.04% | 8.28 / 8.12 ns | 2.7e-6 nC | 0.001 uA | 1 uV | 0.08 nA | 0.001 uA | 41.2 mV | 1.26 V |
+| fs, 125 C, 5.0 V | 92.17% | 13.31 / 15.70 ns | 3.0e-7 nC | 0.013 uA | 1 uV | 2.65 nA | 0.036 uA | 2.1 mV | 1.12 V |
+| ff, -40 C, 5.5 V | 92.39% | 6.43 / 6.84 ns | 1.1e-6 nC | 0.010 uA | 2 uV | 0.34 nA | 0.002 uA | 7.5 mV | 1.12 V |
+| ss, -40 C, 4.5 V, passives low | 93.79% | 10.83 / 10.53 ns | 2.5e-6 nC | 0.001 uA | 0.4 uV | 0.04 nA | 0.001 uA | 5.7 mV | 1.15 V |
+| ff, 125 C, 5.5 V, passives high | 91.86% | 10.14 / 13.26 ns | 1.3e-7 nC | 0.071 uA | 3 uV | 8.30 nA | 0.128 uA | 3.4 mV | 0.99 V |
 
-Every binding row and every own row is met at every crossing, except the stretch row leakage. The least efficiency is 91.90% (ff, 125 C, 4.5 V) against 80%, 2.4 points below the 94.32% before the brown-out senses. The dead times stay between 5.73 ns (ff, -40 C, 5.5 V) and 18.96 ns (ss, 125 C, 4.5 V).
+Every binding row and every own row is met at every crossing, except the stretch row leakage at sf, 125 C. The least efficiency is 91.86% (ff, 125 C, 5.5 V) against 80%. The dead times stay between 6.43 ns (ff, -40 C, 5.5 V) and 20.36 ns (ss, 125 C, 4.5 V). The stimulator's load charge at power-up is at most 5.6e-5 nC (ff, -40 C) and its supply current after power-up at most 0.137 uA (sf, 125 C), against 1 nC and 10 uA.
 
 Each sf and fs corner was also run at both ends of the supply range (`--at vdd=4.5 --at vddl=1.62` and `--at vdd=5.5 --at vddl=1.98`, in build/crossings/supply). On the layout with the detector's first sizes (the bridge is the same) the efficiency stayed between 93.93 and 96.02%, and the dead times between 6.36 ns (fs, -40 C, 5.5 V) and 15.45 ns. These supply runs were not repeated for the bridge after the decode change. With the brown-out senses, the detector, brownout and brownout_hold benches were run at the same eight points (`signoff sim signoff/crossings.toml detector brownout brownout_hold --corner X --at vdd=V --at vddl=L`, on the layout of commit dc19d6c). Every row is met: the largest wrong drive is 33 mV (sf, 125 C, 4.5 V), the idle release lies between 0.83 V (sf, 125 C, 4.5 V) and 1.29 V (fs, -40 C, 5.5 V), the release with the bridge active is 1.29 V or less, and the active current lies between 4.8 and 12.1 uA. The senses trip 0.02 to 0.04 V lower at 4.5 V and as much higher at 5.5 V, as their bias follows VDDH; the shifters' 50 ns level was not searched at these points. On the layout before it the detector's release came to 1.29 V at fs, -40 C, 5.5 V, 0.11 V inside its own row and 0.33 V below the lowest VDDL, and to 0.83 V at sf, 125 C, 4.5 V, 0.03 V inside its row.
 
-The leakage stretch row misses at three crossings, worst at sf, 125 C: 90.2 nA at 5.0 V (121.8 nA on the layout of rows of 12 gates, and 150.9 nA there at 5.5 V, which was not run again). In the kit's models sf makes the 5 V NMOS fast and shifts its threshold further than ff does, so the off low-side switch leaks about twice as much as at ff_hot. No locked corner covers this. It is the stretch row of design review R8, which stays missed in release 1.
+The leakage stretch row misses at one crossing, sf, 125 C: 12.4 nA at 5.0 V (90.2 nA with the 0.5 um low-side switch, and 121.8 nA on the layout of rows of 12 gates). In the kit's models sf makes the 5 V NMOS fast and shifts its threshold further than ff does, so the off low-side switch leaks about one and a half times as much as at ff_hot. No locked corner covers this. Only a 2 um switch would meet it (Leakage).
 
 The two crossings with the passives opposite to the transistors give the same figures as ss_cold and ff_hot. The extracted channel holds only fixed wiring capacitance and no kit resistors or capacitors, so the res and cap corners have nothing to act on, in CI too.
 

@@ -148,7 +148,7 @@ It returns nothing, and fails if the port was not made (another label under -box
 
 ## device_rows
 
-Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type, and a row whose devices sit on two bodies (a 5 V PMOS on VDDL among those on VDDH) gets a ring for each, 5 um apart. The devices of each body must follow one another in the file. A device line may give only W, L, m and fingers after its model. Any other word is refused with its line number, because the layout would not follow it (the kit's nf, for example, would be drawn as one gate of the whole width). W is the width of all fingers together and is divided as a real number, so W=3 with fingers=2 gives two gates of 1.5 um (design review W1). A split whose gates fall off the 5 nm grid is refused, and so is a fingers that is not a whole number. Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first.
+Draws the devices of one subcircuit of a schematic as a logic block, the way the leg and the VDDL detector are drawn. The devices of each voltage (1.8 V first, then 5 V) are placed in the order of the file in two rows, PMOS above a routing channel with their gates facing down and NMOS below it with their gates facing up. Each row is in one guard ring of its own type, and a row whose devices sit on two bodies (a 5 V PMOS on VDDL among those on VDDH) gets a ring for each, 5 um apart. The devices of each body must follow one another in the file. A device line may give only W, L, m and fingers after its model. Any other word is refused with its line number, because the layout would not follow it (the kit's nf, for example, would be drawn as one gate of the whole width). W is the width of all fingers together and is divided as a real number, so W=3 with fingers=2 gives two gates of 1.5 um (design review W1). A split whose gates fall off the 5 nm grid is refused, and so is a fingers that is not a whole number. Every gate, drain and non-rail source drops to the channel on its own metal2 column, and each net runs on a metal3 track, assigned left-edge first. The two rows are packed on their own, in the order of the file: each device takes the leftmost place past its row's end (the row gap, or 5 um for a new body) where its gate column falls on its gate strap, its drain column on its drain bus right of the gate column, and a non-rail source's riser just past its right edge, each 0.7 um or more from every column already taken in either row. The rows therefore overlap in x, and short devices of one row sit under the long gates of the other. Until this was done one cursor ran through both rows, and a long device's riser at its right end pushed every later device of the other row past it; the detector was then 240 um wide, and is 148 um now.
 
 A single gate shorter than 0.33 um has a gate strap too short for its gate column and its drain column side by side. The strap then runs on to the left in metal1 and the gate column drops there, so a 0.25 um gate is drawn as one finger.
 
@@ -248,5 +248,7 @@ sustim::guard_ring -type p -voltage hv -box [dict get $mirror core]
 | sustim::cell_ports PATH NAMES | reads a saved .mag and returns each port's layer and box in um, and its bbox; a missing name stops the script |
 | sustim::ring_drop SIDE RAIL | joins a ring side to a metal2 rail on a strap up to 4 um wide |
 | sustim::read_devices PATH SUBCIRCUIT | returns the devices of a subcircuit as device_rows reads them |
+| sustim::free_column TAKEN LOW HIGH | returns the lowest x from LOW to HIGH that lies 0.7 um or more from every x of the sorted list TAKEN, or an empty string |
+| sustim::box_distance A B | returns the shortest distance between two boxes, 0 where they touch or overlap |
 
 paint_box snaps on purpose, for boxes that a layout script computes. The drawing procedures above never snap.

@@ -16,15 +16,14 @@ The channel has HOLD as a port for this. The schematic (cells/sustim_stimulator.
 
 ## Layout
 
-The comparator sits below the channel, 6.1 um under the channel's VSS bar, with its input risers centred between the two electrode straps. The nearest comparator transistor, in the input pair, lies 40.2 um from the nearest bridge switch, against the 20 um that the architecture asks for. rules/spacing.py measures this on the GDS and `make check-guard` runs it. The layout script reads every port from the saved .mag files of the channel, the comparator and the leg, so a change in either cell is followed.
+The comparator sits below the channel, 6.1 um under the channel's VSS bar, with its input risers centred between the two electrode straps, which are now at the channel's two ends (Leg and channel note, Layout). The nearest comparator transistor lies 48.5 um from the nearest bridge switch, and the nearest 1.8 V transistor of the stimulator 42.6 um, against the 20 um that the architecture asks for. rules/spacing.py measures both on the GDS (rules spacing.1 and spacing.2) and `make check-guard` runs it. The layout script reads every port from the saved .mag files of the channel and the comparator, so a change in either cell is followed.
 
 The connections between the two cells are drawn in the stimulator's own cell:
-- E0 and E1 drop on metal4 from the middle of their straps, jog on metal3 below the VSS bar and meet the comparator's INP and INN risers;
-- VDDH runs on a 1 um metal4 column from the channel's VDDH bar, between the electrode straps, to the comparator's VDDH rail, and VSS on a second column from the VSS bar across the comparator to its VSS rail. Neither cell has any other metal4 there;
-- HOLD leaves the comparator on metal3 to a metal4 riser left of the channel, which runs up to the channel's metal4 HOLD trunk and along it to the channel's HOLD port;
-- VDDL runs from the left end of the channel's VDDL strap down a metal4 riser to the comparator's VDDL rail.
+- E0 and E1 drop on metal4 from the middle of their straps, jog on metal3 4.5 um below the VSS bar and meet the comparator's INP and INN risers;
+- VDDH runs on a 1 um metal4 column from the channel's VDDH bar, whose upper layer is metal4, down past the channel's left leg to the left end of the comparator's VDDH rail, and VSS on a second column from the VSS bar across the comparator to the right end of its VSS rail. Neither cell has any other metal4 there;
+- HOLD and VDDL leave the channel on metal4 pads under its VSS bar. Each drops to a metal3 jog of its own above the input jogs (3.1 and 2.2 um under the bar), runs left to a metal4 riser left of the comparator, and goes down to the comparator's HOLD pin and VDDL rail.
 
-The stimulator measures 69487 um2 (the eight-core .ci/run under Timing, on the layout of commit 4c6f2c2). drc, lvs and pex pass, and the extracted netlist has 223 transistors (143 of the channel and 80 of the comparator), counted with `signoff extract` on the same layout. It had 195 (115 and 80) and measured 55713 um2 before the brown-out senses, whose detector sits over the middle of the channel (Leg and channel note, Layout), and 285 (187 and 98) before every group of parallel fingers was drawn as the fewest gates that the latch-up rules and matching allow (Comparator note, Layout).
+The stimulator measures 36709 um2 (signoff run of commit 067581b, SIGNOFF PASS), against 69487 um2 before the compact floorplan (the eight-core .ci/run under Timing, on the layout of commit 4c6f2c2). drc, lvs and pex pass, and the extracted netlist has 235 transistors (155 of the channel and 80 of the comparator), counted in the netlists of the same run. It had 223 (143 and 80) before this step: the low-side switch is now eight gates, and GN's pull-up and the detector's HOLD pull-up and timer capacitor two gates each (Leg and channel note). It had 195 (115 and 80) before the brown-out senses, and 285 (187 and 98) before every group of parallel fingers was drawn as the fewest gates that the latch-up rules and matching allow (Comparator note, Layout).
 
 ## Idle current
 
@@ -38,6 +37,8 @@ In the idle state both legs are low (EN = 1, POL = 0, both electrodes held at VS
 
 The figures are from `signoff sim signoff/sustim.toml idle ...` on the extracted stimulator of commit 4c6f2c2 (idle_ua and vddh_ua of each corner's run.log), with the figures before the brown-out senses in brackets, from the last step's eight-core .ci/run. In idle the senses' bias is off, so the detector adds only leakage, 10 nA at ff_hot. The ff_hot figure is below the 0.2 uA that the idle table of the architecture expected, and VDDH carries almost all of it. Over the crossings (`signoff sim signoff/crossings.toml ... idle stimulator_powerup --corner X`, run in this step on this layout) the highest is 0.162 uA at sf, 125 C (0.146 uA before the senses, 0.171 uA on the layout of 285 transistors). tests/test_idle.sh checks the bench on a stand-in with a known resistor on each supply and input (14 cases, including each supply just inside and just past 1 uA, a flipped VDDL term and a bench that leaves the inputs out).
 
+On the compact layout of commit 067581b the signoff run of this step gives 0.0022, 0.0006 and 0.128 uA at tt, ss_cold and ff_hot, and the crossings at most 0.162 uA (sf, 125 C), where the off low-side switches' leakage is the largest part (Leg and channel note, Crossings).
+
 ## Power-up
 
 benches/stimulator_powerup.sp is the channel's power-up bench on the whole stimulator: VDDH ramps from 0 in 10 us with VDDL and every input at 0, and a load 1 tissue model sits across E0 and E1 (design review S3). The own rows stimulator_powerup_charge and stimulator_powerup_supply hold it to the channel's limits of 1 nC and 10 uA.
@@ -49,6 +50,8 @@ benches/stimulator_powerup.sp is the channel's power-up bench on the whole stimu
 | ff_hot | 4.0e-5 | 0.084 | 2.9 uV |
 
 The figures are from the same runs on the extracted stimulator of commit 4c6f2c2. With the brown-out senses and the detector's first HOLD pull-up of 1 um, the load charge at ss_cold grew from 4.4e-5 nC to 0.0091 nC (0.0027 nC at fs, -40 C), still a hundredth of the row. A probe of that run put nearly all of it in the first 10 us, with a peak of 165 uA through Rs at 4.0 us. At that moment VDDH was about 1.8 V, HOLD only 0.85 V and PRESENT 0.73 V, and both legs' high-side gates fell to about 0 V for some 100 ns, so both PMOS switches conducted weakly and the two electrodes rose together to 1.8 V with a small difference between them. The schematic did not show it (5e-5 nC), so the HOLD trunks' wiring, which now also reaches the third NOR inputs, slowed HOLD. A 4 um pull-up brought the charge back to 4.4e-5 nC at ss_cold and 7.2e-5 nC at fs, -40 C. Over the crossings, in the same runs, the highest supply current is 0.137 uA at sf, 125 C and the largest load charge 7.2e-5 nC at fs, -40 C.
+
+On the compact layout of commit 067581b the signoff run of this step gives a load charge of 5.0e-5, 5.4e-5 and 4.4e-5 nC and a supply current of 0.0060, 0.0015 and 0.085 uA at tt, ss_cold and ff_hot (the rows' figures), and the crossings at most 5.6e-5 nC and 0.137 uA.
 
 The opposite order was probed once, on the layout before the brown-out senses: VDDL at the corner's level first, then the same VDDH ramp, with both EN inputs at 0 (electrodes floating) or at VDDL (both legs low). At tt, ss_cold and ff_hot the load took at most 4.4e-5 nC and VDDH drew at most 0.137 uA at the end of the run. The probe was a copy of the bench run with signoff sim on the extracted stimulator, and it is not kept. With the senses, the detector bench's start-up run covers the same order on the detector alone (own row detector_start).
 
@@ -186,6 +189,19 @@ The bench runs with a 1 us tran step, 5 ns controller edges, reltol 2e-3 and xtr
 | the same at tstep 100 ns, edges 1 ns, reltol 1e-3 | 314.959, -114.304 | 0.476 mV | 0.407 mV | 16.393 |
 
 These are the CALIBRATION STEP CHECK of benches/long/run.sh on the layout of 195 transistors, run in this step six at a time on cores 2 to 7 beside the two-core .ci/run under Timing, and compared cycle by cycle. On the layout of 285 transistors the largest move was 0.58 mV. The 100 ns step alone now moves the duty-0.2 figure most, 1.44 mV in cycles 8 to 12, which is still inside the tenth of the margin, so the bench keeps its 1 us step. On the layout of 285 transistors, on one cycle at tt and load 1 (73 active periods) the three settings cut the Newton iterations from 55665 to 29893 and the time points from 13479 to 6302. Looser settings were tried and not kept: reltol 3e-3 (24872 iterations), chgtol 1e-13 (23605 iterations, but V_rest of cycle 1 moved by 3.2 mV), trtol 14 (no gain beside reltol 2e-3), KLU (no gain), gear integration (slower), and xmu 0.4, which removes the trapezoidal ringing of E0 after each falling edge but not the cost.
+
+On the compact layout of 235 transistors (commit 067581b, Leg and channel note, Area) the same check ran again in this step, six at a time with nice, and every cycle again kept its N2 (16, 8, 12, 14, 15, 16 and then 15 and 16 in turn at duty 0.2; 48, 40, 44, 42, 41 and then 42 and 41 in turn at duty 0.8):
+
+| run, ss_cold, load 3 | V_rest, cycles 1 and 2, mV | largest move, cycles 1 to 12 | largest move, cycles 8 to 12 | vrest_mv |
+|---|---|---|---|---|
+| bench settings | -322.875, -53.449 | | | 17.062 |
+| tstep 100 ns | -322.923, -53.351 | 0.209 mV | 0.101 mV | 17.043 |
+| tstep 100 ns, edges 1 ns, reltol 1e-3 | -320.956, -52.177 | 1.919 mV | 1.147 mV | 15.926 |
+| bench settings, duty 0.8 | 290.968, -135.045 | | | 12.568 |
+| the same at tstep 100 ns | 291.020, -135.209 | 0.400 mV | 0.400 mV | 12.448 |
+| the same at tstep 100 ns, edges 1 ns, reltol 1e-3 | 292.624, -132.805 | 2.240 mV | 2.142 mV | 14.659 |
+
+The largest move, 2.24 mV, is now the combined settings at duty 0.8, inside the 2.7 mV allowed but closer to it than on any earlier layout, so the bench keeps its settings and the margin is named here.
 
 ### Results
 
