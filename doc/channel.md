@@ -276,6 +276,8 @@ Every binding row and every own row is met at every crossing, except the stretch
 
 Each sf and fs corner was also run at both ends of the supply range (`--at vdd=4.5 --at vddl=1.62` and `--at vdd=5.5 --at vddl=1.98`, in build/crossings/supply). On the layout with the detector's first sizes (the bridge is the same) the efficiency stayed between 93.93 and 96.02%, and the dead times between 6.36 ns (fs, -40 C, 5.5 V) and 15.45 ns. These supply runs were not repeated for the bridge after the decode change. With the brown-out senses, the detector, brownout and brownout_hold benches were run at the same eight points (`signoff sim signoff/crossings.toml detector brownout brownout_hold --corner X --at vdd=V --at vddl=L`, on the layout of commit dc19d6c). Every row is met: the largest wrong drive is 33 mV (sf, 125 C, 4.5 V), the idle release lies between 0.83 V (sf, 125 C, 4.5 V) and 1.29 V (fs, -40 C, 5.5 V), the release with the bridge active is 1.29 V or less, and the active current lies between 4.8 and 12.1 uA. The senses trip 0.02 to 0.04 V lower at 4.5 V and as much higher at 5.5 V, as their bias follows VDDH; the shifters' 50 ns level was not searched at these points. On the layout before it the detector's release came to 1.29 V at fs, -40 C, 5.5 V, 0.11 V inside its own row and 0.33 V below the lowest VDDL, and to 0.83 V at sf, 125 C, 4.5 V, 0.03 V inside its row.
 
+On the layout of commit 067581b the four sf and fs crossings ran again at both ends of the supply range in this step (`signoff sim signoff/crossings.toml efficiency switching leakage detector brownout brownout_hold --corner X --at vdd=V --at vddl=L`, eight runs). Every row is met except leakage at sf, 125 C, 11.5 nA at 4.5 V and 13.9 nA at 5.5 V. The efficiency lies between 92.25 and 93.68%, the dead times between 7.08 ns (sf, -40 C, 5.5 V) and 18.31 ns (sf, 125 C, 4.5 V), the largest wrong drive of the brown-out bench is 38 mV (fs, -40 C, 5.5 V), the idle release between 0.83 V (sf, 125 C, 4.5 V) and 1.29 V (fs, -40 C, 5.5 V), and the active current between 4.8 and 12.1 uA.
+
 The leakage stretch row misses at one crossing, sf, 125 C: 12.4 nA at 5.0 V (90.2 nA with the 0.5 um low-side switch, and 121.8 nA on the layout of rows of 12 gates). In the kit's models sf makes the 5 V NMOS fast and shifts its threshold further than ff does, so the off low-side switch leaks about one and a half times as much as at ff_hot. No locked corner covers this. Only a 2 um switch would meet it (Leakage).
 
 The two crossings with the passives opposite to the transistors give the same figures as ss_cold and ff_hot. The extracted channel holds only fixed wiring capacitance and no kit resistors or capacitors, so the res and cap corners have nothing to act on, in CI too.
