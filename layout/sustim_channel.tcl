@@ -72,17 +72,13 @@ proc channel::draw {} {
     # HOLD and WAKE run on the same tracks in both legs, so a metal3 bridge
     # joins each pair of pins across the gap; the VDDL rails meet there too.
     set bridges [dict create]
-    foreach name {HOLD WAKE} {
+    foreach {name layer} {HOLD metal3 WAKE metal3 VDDL metal2} {
         lassign [{*}$pin $name 0] x1 y1
         lassign [{*}$pin $name 1] - - x2 y2
         set bridge [list $x1 $y1 $x2 $y2]
-        sustim::paint_box metal3 $bridge
+        sustim::paint_box $layer $bridge
         dict set bridges $name $bridge
     }
-    lassign [{*}$pin VDDL 0] x1 y1
-    lassign [{*}$pin VDDL 1] - - x2 y2
-    set vddl_rail [list $x1 $y1 $x2 $y2]
-    sustim::paint_box metal2 $vddl_rail
 
     # SUPPLY BARS
     # Each bar joins the two legs' supply strips across the whole channel
@@ -104,7 +100,7 @@ proc channel::draw {} {
 
     # DETECTOR
     # Centred under the two legs' logic, its VDDH rail at the top.
-    lassign [dict get $floor free] fx1 fy1 fx2 fy2
+    lassign [dict get $floor free] - - - fy2
     lassign [dict get $detector bbox] dbx1 dby1 dbx2 dby2
     set detector_x [sustim::snap [expr {$middle - ($dbx1 + $dbx2) / 2}]]
     set detector_y [sustim::snap [expr {$fy2 - $dby2}]]
@@ -177,14 +173,13 @@ proc channel::draw {} {
     sustim::paint_box metal2 [list [expr {$rx2 - 0.5}] $ry1 [expr {$column + $riser / 2}] $ry2]
     sustim::via_at metal2 metal4 $column $y $riser $riser
     sustim::vertical metal4 $column $y [expr {[lindex $vddh_bar 1] + 1.0}] $riser
-    sustim::via_at metal3 metal4 $column [expr {[lindex $vddh_bar 1] + 0.7}] $riser $riser
 
     # VDDL
     # From the bridge of the legs' VDDL rails down the gap on metal2, under
-    # both bars' metal4, to just above the detector. There a metal3 run
+    # the VDDH bar, to just above the detector. There a metal3 run
     # goes left to a metal4 drop onto the detector's VDDL pin, and a metal4
     # drop in the middle runs on down over the detector to the port.
-    lassign $vddl_rail - ry1 - ry2
+    lassign [dict get $bridges VDDL] - ry1 - ry2
     set rail_y [expr {($ry1 + $ry2) / 2}]
     set drop $middle
     set above [expr {[lindex $outline 3] + 0.5}]
@@ -212,13 +207,12 @@ proc channel::draw {} {
         sustim::paint_box $layer $box
         sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
     }
-    foreach name {HOLD VDDH VDDL VSS} {
-        switch $name {
-            HOLD {set box [list [expr {$hold_x - $riser / 2}] [expr {$pad_y - 0.5}] [expr {$hold_x + $riser / 2}] $pad_y]; set layer metal4}
-            VDDL {set box [list [expr {$drop - $riser / 2}] [expr {$pad_y - 0.5}] [expr {$drop + $riser / 2}] $pad_y]; set layer metal4}
-            VDDH {set box [list [expr {$middle - 1.0}] [lindex $vddh_bar 1] [expr {$middle + 1.0}] [lindex $vddh_bar 3]]; set layer metal4}
-            VSS {set box [list [expr {$middle - 1.0}] [lindex $vss_bar 1] [expr {$middle + 1.0}] [lindex $vss_bar 3]]; set layer metal3}
-        }
+    foreach {name layer x y1 y2 half} [list \
+            HOLD metal4 $hold_x [expr {$pad_y - 0.5}] $pad_y [expr {$riser / 2}] \
+            VDDH metal4 $middle [lindex $vddh_bar 1] [lindex $vddh_bar 3] 1.0 \
+            VDDL metal4 $drop [expr {$pad_y - 0.5}] $pad_y [expr {$riser / 2}] \
+            VSS metal3 $middle [lindex $vss_bar 1] [lindex $vss_bar 3] 1.0] {
+        set box [list [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]
         sustim::label -layer $layer -name $name -port [incr index] -box [lmap value $box {sustim::snap $value}]
     }
 }
