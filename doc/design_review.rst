@@ -62,7 +62,7 @@ The last column names the test or run that covers a finding, or the later step o
    * - S1
      - The row vrest names no duty, and the step per PWM pulse grows with the duty. At duty 0.4 and 5.5 V one pulse moves Vcdl by about 110 mV, so a loop that dithers by one pulse cannot hold 75 mV, and a bench run only at duty 0.2 would not show it.
      - high
-     - The controller gives phase 2 its own duty, held at 0.2, and the calibration bench also runs at phase-1 duty 0.8.
+     - Phase 2 has its own duty, DUTY2, which must be 1 (0.2) for row vrest, and the calibration bench also runs at phase-1 duty 0.8.
      - own row vrest_duty_high (benches/calibration.sp at duty 0.8 on load 3, every corner) in signoff run: 17.4 to 30.2 mV, with N2 ending at 42 to 44 (Stimulator note, Calibration)
    * - S2
      - The locked corners move VDDH and VDDL together, so a cross-coupled shifter is never run at 5.5 V with 1.62 V, where its PMOS loads are strongest against its weakest inputs.

@@ -68,7 +68,7 @@ stim_ctrl runs the stimulation cycle of one channel and the calibration of N2, t
 | CLK | 1 | in | 1 MHz clock, rising edge active |
 | RESET | 1 | in | active high, asserts asynchronously |
 | DUTY1 | 3 | in | phase-1 on time in ticks |
-| DUTY2 | 3 | in | phase-2 on time in ticks |
+| DUTY2 | 3 | in | phase-2 on time in ticks, 1 for row vrest |
 | REST | 16 | in | rest length in ticks |
 | CMP_OUT | 1 | in | comparator result, 1 when E0 is above E1 |
 | EN0, POL0 | 1 each | out | leg 0 (E0), as in the Leg table of sustim architecture |
@@ -88,6 +88,8 @@ stim_ctrl runs the stimulation cycle of one channel and the calibration of N2, t
 | step | 5 | 16 | halved at the edge that ends the update tick, down to 1, and set to 16 when DUTY1 changes |
 
 A DUTY value of 0 is taken as 1 and values of 5 to 7 as 4.
+
+Row vrest is met only with DUTY2 = 1 (phase-2 duty 0.2). With DUTY2 of 2 to 4 the N2 search dithers by one phase-2 period of that duty, and the loop fails row vrest at loads 1 and 2.
 
 ### Cycle
 
@@ -132,7 +134,7 @@ signoff replaces $ROOT with the project root, and our tests do the same with sed
 | parameter | default | function |
 |---|---|---|
 | duty1 | 1 | DUTY1, 1 to 4 ticks |
-| duty2 | 1 | DUTY2, 1 to 4 ticks |
+| duty2 | 1 | DUTY2, 1 to 4 ticks, 1 for row vrest |
 | rest | 20 | REST in ticks, 0 to 65535 |
 | start | 0.5u | time at which RESET falls |
 | edge | 1n | rise and fall time of the output bridges, and of RESET |
@@ -171,7 +173,7 @@ The test requires the final N2 within one count of the hand calculation and abs(
 
 ## Calibration
 
-benches/calibration.sp closes the loop on the extracted stimulator. The controller model runs through d_cosim on its digital 1 MHz clock, phase 1 has the duty of the parameter duty (0.2 by default, 0.8 for vrest_duty_high), phase 2 is held at 0.2, the rest is 20 ticks, and 12 cycles run from reset. The load is the architecture's load 1, 2 or 3 (parameter load) with Cel = 10 pF on each electrode.
+benches/calibration.sp closes the loop on the extracted stimulator. The controller model runs through d_cosim on its digital 1 MHz clock, phase 1 has the duty of the parameter duty (0.2 by default, 0.8 for vrest_duty_high), phase 2 is held at 0.2 (duty2=1), the only phase-2 duty at which row vrest is met, the rest is 20 ticks, and 12 cycles run from reset. The load is the architecture's load 1, 2 or 3 (parameter load) with Cel = 10 pF on each electrode.
 
 V_rest of each cycle is Vcdl, v(TISSUE) - v(E1), read 100 ns before that cycle's strobe rises, and N2 is read 0.5 us after the strobe falls. The bench prints each cycle's V_rest and N2, then vrest_mv (the largest abs(V_rest) over cycles 8 to 12), n2_final and its own run_seconds. No vectors are written. The stop time allows N2 = 63 in every cycle, but the run halts at each strobe (`stop when` and `resume`) and ends 1.5 us after the twelfth, so it never simulates a thirteenth cycle. A cycle that ends the run without reaching its strobe, a measure that fails, a strobe shorter than 0.5 us or longer than 1.5 us, and fewer than 12 cycles each end the run with an error.
 
